@@ -1,0 +1,114 @@
+# Ondivra layout conventions
+
+Every cell of the library follows these numbers; `ondivra/layout.py` holds them as
+constants and every cell's layout source uses them. Units are um; the grid is 0.005 um.
+Layer names are the kit's (sky130A GDS layer/datatype in brackets).
+
+## Site and rows
+
+| item | value |
+|---|---|
+| SITE | `ondivra_site`, 0.48 x 3.33, `CLASS CORE`, `SYMMETRY Y`, declared in our technology LEF `lib/ondivra.tlef` |
+| cell width | a whole number of sites (0.48 um each) |
+| cell height | 3.33 (one row) |
+| origin | lower-left corner of the cell outline |
+| outline | prBoundary (235/4) = (0, 0)-(W, 3.33); LEF `SIZE W BY 3.33` |
+| cell symmetry in LEF | `SYMMETRY X Y` (cells may be placed R0, MY, MX, R180) |
+| rows | alternate rows flipped (MX), sharing a rail: even rows VGND below, odd rows VGND above |
+
+## Rails
+
+| rail | layer | y range (cell coordinates) | x range |
+|---|---|---|---|
+| VGND | met1 (68/20), pin 68/16 | -0.24 .. 0.24 (0.48 wide, centred on y=0) | 0 .. W |
+| VPWR | met1 (68/20), pin 68/16 | 3.09 .. 3.57 (0.48 wide, centred on y=3.33) | 0 .. W |
+| VGND | li1 (67/20) | -0.085 .. 0.085 | 0 .. W |
+| VPWR | li1 (67/20) | 3.245 .. 3.415 | 0 .. W |
+| rail mcon | mcon (67/44) 0.17 x 0.17 | centred on y=0 and y=3.33 | centred on x = 0.24 + 0.48 k (one per site) |
+
+The met1 rail width (0.48) equals the flow's follow-pin stripe width, so the PDN lands
+exactly on the cells' rails.
+
+## Routing tracks
+
+| layer | direction | pitch | offset | tracks in a cell |
+|---|---|---|---|---|
+| li1 | vertical | 0.48 | 0.24 | x = 0.24 + 0.48 k (the site centres) |
+| met1 | horizontal | 0.37 | 0.185 | y = 0.185 + 0.37 k, k = 0..8 (9 per row); k = 0 and 8 lie under the rails, so k = 1..7 (y = 0.555 .. 2.775) are free |
+| met1 | vertical (pin access) | 0.37 | 0.185 | x = 0.185 + 0.37 k (global, not tied to the site) |
+| met2 | vertical | 0.48 | 0.24 | as li1 |
+| met3 / met4 / met5 | | 0.74 / 0.96 / 3.33 | 0.37 / 0.48 / 1.85 | as the sky130hs platform |
+
+## Pins
+
+* Signal pins are on **li1** (drawn 67/20, pin purpose 67/16 of the same extent, label 67/5).
+  Pin purpose never stands alone: every pin shape lies on drawn li1 (the kit's
+  `pin_label_purposes_overlapping_drawing` deck checks it).
+* Each signal pin covers at least one **track crossing** of an li1/met2 vertical track
+  (x = 0.24 + 0.48 k) with a free met1 horizontal track (y = 0.185 + 0.37 k, k = 1..7),
+  with a whole 0.17 x 0.17 mcon centred on that crossing inside the pin shape, so the
+  router drops an mcon there. inv_1: A at (0.24, 1.665), Y at (0.72, 0.555 .. 2.775).
+* VPWR and VGND are pins on the met1 rails.
+* **VPB** is the nwell, **VNB** the p-substrate (pwell). In GDS: a label `VPB` on nwell
+  (64/5), a label `VNB` on the pwell label purpose (64/59). In LEF: `PIN VPB USE POWER`
+  with `PORT LAYER nwell` (the cell's nwell rectangle), `PIN VNB USE GROUND` with
+  `PORT LAYER pwell` (the cell's area below the nwell edge). `nwell` and `pwell` are
+  `MASTERSLICE` layers of `lib/ondivra.tlef`. Logic cells contain no tap: VPB/VNB reach
+  VPWR/VGND only through the tap cells.
+
+## Wells and implants
+
+| layer | logic cells (inv, buffers, flip-flops) | tap cell | fill cell |
+|---|---|---|---|
+| nwell (64/20) | x -0.19 .. W+0.19, y 1.64 .. 3.33 | same | same |
+| nsdm (93/44) | x 0 .. W, y -0.19 .. 1.64 | y -0.19 .. 0.19 and 2.10 .. 3.14 | none |
+| psdm (94/20) | x 0 .. W, y 1.64 .. 3.52 | y 0.19 .. 1.23 and 3.14 .. 3.52 | none |
+| npc (95/20) | x 0 .. W, y 1.47 .. 1.84 (only in cells with a poly contact) | none | none |
+
+* The nwell edge at y = 1.64 is the same in every cell, so wells merge along a row and,
+  with a flipped row above, across the shared VPWR rail. The 0.19 overhang left and right
+  keeps n+ taps and p-diffusion 0.18 inside the nwell at the end of a row.
+* Implants keep the same layer along the rail bands (nsdm at VGND, psdm at VPWR) in every
+  cell that has implants, so no two implant corners of different cells touch (a corner
+  touch is an nsdm.1/psdm.1 spacing fault). Inside a tap cell the p+ tap sits in psdm and
+  the n+ tap in nsdm; their edges stay 0.41 um (>= 0.38) from the neighbours' same implant.
+* nsdm and psdm never overlap; they may abut.
+
+## Keep-outs at the outline (what may cross it)
+
+The boundary check (`ondivra/boundary.py`) fails any shape that crosses or touches the cell
+outline except:
+
+* met1 and li1 rails and their mcons (y bands above), running edge to edge;
+* nwell (overhang 0.19 left and right), nsdm / psdm (0.19 above and below the outline,
+  edge to edge in x), npc band (edge to edge in x);
+* prBoundary itself.
+
+Every other shape stays inside the outline by at least half its layer's spacing rule, so
+that it keeps the rule against a mirrored copy of itself across the edge:
+
+| layer | inside the outline by at least |
+|---|---|
+| li1 (non-rail) | 0.085 |
+| met1 (non-rail) | 0.07 |
+| diff / tap | 0.135 |
+| poly | 0.105 (also from the top and bottom edges) |
+| licon / mcon | 0.085 / 0.095 |
+
+## Tap policy
+
+* `ondivra__tap_1` (one site) ties the p-substrate to VGND with a p+ tap and the nwell to
+  VPWR with an n+ tap.
+* Magic's latch-up rules LU.2/LU.3 want every diffusion within 15 um of a tap; the kit
+  KLayout deck has no such rule. Rows carry a tap cell at least every 28 um (OpenROAD
+  `tapcell -distance 14`, i.e. taps 28 um apart at most, every diffusion within 14 um).
+* nwell.4 wants a tap in every nwell: every row has at least one tap cell, and each row's
+  nwell is continuous from end to end (fill cells carry the nwell too).
+* A cell checked alone fails these rules by design, so every cell is DRC-checked between
+  two tap cells, and in the abutment array.
+
+## Devices
+
+nfet `sky130_fd_pr__nfet_01v8`, pfet `sky130_fd_pr__pfet_01v8` (the `_lvt` types where a
+cell says so), L = 0.15 um minimum. Gate poly runs vertically; poly contacts sit in the
+npc band between the nfet and pfet diffusions.
