@@ -1,0 +1,95 @@
+# Ondivra: build every cell, every view and every report into build/ (make all),
+# then the tests (make test).  Targets name the artefacts they make.
+# Parallelism: make -j$(nproc) over cells; each ngspice run uses one thread.
+
+PYTHON ?= python3
+export TMPDIR := /tmp
+export PYTHONDONTWRITEBYTECODE := 1
+
+CELLS   := ondivra__inv_1 ondivra__tap_1 ondivra__fill_1
+LOGIC   := ondivra__inv_1
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+B       := build
+JOBS    ?= $(shell nproc)
+
+PYSRC   := $(wildcard ondivra/*.py)
+
+.PHONY: all cells views reports block test check-env update-lib clean
+.DELETE_ON_ERROR:
+
+all: check-env cells views reports block
+
+check-env:
+	@$(PYTHON) -m ondivra.env
+
+# ---------------------------------------------------------------- per cell
+gds      = $(B)/$(1)/layout/$(1).gds
+TAPGDS  := $(B)/ondivra__tap_1/layout/ondivra__tap_1.gds
+
+define CELL_RULES
+$(B)/$(1)/layout/$(1).gds: cells/$(1)/layout.py ondivra/layout.py
+	$$(PYTHON) cells/$(1)/layout.py $$@
+$(B)/$(1)/netlist/$(1).spice: cells/$(1)/$(1).sch ondivra/netlist.py
+	$$(PYTHON) -m ondivra.netlist $(1)
+$(B)/$(1)/drc/drc.ok: $(B)/$(1)/layout/$(1).gds $(TAPGDS) ondivra/drc.py
+	$$(PYTHON) -m ondivra.drc $(1)
+$(B)/$(1)/boundary/boundary.ok: $(B)/$(1)/layout/$(1).gds ondivra/boundary.py
+	$$(PYTHON) -m ondivra.boundary $(1)
+$(B)/$(1)/lvs/lvs.ok: $(B)/$(1)/layout/$(1).gds $(B)/$(1)/netlist/$(1).spice ondivra/lvs.py ondivra/extract.py
+	$$(PYTHON) -m ondivra.lvs $(1)
+$(B)/$(1)/extract/$(1).rc.spice: $(B)/$(1)/layout/$(1).gds ondivra/extract.py
+	$$(PYTHON) -m ondivra.extract $(1)
+$(B)/$(1)/funcsim/funcsim.ok: $(B)/$(1)/extract/$(1).rc.spice ondivra/funcsim.py
+	$$(PYTHON) -m ondivra.funcsim $(1)
+$(foreach k,$(CORNERS),
+$(B)/$(1)/char/$(k).json: $(B)/$(1)/extract/$(1).rc.spice ondivra/characterize.py
+	$$(PYTHON) -m ondivra.characterize $(1) $(k)
+)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+CELL_OKS := $(foreach c,$(CELLS),$(B)/$(c)/drc/drc.ok $(B)/$(c)/boundary/boundary.ok \
+              $(B)/$(c)/lvs/lvs.ok $(B)/$(c)/funcsim/funcsim.ok)
+CHAR     := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/char/$(k).json))
+GDS      := $(foreach c,$(CELLS),$(call gds,$(c)))
+
+# the abutment array: every ordered pair, both orientations, three rows, alternate rows flipped
+$(B)/array/drc/array.ok: $(GDS) ondivra/array.py ondivra/drc.py
+	$(PYTHON) -m ondivra.array
+
+cells: $(CELL_OKS) $(B)/array/drc/array.ok
+
+# ---------------------------------------------------------------- library views (regenerated)
+$(B)/lib/ondivra.tlef: ondivra/lef.py
+	$(PYTHON) -m ondivra.lef tlef $@
+$(B)/lib/ondivra.lef: $(GDS) ondivra/lef.py
+	$(PYTHON) -m ondivra.lef lef $@
+$(B)/lib/ondivra__%.lib: $(CHAR) ondivra/liberty.py
+	$(PYTHON) -m ondivra.liberty $* $@
+$(B)/lib/ondivra.v: $(B)/lib/ondivra__tt_025C_1v80.lib ondivra/verilog.py
+	$(PYTHON) -m ondivra.verilog $< $@
+
+VIEWS := $(B)/lib/ondivra.tlef $(B)/lib/ondivra.lef $(B)/lib/ondivra.v \
+         $(foreach k,$(CORNERS),$(B)/lib/ondivra__$(k).lib)
+views: $(VIEWS)
+
+# copy the regenerated views over the committed ones (a developer's step, never CI's)
+update-lib: $(VIEWS)
+	cp $(VIEWS) lib/
+
+# ---------------------------------------------------------------- reports
+$(B)/reports/%.md: $(CELL_OKS) $(VIEWS) ondivra/datasheet.py
+	$(PYTHON) -m ondivra.datasheet $* $@
+reports: $(foreach c,$(CELLS),$(B)/reports/$(c).md)
+
+# ---------------------------------------------------------------- the routed block
+block: $(B)/block/signoff.ok
+$(B)/block/signoff.ok: $(VIEWS) $(GDS) $(wildcard flow/*)
+	$(PYTHON) -m ondivra.block
+
+# ---------------------------------------------------------------- tests
+test: all
+	$(PYTHON) -m pytest -ra tests
+
+clean:
+	rm -rf $(B)
