@@ -14,13 +14,29 @@ JOBS    ?= $(shell nproc)
 
 PYSRC   := $(wildcard ondivra/*.py)
 
-.PHONY: all cells views reports block test check-env update-lib clean
+.PHONY: all cells views reports block test check-env deps update-lib clean
 .DELETE_ON_ERROR:
 
-all: check-env cells views reports block
+# The kit, the flow and every tool are checked before anything is built: with PDK=nokit or
+# PDK_ROOT unset, make stops here with one line naming what is missing.
+ifneq ($(filter-out clean deps,$(or $(MAKECMDGOALS),all)),)
+ENV_MSG := $(shell $(PYTHON) -m ondivra.env --kit-only 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(ENV_MSG))
+endif
+endif
+
+all: cells views reports block
 
 check-env:
 	@$(PYTHON) -m ondivra.env
+
+# apt packages and the Python requirements (the README's commands run this first)
+APT_PACKAGES := make git procps time
+deps:
+	apt-get update -qq
+	apt-get install -y -qq --no-install-recommends $(APT_PACKAGES) >/dev/null
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 # ---------------------------------------------------------------- per cell
 gds      = $(B)/$(1)/layout/$(1).gds
@@ -39,7 +55,7 @@ $(B)/$(1)/lvs/lvs.ok: $(B)/$(1)/layout/$(1).gds $(B)/$(1)/netlist/$(1).spice ond
 	$$(PYTHON) -m ondivra.lvs $(1)
 $(B)/$(1)/extract/$(1).rc.spice: $(B)/$(1)/layout/$(1).gds ondivra/extract.py
 	$$(PYTHON) -m ondivra.extract $(1)
-$(B)/$(1)/funcsim/funcsim.ok: $(B)/$(1)/extract/$(1).rc.spice ondivra/funcsim.py
+$(B)/$(1)/funcsim/funcsim.ok: $(B)/$(1)/extract/$(1).rc.spice $(B)/lib/ondivra.v ondivra/funcsim.py
 	$$(PYTHON) -m ondivra.funcsim $(1)
 $(foreach k,$(CORNERS),
 $(B)/$(1)/char/$(k).json: $(B)/$(1)/extract/$(1).rc.spice ondivra/characterize.py
@@ -57,7 +73,11 @@ GDS      := $(foreach c,$(CELLS),$(call gds,$(c)))
 $(B)/array/drc/array.ok: $(GDS) ondivra/array.py ondivra/drc.py
 	$(PYTHON) -m ondivra.array
 
-cells: $(CELL_OKS) $(B)/array/drc/array.ok
+# no cell of ours equals a kit cell (diff, tap, poly, li1, met1; four orientations)
+$(B)/xor/xor.ok: $(GDS) ondivra/xor.py
+	$(PYTHON) -m ondivra.xor
+
+cells: $(CELL_OKS) $(B)/array/drc/array.ok $(B)/xor/xor.ok
 
 # ---------------------------------------------------------------- library views (regenerated)
 $(B)/lib/ondivra.tlef: ondivra/lef.py

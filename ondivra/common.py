@@ -7,8 +7,6 @@ import shutil
 import subprocess
 import sys
 
-import yaml
-
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.environ.get("ONDIVRA_BUILD", os.path.join(REPO, "build"))
 CELLS_DIR = os.path.join(REPO, "cells")
@@ -80,6 +78,7 @@ def tool(name):
 def spec():
     if not os.path.exists(SPEC_FILE):
         fail(f"sign-off spec missing: {SPEC_FILE}")
+    import yaml  # imported here so that the kit check runs before `make deps`
     with open(SPEC_FILE) as f:
         return yaml.safe_load(f)
 
@@ -142,8 +141,10 @@ def header(cmd_line, comment="#"):
 
 
 def cli(main):
-    """Wrap a module's main(): a SetupError prints one clear line and exits 2."""
+    """Wrap a module's main(): check the kit first; a SetupError prints one clear line and
+    exits 2."""
     try:
+        pdk()
         sys.exit(main(sys.argv[1:]) or 0)
     except SetupError as e:
         sys.stderr.write(f"error: {e}\n")

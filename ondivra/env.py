@@ -7,7 +7,7 @@ from ondivra import common
 TOOLS = ["magic", "netgen", "klayout", "xschem", "ngspice", "openroad", "sta", "yosys", "iverilog"]
 
 
-def check():
+def check(kit_only=False):
     root, name = common.pdk()
     for part in (("libs.tech", "combined", "sky130.lib.spice"),
                  ("libs.tech", "magic", "sky130A.magicrc"),
@@ -18,12 +18,13 @@ def check():
     for t in TOOLS:
         common.tool(t)
     common.flow_home()
-    common.spec()
+    if not kit_only:
+        common.spec()
     return root, name
 
 
 def main(argv):
-    root, name = check()
+    root, name = check(kit_only="--kit-only" in argv)
     print(f"ok: kit {name} in {root}, tools {' '.join(TOOLS)}")
 
 
