@@ -53,7 +53,7 @@ $(B)/$(1)/boundary/boundary.ok: $(B)/$(1)/layout/$(1).gds ondivra/boundary.py
 	$$(PYTHON) -m ondivra.boundary $(1)
 $(B)/$(1)/lvs/lvs.ok: $(B)/$(1)/layout/$(1).gds $(B)/$(1)/netlist/$(1).spice ondivra/lvs.py ondivra/extract.py
 	$$(PYTHON) -m ondivra.lvs $(1)
-$(B)/$(1)/extract/$(1).rc.spice: $(B)/$(1)/layout/$(1).gds ondivra/extract.py
+$(B)/$(1)/extract/$(1).rc.spice: $(B)/$(1)/layout/$(1).gds cells/$(1)/$(1).sch ondivra/netlist.py ondivra/extract.py
 	$$(PYTHON) -m ondivra.extract $(1)
 $(B)/$(1)/funcsim/funcsim.ok: $(B)/$(1)/extract/$(1).rc.spice $(B)/lib/ondivra.v ondivra/funcsim.py
 	$$(PYTHON) -m ondivra.funcsim $(1)
@@ -80,9 +80,9 @@ $(B)/xor/xor.ok: $(GDS) ondivra/xor.py
 cells: $(CELL_OKS) $(B)/array/drc/array.ok $(B)/xor/xor.ok
 
 # ---------------------------------------------------------------- library views (regenerated)
-$(B)/lib/ondivra.tlef: ondivra/lef.py
+$(B)/lib/ondivra.tlef: ondivra/lef.py docs/signoff.yaml $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
 	$(PYTHON) -m ondivra.lef tlef $@
-$(B)/lib/ondivra.lef: $(GDS) ondivra/lef.py
+$(B)/lib/ondivra.lef: $(GDS) ondivra/lef.py ondivra/layout.py $(wildcard cells/*/cell.yaml)
 	$(PYTHON) -m ondivra.lef lef $@
 $(B)/lib/ondivra__%.lib: $(CHAR) ondivra/liberty.py
 	$(PYTHON) -m ondivra.liberty $* $@

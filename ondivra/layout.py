@@ -83,10 +83,11 @@ class Cell:
     def nwell(self):
         self.rect("nwell", -NWELL_OVERHANG, NWELL_Y0, self.width + NWELL_OVERHANG, ROW_H)
 
-    def body_labels(self):
-        """VPB on the nwell, VNB on the substrate (pwell label purpose)."""
-        self.label("nwell.label", "VPB", self.width // 2, (NWELL_Y0 + ROW_H) // 2)
-        self.label("pwell.label", "VNB", self.width // 2, 400)
+    def body_labels(self, vpb=None, vnb=None):
+        """VPB on the nwell, VNB on the substrate (pwell label purpose); a tap cell puts
+        them on its taps, where the well ties are."""
+        self.label("nwell.label", "VPB", *(vpb or (self.width // 2, (NWELL_Y0 + ROW_H) // 2)))
+        self.label("pwell.label", "VNB", *(vnb or (self.width // 2, 400)))
 
     def implants(self):
         """Logic cells: nsdm below IMPLANT_Y, psdm above, each 0.19 um past the rail edge."""

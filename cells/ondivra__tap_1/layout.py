@@ -17,7 +17,9 @@ def build():
     c.rails()
     c.nwell()
     c.tap_implants()
-    c.body_labels()
+    xc = (TAP_X[0] + TAP_X[1]) // 2
+    yc = (PTAP_Y[0] + PTAP_Y[1]) // 2
+    c.body_labels(vpb=(xc, ROW_H - yc), vnb=(xc, yc))
     for mirror in (False, True):
         def y(v):
             return ROW_H - v if mirror else v

@@ -1,0 +1,309 @@
+"""Check each Liberty entry type of one cell against the independent bench.
+
+    python3 -m bench.check_lib <corner> [LIBERTY ...] [--netlist FILE] [--json OUT]
+
+With no LIBERTY, checks build/lib/ondivra__<corner>.lib and lib/ondivra__<corner>.lib.
+Exits 1 when any entry lies outside docs/signoff.yaml gates.independent_bench, 2 on bad input.
+
+What is checked (arc A -> Y of ondivra__inv_1), every figure converted from the Liberty's own
+units (time_unit, capacitive_load_unit, voltage_unit, leakage_power_unit; internal energy in
+capacitive_load_unit * voltage_unit^2, as STA tools read it):
+
+* the header's thresholds (50% delay, 20-80% slew, slew_derate 1.0): the bench measures so;
+* the edge of each table (cell_rise, cell_fall, rise_transition, fall_transition, rise_power,
+  fall_power): 7 x 7, variable_1 the input transition, variable_2 the output load, index_1 the
+  spec's slew index, index_2 the same loads in every table (and the stated loads if given);
+* cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power at the table
+  points POINTS, each against the bench's own measurement at that slew and load, where the
+  bench measures both output edges and matches each to its own table (output rising <-> rise);
+* pin A capacitance (and rise_/fall_capacitance if given);
+* leakage_power per `when` state and cell_leakage_power (the average of the two states);
+* timing_sense from the bench's DC transfer curve, related_pin A, the function of Y.
+"""
+import argparse
+import json
+import os
+import sys
+
+from bench import liberty_read as lr
+from bench import run_bench
+from ondivra import common
+
+CELL = run_bench.CELL
+# (slew index, load index) into the 7x7 tables: two corners of the table and one inside point,
+# chosen so that rise and fall differ by more than the tolerance at each (a swap cannot hide).
+POINTS = [(0, 0), (6, 6), (3, 4)]
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+VAR1 = ("input_net_transition", "input_transition_time")
+VAR2 = ("total_output_net_capacitance",)
+
+_TIME = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 1e-1, "1ns": 1.0}
+_VOLT = {"1v": 1.0, "1mv": 1e-3}
+_CAP = {"pf": 1.0, "ff": 1e-3}
+_POWER_NW = {"1mw": 1e6, "100uw": 1e5, "10uw": 1e4, "1uw": 1e3, "100nw": 100.0, "10nw": 10.0,
+             "1nw": 1.0, "100pw": 0.1, "10pw": 0.01, "1pw": 1e-3}
+
+
+def _unit(table, value, what, where):
+    key = (value or "").replace(" ", "").lower()
+    if key not in table:
+        common.fail(f"{where}: {what} '{value}' is not a unit the bench knows ({sorted(table)})")
+    return table[key]
+
+
+def units(lib, where):
+    """Scale factors from the library's units to ns, pF, V, pJ and nW."""
+    cap = lib.complex_attr("capacitive_load_unit")
+    if not cap or len(cap) != 2:
+        common.fail(f"{where}: capacitive_load_unit missing")
+    c = float(cap[0]) * _unit(_CAP, cap[1], "capacitive_load_unit", where)
+    t = _unit(_TIME, lib.attr("time_unit", "1ns"), "time_unit", where)
+    v = _unit(_VOLT, lib.attr("voltage_unit", "1V"), "voltage_unit", where)
+    p = _unit(_POWER_NW, lib.attr("leakage_power_unit"), "leakage_power_unit", where)
+    return {"ns": t, "pf": c, "v": v, "pj": c * v * v, "nw": p}
+
+
+def _template(lib, name, kind):
+    for g in lib.subgroups(kind):
+        if g.name == name:
+            return g
+    return None
+
+
+def read_cell(path, cell=CELL):
+    """The Liberty figures the bench checks, in ns, pF, pJ and nW, with each table's axes."""
+    lib = lr.parse_file(path, cell)
+    u = units(lib, path)
+    c = lib.subgroup("cell", cell, path)
+    pin_a = c.subgroup("pin", "A", path)
+    pin_y = c.subgroup("pin", "Y", path)
+    timing = [t for t in pin_y.subgroups("timing") if t.attr("related_pin") == "A"]
+    power = [p for p in pin_y.subgroups("internal_power") if p.attr("related_pin") == "A"]
+    if len(timing) != 1:
+        common.fail(f"{path}: expected one timing group A -> Y in {cell}, found {len(timing)}")
+    if len(power) != 1:
+        common.fail(f"{path}: expected one internal_power group A -> Y in {cell}, found {len(power)}")
+    tables = {}
+    for group, names, kind, scale in ((timing[0], TIMING_TABLES, "lu_table_template", u["ns"]),
+                                      (power[0], POWER_TABLES, "power_lut_template", u["pj"])):
+        for n in names:
+            t = group.subgroup(n, None, path)
+            i1, i2, rows = lr.table(t, f"{path}: {n}")
+            tmpl = _template(lib, t.name, kind) or _template(lib, t.name, "lu_table_template")
+            if tmpl is not None:
+                if i1 is None and tmpl.complex_attr("index_1"):
+                    i1 = lr.numbers(tmpl.complex_attr("index_1"), path)
+                if i2 is None and tmpl.complex_attr("index_2"):
+                    i2 = lr.numbers(tmpl.complex_attr("index_2"), path)
+            tables[n] = {
+                "template": t.name,
+                "variable_1": tmpl.attr("variable_1") if tmpl is not None else None,
+                "variable_2": tmpl.attr("variable_2") if tmpl is not None else None,
+                "index_1": [x * u["ns"] for x in i1] if i1 else None,
+                "index_2": [x * u["pf"] for x in i2] if i2 else None,
+                "values": [[x * scale for x in r] for r in rows],
+            }
+    leak = {}
+    for g in c.subgroups("leakage_power"):
+        leak[(g.attr("when") or "").replace(" ", "")] = float(g.attr("value")) * u["nw"]
+    cap = lambda name: (float(pin_a.attr(name)) * u["pf"]) if pin_a.attr(name) is not None else None
+    return {
+        "path": path, "units": u,
+        "thresholds": {k: lib.attr(k) for k in (
+            "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+            "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+            "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")},
+        "timing_sense": timing[0].attr("timing_sense"),
+        "timing_type": timing[0].attr("timing_type", "combinational"),
+        "function": pin_y.attr("function"),
+        "cap": cap("capacitance"), "rise_cap": cap("rise_capacitance"), "fall_cap": cap("fall_capacitance"),
+        "leakage": leak,
+        "cell_leakage": (float(c.attr("cell_leakage_power")) * u["nw"]
+                         if c.attr("cell_leakage_power") is not None else None),
+        "tables": tables,
+    }
+
+
+def bench_points(path, cell=CELL):
+    """(slew ns, load pF) at POINTS: slews from the spec's index, loads from the Liberty's index_2."""
+    lib = read_cell(path, cell)
+    slews = common.spec()["library"]["input_slew_index_ns"]
+    loads = lib["tables"]["cell_rise"]["index_2"]
+    if not loads or len(loads) != len(slews):
+        common.fail(f"{path}: cell_rise index_2 {loads} is not a {len(slews)}-point load index")
+    return [(slews[i], loads[j]) for i, j in POINTS], lib
+
+
+def _close_list(a, b, rel=1e-4, abs_=1e-9):
+    return a is not None and len(a) == len(b) and all(abs(x - y) <= max(rel * abs(y), abs_) for x, y in zip(a, b))
+
+
+def _at(table, i, j):
+    try:
+        return table["values"][i][j]
+    except IndexError:
+        return None
+
+
+def _ok(v, ref, allowed):
+    return v is not None and abs(v - ref) <= allowed
+
+
+def check(lib, meas, stated_loads=None):
+    """Rows (entry, where, liberty, bench, allowed, ok) for one parsed Liberty against the bench."""
+    spec = common.spec()
+    tol = spec["gates"]["independent_bench"]
+    slews = spec["library"]["input_slew_index_ns"]
+    size = spec["library"]["table_size"]
+    rows = []
+
+    def row(entry, where, libv, benchv, allowed, ok):
+        rows.append({"entry": entry, "where": where, "liberty": libv, "bench": benchv,
+                     "allowed": allowed, "ok": bool(ok)})
+
+    # header thresholds: the bench measures 50% delay and 20-80% slew with derate 1
+    th = spec["library"]["thresholds_pct"]
+    want = {"input_threshold_pct_rise": th["input_rise"], "input_threshold_pct_fall": th["input_fall"],
+            "output_threshold_pct_rise": th["output_rise"], "output_threshold_pct_fall": th["output_fall"],
+            "slew_lower_threshold_pct_rise": th["slew_lower"], "slew_lower_threshold_pct_fall": th["slew_lower"],
+            "slew_upper_threshold_pct_rise": th["slew_upper"], "slew_upper_threshold_pct_fall": th["slew_upper"],
+            "slew_derate_from_library": spec["library"]["slew_derate_from_library"]}
+    for k, w in want.items():
+        v = lib["thresholds"].get(k)
+        row("header", k, v, w, "equal", v is not None and abs(float(v) - float(w)) < 1e-9)
+
+    # the edge of each table
+    loads0 = lib["tables"]["cell_rise"]["index_2"]
+    for name, t in lib["tables"].items():
+        shape = [len(t["values"])] + sorted({len(r) for r in t["values"]})
+        row("table edge", f"{name} size", shape, size, "equal", shape == list(size))
+        if t["variable_1"] is not None:
+            row("table edge", f"{name} variable_1", t["variable_1"], VAR1[0], "input transition",
+                t["variable_1"] in VAR1)
+            row("table edge", f"{name} variable_2", t["variable_2"], VAR2[0], "output load",
+                t["variable_2"] in VAR2)
+        row("table edge", f"{name} index_1 (ns)", t["index_1"], slews, "rel 1e-4",
+            _close_list(t["index_1"], slews))
+        row("table edge", f"{name} index_2 (pF)", t["index_2"], loads0, "same in every table",
+            _close_list(t["index_2"], loads0))
+        if stated_loads is not None:
+            row("table edge", f"{name} index_2 vs stated loads (pF)", t["index_2"], stated_loads,
+                "rel 1e-4", _close_list(t["index_2"], stated_loads))
+
+    # table values at the bench's points (measured at the spec's slew and this Liberty's load)
+    by_point = {(round(p["slew_ns"], 9), round(p["load_pf"], 9)): p for p in meas["points"]}
+    for i, j in POINTS:
+        key = (round(slews[i], 9), round(loads0[j], 9))
+        p = by_point.get(key)
+        if p is None:
+            common.fail(f"{lib['path']}: the bench has no measurement at slew {slews[i]} ns, "
+                        f"load {loads0[j]} pF (run it at this Liberty's points)")
+        where = f"[{i}][{j}] slew {slews[i]:.4g} ns load {loads0[j]:.4g} pF"
+        for name in TIMING_TABLES:
+            kind = "delay" if name.startswith("cell_") else "transition"
+            v = _at(lib["tables"][name], i, j)
+            allowed = max(tol[kind]["rel"] * abs(p[name]), tol[kind]["abs_ns"])
+            row(name, where, v, p[name], allowed, _ok(v, p[name], allowed))
+        for name in POWER_TABLES:
+            v = _at(lib["tables"][name], i, j)
+            event = abs(p[name]) + p["half_cv2_pj"]
+            allowed = tol["internal_power"]["rel_of_event_energy"] * event
+            row(name, where, v, p[name], allowed, _ok(v, p[name], allowed))
+
+    # pin capacitance
+    ct = tol["capacitance"]
+    for name, key, benchv in (("capacitance", "cap", meas["c_in_pf"]),
+                              ("rise_capacitance", "rise_cap", meas["c_in_rise_pf"]),
+                              ("fall_capacitance", "fall_cap", meas["c_in_fall_pf"])):
+        v = lib[key]
+        if v is None and name != "capacitance":
+            continue
+        allowed = max(ct["rel"] * abs(benchv), ct["abs_pf"])
+        row(name, "pin A (pF)", v, benchv, allowed, _ok(v, benchv, allowed))
+
+    # leakage
+    lt = tol["leakage"]
+    states = {"!A": meas["dc"]["leakage_nw"]["!A"], "A": meas["dc"]["leakage_nw"]["A"]}
+    aliases = {"!A": ("!A", "A'", "(!A)"), "A": ("A", "(A)")}
+    for st, benchv in states.items():
+        found = [v for w, v in lib["leakage"].items() if w in aliases[st]]
+        v = found[0] if len(found) == 1 else None
+        allowed = max(lt["rel"] * abs(benchv), lt["abs_nw"])
+        row("leakage_power", f"when {st} (nW)", v, benchv, allowed, _ok(v, benchv, allowed))
+    benchv = meas["dc"]["leakage_avg_nw"]
+    v = lib["cell_leakage"]
+    allowed = max(lt["rel"] * abs(benchv), lt["abs_nw"])
+    row("cell_leakage_power", "average of the states (nW)", v, benchv, allowed, _ok(v, benchv, allowed))
+
+    # timing sense, type and function
+    row("timing_sense", "A -> Y", lib["timing_sense"], meas["dc"]["timing_sense"], "equal",
+        lib["timing_sense"] == meas["dc"]["timing_sense"])
+    row("timing_type", "A -> Y", lib["timing_type"], "combinational", "equal",
+        lib["timing_type"] == "combinational")
+    f = (lib["function"] or "").replace(" ", "").replace('"', "")
+    want_f = {(1, 0): ("!A", "(!A)", "A'"), (0, 1): ("A", "(A)")}.get(
+        (meas["dc"]["function_y_at_a0"], meas["dc"]["function_y_at_a1"]), ())
+    row("function", "pin Y", f, want_f[0] if want_f else "?", "equal", f in want_f)
+    return rows
+
+
+def failures(rows):
+    return [r for r in rows if not r["ok"]]
+
+
+def _fmt(x):
+    if isinstance(x, float):
+        return f"{x:.5g}"
+    if isinstance(x, list):
+        return "[" + ", ".join(_fmt(y) for y in x) + "]"
+    return str(x)
+
+
+def report(rows):
+    lines = []
+    for r in rows:
+        lines.append(f"{'ok  ' if r['ok'] else 'FAIL'} {r['entry']:<20} {r['where']:<48} "
+                     f"liberty {_fmt(r['liberty'])}  bench {_fmt(r['bench'])}  allowed {_fmt(r['allowed'])}")
+    return "\n".join(lines)
+
+
+def check_file(path, corner, netlist=None, meas_cache=None, stated_loads=None):
+    """Parse a Liberty, run (or reuse) the bench at its points, return (rows, meas)."""
+    points, lib = bench_points(path)
+    key = (corner, tuple(points), netlist)
+    meas = meas_cache.get(key) if meas_cache is not None else None
+    if meas is None:
+        meas = run_bench.measure(corner, points, netlist)
+        if meas_cache is not None:
+            meas_cache[key] = meas
+    return check(lib, meas, stated_loads), meas
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(prog="python3 -m bench.check_lib")
+    ap.add_argument("corner")
+    ap.add_argument("libs", nargs="*")
+    ap.add_argument("--netlist")
+    ap.add_argument("--json")
+    a = ap.parse_args(argv)
+    common.corner(a.corner)
+    libs = a.libs or [os.path.join(common.BUILD, "lib", f"ondivra__{a.corner}.lib"),
+                      os.path.join(common.LIB_DIR, f"ondivra__{a.corner}.lib")]
+    cache, bad, out = {}, 0, {}
+    for path in libs:
+        rows, meas = check_file(path, a.corner, a.netlist, cache)
+        print(f"== {path} ({a.corner}, netlist {meas['netlist']})")
+        print(report(rows))
+        n = len(failures(rows))
+        print(f"== {len(rows) - n} ok, {n} failed")
+        bad += n
+        out[path] = {"rows": rows, "bench": meas}
+    if a.json:
+        with open(a.json, "w") as f:
+            json.dump(out, f, indent=1)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    common.cli(main)

@@ -1,0 +1,77 @@
+"""Place and route the test block with OpenROAD-flow-scripts on the run-time platform.
+
+Writes build/block/config.mk from flow/config.mk.in and runs the flow once, to the end
+(the default `make` target: with SYNTH_NETLIST_FILES every `make <stage>` would re-run
+the stages before it).  Results: build/block/orfs/{results,logs,reports}/ondivra/<design>/base/.
+
+Run: python -m ondivra.block_flow PLATFORM_DIR NETLIST.v
+"""
+import os
+import re
+import shutil
+import sys
+import time
+
+from ondivra import block_paths, common
+
+# results the rest of the sign-off reads
+RESULTS = ["6_final.odb", "6_final.def", "6_final.v", "6_final_pwr.v", "6_final.gds",
+           "6_final.sdc", "1_synth.sdc"]
+
+
+def config_text(platform, netlist, facts, num_cores):
+    with open(common.need_file(block_paths.CONFIG_TEMPLATE, "flow config template")) as f:
+        text = f.read()
+    values = {
+        "PLATFORM_DIR": platform,
+        "DESIGN_NAME": facts["design"],
+        "NETLIST": os.path.abspath(netlist),
+        "SDC": block_paths.SDC,
+        "DIE_AREA": " ".join(f"{v:g}" for v in facts["die_area"]),
+        "CORE_AREA": " ".join(f"{v:g}" for v in facts["core_area"]),
+        "PLACE_DENSITY": f"{facts['place_density']:g}",
+        "FLOW_DIR": block_paths.FLOW_DIR,
+        "NUM_CORES": str(num_cores),
+    }
+    for k, v in values.items():
+        text = text.replace(f"@{k}@", v)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        common.fail(f"{block_paths.CONFIG_TEMPLATE}: unfilled fields {left}")
+    return common.header("python -m ondivra.block_flow") + text
+
+
+def run(platform, netlist):
+    facts = block_paths.facts()
+    fh = common.flow_home()
+    common.tool("openroad")
+    common.tool("yosys")
+    common.tool("klayout")
+    bdir = block_paths.block_dir()
+    work = block_paths.orfs_dir()
+    if os.path.isdir(work):          # a fresh run every time: no stale stage is reused
+        shutil.rmtree(work)
+    os.makedirs(work)
+    cfg = os.path.join(bdir, "config.mk")
+    with open(cfg, "w") as f:
+        f.write(config_text(platform, netlist, facts, block_paths.num_cores()))
+    log = os.path.join(bdir, "flow.log")
+    t0 = time.time()
+    common.run(["make", "-C", fh, f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}"],
+               log=log, env={"TMPDIR": "/tmp"})
+    dt = time.time() - t0
+    res = block_paths.results_dir(facts["design"])
+    for r in RESULTS:
+        common.need_file(os.path.join(res, r), f"flow result {r} (log {log})")
+    return res, dt
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: python -m ondivra.block_flow PLATFORM_DIR NETLIST.v")
+    res, dt = run(argv[0], argv[1])
+    print(f"flow done in {dt:.0f} s: {res}")
+
+
+if __name__ == "__main__":
+    common.cli(main)

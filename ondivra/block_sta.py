@@ -1,0 +1,160 @@
+"""Sign-off STA of the routed block at every corner-RC pair of docs/signoff.yaml.
+
+For each pair: OpenRCX (openroad) with the kit's
+$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre writes a SPEF;
+OpenSTA (sta) reads the corner's Liberty, the routed netlist, that SPEF and the block's
+SDC (flow/spine.sdc: clock, I/O, derates, limits; max_capacitance stays the Liberty's),
+writes the constraints back as it applied them (write_sdc) and counts setup, hold,
+max_slew, max_capacitance and max_fanout violations.  Pass only on zero of each.
+
+The clock-period edge (a damaged copy of the SDC): the period the worst path needs is
+period - worst setup slack at the worst pair; 1 ps under it must fail, 1 ps over it pass.
+
+Run: python -m ondivra.block_sta ODB NETLIST.v DESIGN [--views DIR]
+"""
+import argparse
+import json
+import os
+import re
+import time
+
+from ondivra import block_paths, common
+
+RCX_TCL = os.path.join(block_paths.FLOW_DIR, "rcx.tcl")
+STA_TCL = os.path.join(block_paths.FLOW_DIR, "signoff_sta.tcl")
+COUNTS = ["SETUP_VIOLATIONS", "HOLD_VIOLATIONS", "MAX_SLEW_VIOLATIONS", "MAX_CAP_VIOLATIONS",
+          "MAX_FANOUT_VIOLATIONS", "ENDPOINTS"]
+
+
+def rules_file(rc):
+    return common.pdk_path("libs.tech", "openlane", f"rules.openrcx.sky130A.{rc}.calibre")
+
+
+def rcx(odb, rc, rundir):
+    """OpenRCX with the kit's rules for RC corner `rc`; returns the SPEF path."""
+    os.makedirs(rundir, exist_ok=True)
+    spef = os.path.join(rundir, f"{rc}.spef")
+    if os.path.exists(spef):
+        os.remove(spef)
+    log = os.path.join(rundir, f"rcx_{rc}.log")
+    out = common.run([common.tool("openroad"), "-no_splash", "-exit", "-threads", "1", RCX_TCL],
+                     cwd=rundir, log=log,
+                     env={"ONDIVRA_ODB": os.path.abspath(common.need_file(odb, "routed design")),
+                          "ONDIVRA_RCX_RULES": rules_file(rc), "ONDIVRA_SPEF_OUT": spef})
+    m = re.search(r"Extract (\d+) nets", out)
+    if "ONDIVRA_RCX_DONE" not in out or not m or int(m.group(1)) == 0 or not os.path.exists(spef):
+        common.fail(f"OpenRCX ({rc}) wrote no parasitics for {odb} (log {log})")
+    return spef
+
+
+def sta(lib, netlist, design, spef, sdc, rundir, tag):
+    """One OpenSTA run.  Returns the parsed results (slacks in ns, violation counts)."""
+    os.makedirs(rundir, exist_ok=True)
+    log = os.path.join(rundir, f"sta_{tag}.log")
+    sdc_out = os.path.join(rundir, f"sta_{tag}.applied.sdc")
+    if os.path.exists(sdc_out):
+        os.remove(sdc_out)
+    out = common.run([common.tool("sta"), "-no_splash", "-exit", STA_TCL], cwd=rundir, log=log,
+                     env={"ONDIVRA_LIB": os.path.abspath(common.need_file(lib, "Liberty")),
+                          "ONDIVRA_NETLIST": os.path.abspath(common.need_file(netlist, "netlist")),
+                          "ONDIVRA_DESIGN": design,
+                          "ONDIVRA_SPEF": os.path.abspath(common.need_file(spef, "SPEF")),
+                          "ONDIVRA_SDC": os.path.abspath(common.need_file(sdc, "SDC")),
+                          "ONDIVRA_SDC_OUT": sdc_out})
+    if "ONDIVRA_DONE" not in out:
+        common.fail(f"sta did not finish (log {log})")
+    bad = [ln for ln in out.splitlines() if re.match(r"\s*(Error|Warning)\b", ln)]
+    if bad:
+        common.fail(f"sta reported {bad[:3]} (log {log})")
+    m = re.search(r"Found (\d+) unannotated drivers", out)
+    if not m or int(m.group(1)) != 0:
+        common.fail(f"SPEF {spef} does not annotate every driver (log {log})")
+    r = {"log": log, "applied_sdc": sdc_out, "liberty": os.path.abspath(lib),
+         "spef": os.path.abspath(spef), "sdc": os.path.abspath(sdc)}
+    for key in ("SETUP_WNS", "HOLD_WNS"):
+        m = re.search(rf"^ONDIVRA_{key} (\S+)$", out, re.M)
+        if not m:
+            common.fail(f"sta printed no {key} (log {log})")
+        r[key.lower()] = float(m.group(1))
+    for key in COUNTS:
+        m = re.search(rf"^ONDIVRA_{key} (\d+)$", out, re.M)
+        if not m:
+            common.fail(f"sta printed no {key} (log {log})")
+        r[key.lower()] = int(m.group(1))
+    if r["endpoints"] == 0:
+        common.fail(f"sta found no timing endpoint (log {log})")
+    r["violations"] = sum(r[k.lower()] for k in COUNTS if k != "ENDPOINTS")
+    r["ok"] = r["violations"] == 0
+    return r
+
+
+def signoff(odb, netlist, design, libs, rundir, sdc=None):
+    """Every corner-RC pair of the spec.  Returns {corner: result}."""
+    sdc = sdc or block_paths.SDC
+    res = {}
+    for c in common.corners():
+        t0 = time.time()
+        d = os.path.join(rundir, c["name"])
+        spef = rcx(odb, c["rc"], d)
+        t1 = time.time()
+        r = sta(libs[f"ondivra__{c['name']}.lib"], netlist, design, spef, sdc, d, "signoff")
+        r.update({"corner": c["name"], "rc": c["rc"], "rules": rules_file(c["rc"]),
+                  "rcx_seconds": round(t1 - t0, 2), "sta_seconds": round(time.time() - t1, 2)})
+        res[c["name"]] = r
+    return res
+
+
+def sdc_period(sdc_text):
+    m = re.findall(r"create_clock\b[^\n]*-period\s+([\d.]+)", sdc_text)
+    if len(m) != 1:
+        common.fail(f"SDC must have exactly one create_clock -period (found {len(m)})")
+    return float(m[0])
+
+
+def sdc_with_period(sdc, period, out):
+    """A damaged copy of the SDC with the clock period replaced."""
+    text = open(common.need_file(sdc, "SDC")).read()
+    sdc_period(text)
+    new = re.sub(r"(create_clock\b[^\n]*-period\s+)[\d.]+", rf"\g<1>{period:.6f}", text)
+    with open(out, "w") as f:
+        f.write(new)
+    return out
+
+
+def period_edge(results, netlist, design, rundir, sdc=None, step=0.001):
+    """At the worst pair: the period its worst path needs, then STA at needed -/+ `step`
+    (1 ps).  Returns dict(needed, under=result, over=result)."""
+    sdc = sdc or block_paths.SDC
+    worst = min(results.values(), key=lambda r: r["setup_wns"])
+    period = sdc_period(open(sdc).read())
+    needed = round(period - worst["setup_wns"], 6)
+    d = os.path.join(rundir, "period_edge")
+    os.makedirs(d, exist_ok=True)
+    out = {"corner": worst["corner"], "rc": worst["rc"], "period_ns": period,
+           "worst_setup_slack_ns": worst["setup_wns"], "needed_period_ns": needed, "step_ns": step}
+    for tag, p in (("under", needed - step), ("over", needed + step)):
+        s = sdc_with_period(sdc, p, os.path.join(d, f"period_{tag}.sdc"))
+        out[tag] = sta(worst["liberty"], netlist, design, worst["spef"], s, d, tag)
+        out[tag]["period_ns"] = round(p, 6)
+    return out
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(prog="python -m ondivra.block_sta")
+    ap.add_argument("odb")
+    ap.add_argument("netlist")
+    ap.add_argument("design")
+    ap.add_argument("--views")
+    a = ap.parse_args(argv)
+    views = block_paths.views(a.views)
+    rundir = os.path.join(block_paths.block_dir(), "signoff")
+    res = signoff(a.odb, a.netlist, a.design, views, rundir)
+    for c, r in res.items():
+        print(f"{c}/{r['rc']}: setup {r['setup_wns']:+.4f} ns, hold {r['hold_wns']:+.4f} ns, "
+              f"violations {r['violations']}")
+    print(json.dumps(period_edge(res, a.netlist, a.design, rundir),
+                     indent=1, default=str)[:2000])
+
+
+if __name__ == "__main__":
+    common.cli(main)

@@ -1,0 +1,203 @@
+"""Extraction: the pin-shape clip, the R+C netlists built by `make .../extract/<cell>.rc.spice`
+(ports in the schematic's order, real R and C, kit device names, ngspice solves them), the
+LVS extraction of a hierarchical GDS, and clear errors on bad input."""
+import os
+import re
+
+import klayout.db as db
+import pytest
+
+from ondivra import common, extract, netlist
+
+INV, TAP, FILL = "ondivra__inv_1", "ondivra__tap_1", "ondivra__fill_1"
+CELLS = (INV, TAP, FILL)
+
+
+def rc_path(cell):
+    p = os.path.join(common.BUILD, cell, "extract", f"{cell}.rc.spice")
+    assert os.path.exists(p), f"{p} missing: run make first"
+    return p
+
+
+def elements(path, cell):
+    body, inside = [], False
+    for ln in extract._joined(path):
+        tok = ln.split()
+        if tok and tok[0] == ".subckt" and tok[1] == cell:
+            inside = True
+        elif tok and tok[0] == ".ends":
+            inside = False
+        elif inside and tok and tok[0][0].isalpha():
+            body.append(tok)
+    return body
+
+
+# ------------------------------------------------------------------ the clip
+def region(ly, cell, ld):
+    return db.Region(cell.shapes(ly.layer(*ld)))
+
+
+def same(a, b):
+    return (a ^ b).is_empty()
+
+
+def test_prepare_clips_pin_shapes_and_adds_well_pins(tmp_path):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("t")
+    child = ly.create_cell("c")
+    child.shapes(ly.layer(68, 20)).insert(db.Box(0, 1000, 500, 1200))
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans(0, 0)))
+    top.shapes(ly.layer(67, 20)).insert(db.Box(0, 0, 1000, 200))
+    top.shapes(ly.layer(67, 16)).insert(db.Box(0, 0, 2000, 200))        # half off the li1
+    top.shapes(ly.layer(67, 5)).insert(db.Text("A", db.Trans(100, 100)))
+    top.shapes(ly.layer(67, 16)).insert(db.Text("B", db.Trans(1500, 100)))
+    top.shapes(ly.layer(68, 16)).insert(db.Box(0, 1000, 900, 1200))      # met1 drawn in child
+    top.shapes(ly.layer(64, 20)).insert(db.Box(0, 2000, 1000, 3000))     # nwell
+    top.shapes(ly.layer(122, 16)).insert(db.Box(0, 1800, 1000, 2200))   # half in the nwell
+    top.shapes(ly.layer(64, 5)).insert(db.Text("VPB", db.Trans(500, 2500)))
+    top.shapes(ly.layer(64, 5)).insert(db.Text("OFF", db.Trans(500, 500)))   # not on nwell
+    top.shapes(ly.layer(64, 59)).insert(db.Text("VNB", db.Trans(500, 400)))
+    src, out = str(tmp_path / "in.gds"), str(tmp_path / "out.gds")
+    ly.write(src)
+    stats = extract.prepare_gds(src, "t", out)
+    assert stats["well_label_pins"] == 3
+
+    r = db.Layout()
+    r.read(out)
+    t = r.cell("t")
+    assert same(region(r, t, (67, 16)), db.Region(db.Box(0, 0, 1000, 200)))
+    assert same(region(r, t, (68, 16)), db.Region(db.Box(0, 1000, 500, 1200)))  # child's met1
+    texts = [s.text.string for s in t.shapes(r.layer(67, 16)).each(db.Shapes.STexts)]
+    assert texts == ["B"]
+    assert [s.text.string for s in t.shapes(r.layer(67, 5)).each(db.Shapes.STexts)] == ["A"]
+    # the nwell label gets a 0.17 x 0.17 pin inside the nwell; the one off the nwell gets none
+    assert same(region(r, t, (64, 16)), db.Region(db.Box(415, 2415, 585, 2585)))
+    # 122/16 keeps only what lies outside the nwell (plus the VNB label's box)
+    sub = region(r, t, (122, 16))
+    assert (sub & db.Region(db.Box(0, 2000, 1000, 3000))).is_empty()
+    assert sub.area() == (db.Region(db.Box(0, 1800, 1000, 2000))
+                          + db.Region(db.Box(415, 315, 585, 485))).area()
+
+
+def test_prepare_without_clip_keeps_pins(tmp_path):
+    ly = db.Layout()
+    top = ly.create_cell("t")
+    top.shapes(ly.layer(67, 16)).insert(db.Box(0, 0, 2000, 200))
+    src, out = str(tmp_path / "in.gds"), str(tmp_path / "out.gds")
+    ly.write(src)
+    extract.prepare_gds(src, "t", out, clip_pins=False)
+    r = db.Layout()
+    r.read(out)
+    assert region(r, r.cell("t"), (67, 16)).area() == 2000 * 200
+
+
+def test_prepare_errors_name_the_file(tmp_path):
+    missing = str(tmp_path / "none.gds")
+    with pytest.raises(common.SetupError, match=re.escape(missing)):
+        extract.prepare_gds(missing, "t", str(tmp_path / "o.gds"))
+    bad = tmp_path / "bad.gds"
+    bad.write_text("not a gds")
+    with pytest.raises(common.SetupError, match=re.escape(str(bad))):
+        extract.prepare_gds(str(bad), "t", str(tmp_path / "o.gds"))
+    with pytest.raises(common.SetupError, match="no cell named nosuch"):
+        extract.extract_lvs(common.gds_path(INV), "nosuch", str(tmp_path / "x"))
+
+
+def test_port_aliases(tmp_path):
+    ext = tmp_path / "a.ext"
+    ext.write_text('port "VPWR" 2 0 0 1 1 m1\nport "VPB" 3 0 0 1 1 nw\nport "A" 1 0 0 1 1 li\n'
+                   'node "VPWR" 1 2 0 0 m1\nequiv "VPWR" "VPB"\nnode "A" 1 2 0 0 li\n')
+    assert extract.port_aliases(str(ext)) == ["VPB"]
+
+
+# ------------------------------------------------------------------ the R+C netlists
+@pytest.mark.parametrize("cell", CELLS)
+def test_rc_ports_in_schematic_order(cell):
+    p = rc_path(cell)
+    assert open(p).readline().startswith(f"* Generated by `python3 -m ondivra.extract {cell}`")
+    sch = os.path.join(common.BUILD, cell, "netlist", f"{cell}.spice")
+    assert extract.parse_ports(p, cell) == netlist.parse_subckt(sch, cell)[0]
+
+
+def test_rc_inv_has_devices_r_and_c():
+    el = elements(rc_path(INV), INV)
+    fets = [t for t in el if t[0].startswith("X")]
+    assert sorted(t[5] for t in fets) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+    props = {t[5]: dict(kv.split("=") for kv in t[6:]) for t in fets}
+    assert props["sky130_fd_pr__nfet_01v8"]["w"] == "0.74"
+    assert props["sky130_fd_pr__pfet_01v8"]["w"] == "1.12"
+    assert all(p["l"] == "0.15" for p in props.values())
+    res = [float(t[3]) for t in el if t[0].startswith("R")]
+    caps = [float(t[3].rstrip("f")) for t in el if t[0].startswith("C")]
+    assert len(res) >= 6 and all(v > 0 for v in res)       # networks of A, Y, VPWR, VGND, ...
+    assert len(caps) >= 6 and all(v > 0 for v in caps)
+    # the gate and drain networks reach the device terminals through resistors
+    assert any(t[1:3] == ["A", "A.n0"] or t[1:3] == ["A.n0", "A"] for t in el)
+
+
+def test_rc_tap_ties_are_resistors():
+    el = elements(rc_path(TAP), TAP)
+    ties = {frozenset(t[1:3]): float(t[3]) for t in el if t[0].startswith("R")}
+    assert ties.get(frozenset({"VPB", "VPWR"}), 0) > 0
+    assert ties.get(frozenset({"VNB", "VGND"}), 0) > 0
+    assert not [t for t in el if t[0].startswith("X")]
+
+
+def test_rc_fill_has_no_device_and_no_resistor():
+    el = elements(rc_path(FILL), FILL)
+    assert el and all(t[0].startswith("C") for t in el)
+
+
+def test_rc_inv_simulates(tmp_path):
+    """ngspice solves a DC operating point (tt) on the built netlist: A = 0 gives Y at VPWR."""
+    ports = extract.parse_ports(rc_path(INV), INV)
+    _, facts = netlist.cell_pins(INV)
+    v = extract.dc_op_check(rc_path(INV), INV, ports, facts, str(tmp_path))
+    assert v["Y"] > 1.79 and v["A"] == 0
+
+
+def test_dc_check_fails_on_a_broken_netlist(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(open(rc_path(INV)).read().replace("sky130_fd_pr__nfet_01v8",
+                                                     "sky130_fd_pr__nosuch_fet"))
+    ports = extract.parse_ports(str(bad), INV)
+    _, facts = netlist.cell_pins(INV)
+    with pytest.raises(common.SetupError, match="no DC operating point"):
+        extract.dc_op_check(str(bad), INV, ports, facts, str(tmp_path))
+
+
+def test_rc_missing_gds_named(tmp_path):
+    missing = str(tmp_path / "none.gds")
+    with pytest.raises(common.SetupError, match=re.escape(missing)):
+        extract.extract_rc(missing, INV, str(tmp_path / "x"))
+
+
+def test_reorder_refuses_other_ports(tmp_path):
+    with pytest.raises(common.SetupError, match="differ from the schematic"):
+        extract.reorder_ports(rc_path(INV), INV, ["A", "Y", "VPWR", "VGND"],
+                              str(tmp_path / "o.spice"), "")
+
+
+# ------------------------------------------------------------------ any GDS, any top
+def test_extract_lvs_hierarchical_gds(tmp_path):
+    """Two inv_1 placed in a parent cell: the LVS extraction keeps the hierarchy and the
+    parent's ports."""
+    ly = db.Layout()
+    ly.read(common.gds_path(INV))
+    inv = ly.cell(INV)
+    top = ly.create_cell("pair")
+    top.insert(db.CellInstArray(inv.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(inv.cell_index(), db.Trans(960, 0)))
+    li, pin, lab = ly.layer(67, 20), ly.layer(67, 16), ly.layer(67, 5)
+    top.shapes(li).insert(db.Box(1045, 1560, 1375, 1760))      # over the second A pin
+    top.shapes(pin).insert(db.Box(1045, 1560, 1375, 1760))
+    top.shapes(lab).insert(db.Text("IN2", db.Trans(1210, 1660)))
+    gds = str(tmp_path / "pair.gds")
+    ly.write(gds)
+    out = extract.extract_lvs(gds, "pair", str(tmp_path / "x"))
+    text = "\n".join(extract._joined(out))
+    assert re.search(r"^\.subckt pair .*IN2", text, re.M)
+    assert len(re.findall(rf"^X\S* .* {INV}$", text, re.M)) == 2
+    assert re.search(rf"^\.subckt {INV} ", text, re.M)
+    assert re.search(rf"^X\S* IN2 .* {INV}$", text, re.M)     # IN2 is one inverter's A
