@@ -104,7 +104,12 @@ reports: $(foreach c,$(CELLS),$(B)/reports/$(c).md)
 
 # ---------------------------------------------------------------- the routed block
 block: $(B)/block/signoff.ok
-$(B)/block/signoff.ok: $(VIEWS) $(GDS) $(wildcard flow/*)
+# inputs: the views (committed lib/ files where they exist, else build/lib/), every cell's
+# GDS, the cells' schematic netlists (LVS reference), the flow files, the block modules
+$(B)/block/signoff.ok: $(VIEWS) $(GDS) $(wildcard lib/ondivra*) \
+        $(foreach c,$(CELLS),$(B)/$(c)/netlist/$(c).spice) \
+        $(wildcard flow/* flow/hooks/*) $(wildcard ondivra/block*.py) \
+        ondivra/drc.py ondivra/extract.py ondivra/lvs.py
 	$(PYTHON) -m ondivra.block
 
 # ---------------------------------------------------------------- tests

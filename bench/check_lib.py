@@ -12,7 +12,8 @@ capacitive_load_unit * voltage_unit^2, as STA tools read it):
 * the header's thresholds (50% delay, 20-80% slew, slew_derate 1.0): the bench measures so;
 * the edge of each table (cell_rise, cell_fall, rise_transition, fall_transition, rise_power,
   fall_power): 7 x 7, variable_1 the input transition, variable_2 the output load, index_1 the
-  spec's slew index, index_2 the same loads in every table (and the stated loads if given);
+  spec's slew index, index_2 the same loads in every table (and the stated loads if given),
+  and Y's max_capacitance inside the load range;
 * cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power at the table
   points POINTS, each against the bench's own measurement at that slew and load, where the
   bench measures both output edges and matches each to its own table (output rising <-> rise);
@@ -117,6 +118,8 @@ def read_cell(path, cell=CELL):
         "timing_sense": timing[0].attr("timing_sense"),
         "timing_type": timing[0].attr("timing_type", "combinational"),
         "function": pin_y.attr("function"),
+        "max_capacitance": (float(pin_y.attr("max_capacitance")) * u["pf"]
+                            if pin_y.attr("max_capacitance") is not None else None),
         "cap": cap("capacitance"), "rise_cap": cap("rise_capacitance"), "fall_cap": cap("fall_capacitance"),
         "leakage": leak,
         "cell_leakage": (float(c.attr("cell_leakage_power")) * u["nw"]
@@ -190,6 +193,11 @@ def check(lib, meas, stated_loads=None):
         if stated_loads is not None:
             row("table edge", f"{name} index_2 vs stated loads (pF)", t["index_2"], stated_loads,
                 "rel 1e-4", _close_list(t["index_2"], stated_loads))
+
+    # the output's load limit lies inside the tables (STA never extrapolates below it)
+    mc = lib.get("max_capacitance")
+    row("table edge", "max_capacitance of Y within index_2 (pF)", mc, loads0[-1] if loads0 else None,
+        "<= last load", mc is not None and loads0 is not None and 0 < mc <= loads0[-1] * (1 + 1e-6))
 
     # table values at the bench's points (measured at the spec's slew and this Liberty's load)
     by_point = {(round(p["slew_ns"], 9), round(p["load_pf"], 9)): p for p in meas["points"]}

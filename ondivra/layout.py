@@ -34,7 +34,7 @@ TAP_IMPLANT_TOP = 1230      # tap cell: psdm y in [190, 1230], nsdm y in [2100, 
 NPC_BAND = (1470, 1840)     # full-width npc band in cells with a poly contact
 TRACK_X0, TRACK_PX = 240, 480     # li1 / met2 vertical tracks: x = 240 + 480k
 TRACK_Y0, TRACK_PY = 185, 370     # met1 horizontal tracks: y = 185 + 370k
-EDGE_KEEP = 85              # non-rail li1/met1 stays this far inside the outline
+EDGE_KEEP = 85              # non-rail li1 stays this far inside the outline (other layers: boundary.KEEP)
 CONTACT = 170
 
 

@@ -266,6 +266,10 @@ def test_hand_case_edges_fail():
     # stated loads: index_2 must equal them when given
     rows = check_lib.check(lib, meas, stated_loads=[x * 1.02 for x in lib["tables"]["cell_rise"]["index_2"]])
     assert any("stated loads" in r["where"] for r in check_lib.failures(rows))
+    # Y's max_capacitance past the last load of the tables
+    d = copy.deepcopy(lib)
+    d["max_capacitance"] = lib["tables"]["cell_rise"]["index_2"][-1] * 1.01
+    assert failed_entries(check_lib.check(d, meas)) == {"table edge"}
     # a delay threshold other than 50%
     d = copy.deepcopy(lib)
     d["thresholds"]["output_threshold_pct_rise"] = "40"
@@ -374,14 +378,15 @@ def test_damaged_timing_sense_flipped_fails(tmp_path, corner, bench_cache):
 
 
 def test_bench_sees_a_damaged_netlist(tmp_path, bench_cache):
-    """The nfet width halved in a copy of the extracted netlist: the bench's fall figures move
-    past the tolerance against the (good) Liberty, so the bench really simulates the netlist."""
+    """The nfet narrowed from 0.74 to 0.42 um (a width the kit's models bin) in a copy of the
+    extracted netlist: the bench's fall figures move past the tolerance against the (good)
+    Liberty, so the bench really simulates the netlist it is given."""
     src = run_bench.extracted_netlist()
     text = open(common.need_file(src, "extracted netlist")).read()
     n = len(re.findall(r"sky130_fd_pr__nfet_01v8\b[^\n]*\bw=0\.74\b", text))
     assert n >= 1, "the extracted netlist has no nfet of W 0.74"
-    damaged = re.sub(r"(sky130_fd_pr__nfet_01v8\b[^\n]*\bw=)0\.74\b", r"\g<1>0.37", text)
-    net = tmp_path / "inv_1_nfet_halved.spice"
+    damaged = re.sub(r"(sky130_fd_pr__nfet_01v8\b[^\n]*\bw=)0\.74\b", r"\g<1>0.42", text)
+    net = tmp_path / "inv_1_nfet_narrow.spice"
     net.write_text(damaged)
     rows, _ = run_check(regenerated("tt_025C_1v80"), "tt_025C_1v80", {}, netlist=str(net))
     assert {"cell_fall", "fall_transition"} <= failed_entries(rows)

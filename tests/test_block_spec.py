@@ -1,0 +1,265 @@
+"""The routed block's SDC, derates, limits and corner-RC pairs, read back AS THE RUN USED
+THEM (the constraints each sign-off STA run wrote back with write_sdc after reading them,
+the flow's own final SDC, the Liberty, SPEF and rules file each run logged), compared
+with docs/signoff.yaml.  The parsing here is the test's own, not the generator's."""
+import glob
+import json
+import os
+import re
+
+import pytest
+import yaml
+
+from conftest import REPO
+from ondivra import common
+
+SPEC_FILE = os.path.join(REPO, "docs", "signoff.yaml")
+SHARED_SPEC = os.path.join(REPO, "..", "shared", "spec", "signoff.yaml")
+BLOCK = os.path.join(common.BUILD, "block")
+
+
+@pytest.fixture(scope="module")
+def spec():
+    with open(SPEC_FILE) as f:
+        return yaml.safe_load(f)
+
+
+@pytest.fixture(scope="module")
+def summary():
+    path = os.path.join(BLOCK, "summary.json")
+    assert os.path.exists(path), f"{path} missing: run `make block` first"
+    return json.load(open(path))
+
+
+def test_spec_is_the_shared_copy():
+    """docs/signoff.yaml is byte-equal to ../shared/spec/signoff.yaml where that exists."""
+    mine = open(SPEC_FILE, "rb").read()
+    if os.path.exists(SHARED_SPEC):
+        assert mine == open(SHARED_SPEC, "rb").read()
+    y = yaml.safe_load(mine)
+    for key in ("corners", "blocks", "derates", "limits", "signoff_result"):
+        assert key in y
+
+
+# ------------------------------------------------------------------ reading an SDC
+def _num(x):
+    return float(x)
+
+
+def parse_sdc(text):
+    """What an SDC file (as written by write_sdc or by hand) sets, in a flat dict."""
+    text = re.sub(r"\\\n", " ", text)
+    out = {"clocks": [], "input_delay": {}, "output_delay": {}, "input_transition": {},
+           "load": {}, "derate": {}, "uncertainty": {}, "max_transition": None,
+           "max_fanout": None, "max_capacitance": [], "other": []}
+    for raw in text.splitlines():
+        ln = raw.split("#")[0].strip()
+        if not ln:
+            continue
+        w = ln.split()
+        cmd = w[0]
+        ports = re.findall(r"get_ports\s+\{?([^}\]]+)\}?", ln)
+        ports = [p for grp in ports for p in grp.split()]
+        if cmd == "create_clock":
+            name = re.search(r"-name\s+(\S+)", ln).group(1)
+            period = _num(re.search(r"-period\s+(\S+)", ln).group(1))
+            src = ln.split("-period")[1].split()[1:] if len(ln.split("-period")[1].split()) > 1 else []
+            src = [t for t in src if not t.startswith("-")]
+            out["clocks"].append({"name": name, "period": period, "sources": src})
+        elif cmd == "set_clock_uncertainty":
+            out["uncertainty"][w[-1].strip("{}")] = _num(w[1])
+        elif cmd in ("set_input_delay", "set_output_delay"):
+            key = cmd[4:]
+            val = _num(next(t for t in w[1:] if re.match(r"^-?[\d.]+$", t)))
+            clk = re.search(r"-clock\s+\[?get_clocks\s+\{?(\w+)\}?\]?|-clock\s+(\w+)", ln)
+            clk = clk.group(1) or clk.group(2)
+            targets = ports or (["<all_inputs>"] if "all_inputs" in ln else
+                                ["<all_outputs>"] if "all_outputs" in ln else [])
+            for p in targets:
+                out[key][p] = (val, clk, "-min" in w or "-max" in w)
+        elif cmd == "set_input_transition":
+            val = _num(next(t for t in w[1:] if re.match(r"^[\d.]+$", t)))
+            for p in ports or ["<all_inputs>"]:
+                out["input_transition"][p] = val
+        elif cmd == "set_load":
+            val = _num(next(t for t in w[1:] if re.match(r"^[\d.]+$", t)))
+            for p in ports or ["<all_outputs>"]:
+                out["load"][p] = val
+        elif cmd == "set_timing_derate":
+            val = _num(w[-1])
+            kinds = [k for k in ("-cell_delay", "-net_delay", "-cell_check") if k in w]
+            # write_sdc writes one line without a kind when cells and nets share the value
+            for k in kinds or ["-cell_delay", "-net_delay"]:
+                for e in [x for x in ("-early", "-late") if x in w] or ["-early", "-late"]:
+                    out["derate"][(e[1:], k[1:])] = val
+        elif cmd == "set_max_transition":
+            out["max_transition"] = _num(w[1])
+        elif cmd == "set_max_fanout":
+            out["max_fanout"] = _num(w[1])
+        elif cmd == "set_max_capacitance":
+            out["max_capacitance"].append(ln)
+        elif cmd in ("current_design",):
+            pass
+        else:
+            out["other"].append(ln)
+    return out
+
+
+def compare_sdc(parsed, spec, inputs, outputs):
+    """Every difference between the constraints in `parsed` and the spec (list of str)."""
+    b = spec["blocks"]["spine"]
+    bad = []
+    clk = b["clock"]
+    if len(parsed["clocks"]) != 1:
+        bad.append(f"clocks {parsed['clocks']}")
+    else:
+        c = parsed["clocks"][0]
+        if c["name"] != clk["name"]:
+            bad.append(f"clock name {c['name']}")
+        if abs(c["period"] - clk["period_ns"]) > 1e-9:
+            bad.append(f"period {c['period']}")
+        if clk["virtual"] and c["sources"]:
+            bad.append(f"clock not virtual: {c['sources']}")
+    if parsed["uncertainty"] != {clk["name"]: clk["uncertainty_ns"]}:
+        bad.append(f"uncertainty {parsed['uncertainty']}")
+    for key, ports, val in (("input_delay", inputs, b["input_delay_ns"]),
+                            ("output_delay", outputs, b["output_delay_ns"])):
+        got = parsed[key]
+        want = {p: (val, clk["name"], False) for p in ports}
+        if got != want:
+            bad.append(f"{key} {got}")
+    if parsed["input_transition"] != {p: b["input_transition_ns"] for p in inputs}:
+        bad.append(f"input_transition {parsed['input_transition']}")
+    if parsed["load"] != {p: b["output_load_pf"] for p in outputs}:
+        bad.append(f"load {parsed['load']}")
+    d = spec["derates"]
+    want = {(e, k): d[e] for e in ("early", "late") for k in ("cell_delay", "net_delay")}
+    got = {k: v for k, v in parsed["derate"].items() if k[1] != "cell_check"}
+    if got != want:
+        bad.append(f"derates {parsed['derate']}")
+    lim = spec["limits"]
+    if parsed["max_transition"] != lim["max_transition_ns"]:
+        bad.append(f"max_transition {parsed['max_transition']}")
+    if parsed["max_fanout"] != lim["max_fanout"]:
+        bad.append(f"max_fanout {parsed['max_fanout']}")
+    if parsed["max_capacitance"]:
+        bad.append(f"max_capacitance set in the SDC (the spec wants each pin's Liberty value): "
+                   f"{parsed['max_capacitance']}")
+    if parsed["other"]:
+        bad.append(f"other commands {parsed['other']}")
+    return bad
+
+
+def block_ports(summary):
+    from ondivra import block_netlist
+    nl = block_netlist.read_verilog(summary["netlist"])
+    return ([p for p, d in nl["ports"].items() if d == "input"],
+            [p for p, d in nl["ports"].items() if d == "output"])
+
+
+def log_value(path, key):
+    m = re.search(rf"^{key} (.+)$", open(path).read(), re.M)
+    assert m, f"{key} not in {path}"
+    return m.group(1).strip()
+
+
+# ------------------------------------------------------------------ as the run used them
+def test_corner_rc_pairs_as_used(spec, summary):
+    sdir = os.path.join(BLOCK, "signoff")
+    ran = sorted(d for d in os.listdir(sdir) if os.path.isdir(os.path.join(sdir, d))
+                 and d != "period_edge")
+    assert ran == sorted(c["name"] for c in spec["corners"])
+    for c in spec["corners"]:
+        d = os.path.join(sdir, c["name"])
+        rcx_logs = glob.glob(os.path.join(d, "rcx_*.log"))
+        assert len(rcx_logs) == 1
+        rules = log_value(rcx_logs[0], "ONDIVRA_RCX_RULES")
+        root, kit = common.pdk()
+        assert rules == os.path.join(root, kit, "libs.tech", "openlane",
+                                     f"rules.openrcx.sky130A.{c['rc']}.calibre")
+        assert os.path.exists(rules)
+        assert "ONDIVRA_RCX_DONE" in open(rcx_logs[0]).read()
+        sta_log = os.path.join(d, "sta_signoff.log")
+        lib = log_value(sta_log, "ONDIVRA_LIB")
+        assert os.path.basename(lib) == f"ondivra__{c['name']}.lib"
+        text = open(lib).read()
+        assert float(re.search(r"nom_voltage\s*:\s*([\d.]+)", text).group(1)) == pytest.approx(c["voltage"])
+        assert float(re.search(r"nom_temperature\s*:\s*(-?[\d.]+)", text).group(1)) == pytest.approx(c["temperature"])
+        assert re.search(r"^\s*library\s*\(\s*\"?ondivra__" + c["name"], text, re.M)
+        # the SPEF STA read is the one OpenRCX wrote with this pair's rules
+        spef = log_value(sta_log, "ONDIVRA_SPEF")
+        assert spef == os.path.join(d, f"{c['rc']}.spef")
+        assert "Found 0 unannotated drivers" in open(sta_log).read()
+        assert summary["sta"][c["name"]]["rc"] == c["rc"]
+
+
+def test_sdc_derates_limits_as_used(spec, summary):
+    inputs, outputs = block_ports(summary)
+    assert inputs and outputs
+    files = [os.path.join(BLOCK, "signoff", c["name"], "sta_signoff.applied.sdc")
+             for c in spec["corners"]]
+    files.append(os.path.join(summary["results"], "6_final.sdc"))     # the flow's own
+    for f in files:
+        bad = compare_sdc(parse_sdc(open(f).read()), spec, inputs, outputs)
+        assert not bad, f"{f}: {bad}"
+
+
+def test_max_capacitance_is_the_liberty_value(spec, summary):
+    """No SDC override; the limit STA checked is the output pin's Liberty max_capacitance."""
+    for c in spec["corners"]:
+        log = open(os.path.join(BLOCK, "signoff", c["name"], "sta_signoff.log")).read()
+        m = re.search(r"^Pin (\S+)/(\S+) \S\s*\nmax capacitance\s+([\d.]+)", log, re.M)
+        assert m, "no max capacitance check in the STA log"
+        inst, pin, limit = m.group(1), m.group(2), float(m.group(3))
+        from ondivra import block_netlist
+        master = block_netlist.read_verilog(summary["netlist"])["insts"][inst][0]
+        lib = open(log_value(os.path.join(BLOCK, "signoff", c["name"], "sta_signoff.log"),
+                             "ONDIVRA_LIB")).read()
+        cell = re.search(r"cell\s*\(\s*\"?" + master + r"\"?\s*\)(.*?)\n\s*cell\s*\(|cell\s*\(\s*\"?"
+                         + master + r"\"?\s*\)(.*)", lib, re.S)
+        body = cell.group(1) or cell.group(2)
+        pm = re.search(r"pin\s*\(\s*\"?" + pin + r"\"?\s*\)(.*?)(?:\bpin\s*\(|$)", body, re.S)
+        lib_limit = float(re.search(r"max_capacitance\s*:\s*([\d.eE+-]+)", pm.group(1)).group(1))
+        assert limit == pytest.approx(lib_limit, abs=0.006)     # the log prints 2 decimals
+
+
+def test_signoff_result_as_spec(spec, summary):
+    want = spec["signoff_result"]
+    key = {"setup_violations": "setup_violations", "hold_violations": "hold_violations",
+           "max_slew_violations": "max_slew_violations", "max_cap_violations": "max_cap_violations",
+           "max_fanout_violations": "max_fanout_violations"}
+    assert set(want) == set(key)
+    for c in spec["corners"]:
+        r = summary["sta"][c["name"]]
+        for k, v in want.items():
+            assert r[key[k]] == v, (c["name"], k)
+
+
+# ------------------------------------------------------------------ the comparison can fail
+@pytest.mark.parametrize("old,new", [
+    (r"-period 2.000000", "-period 2.001000"),
+    (r"set_clock_uncertainty 0.050000", "set_clock_uncertainty 0.040000"),
+    (r"set_timing_derate -late 1.050000", "set_timing_derate -late 1.040000"),
+    (r"set_timing_derate -early 0.950000", "set_timing_derate -early -cell_delay 0.950000"),
+    (r"set_max_fanout 10.000000", "set_max_fanout 11.000000"),
+    (r"set_max_transition 1.500000", "set_max_transition 1.000000"),
+    (r"set_load -pin_load 0.005000 [get_ports {out0}]", "set_load -pin_load 0.006000 [get_ports {out0}]"),
+    (r"set_input_delay 0.200000 -clock [get_clocks {vclk}] -add_delay [get_ports {in0}]", ""),
+    (r"set_max_transition 1.500000 [current_design]",
+     "set_max_transition 1.500000 [current_design]\nset_max_capacitance 0.2 [current_design]"),
+])
+def test_damaged_sdc_caught(spec, summary, old, new):
+    inputs, outputs = block_ports(summary)
+    f = os.path.join(BLOCK, "signoff", spec["corners"][0]["name"], "sta_signoff.applied.sdc")
+    text = open(f).read()
+    assert old in text
+    assert compare_sdc(parse_sdc(text), spec, inputs, outputs) == []
+    assert compare_sdc(parse_sdc(text.replace(old, new)), spec, inputs, outputs) != []
+
+
+def test_period_edge_copies_differ_only_in_period(spec, summary):
+    inputs, outputs = block_ports(summary)
+    for tag in ("under", "over"):
+        f = os.path.join(BLOCK, "signoff", "period_edge", f"sta_{tag}.applied.sdc")
+        bad = compare_sdc(parse_sdc(open(f).read()), spec, inputs, outputs)
+        assert len(bad) == 1 and bad[0].startswith("period"), bad
