@@ -93,14 +93,16 @@ VIEWS := $(B)/lib/ondivra.tlef $(B)/lib/ondivra.lef $(B)/lib/ondivra.v \
          $(foreach k,$(CORNERS),$(B)/lib/ondivra__$(k).lib)
 views: $(VIEWS)
 
-# copy the regenerated views over the committed ones (a developer's step, never CI's)
-update-lib: $(VIEWS)
+# copy the regenerated views and reports over the committed ones (a developer's step, never CI's)
+REPORTS := $(foreach c,$(CELLS),$(B)/reports/$(c).md)
+update-lib: $(VIEWS) $(REPORTS)
 	cp $(VIEWS) lib/
+	$(foreach c,$(CELLS),cp $(B)/reports/$(c).md cells/$(c)/report.md;)
 
 # ---------------------------------------------------------------- reports
-$(B)/reports/%.md: $(CELL_OKS) $(VIEWS) ondivra/datasheet.py
+$(B)/reports/%.md: $(CELL_OKS) $(VIEWS) $(CHAR) ondivra/datasheet.py
 	$(PYTHON) -m ondivra.datasheet $* $@
-reports: $(foreach c,$(CELLS),$(B)/reports/$(c).md)
+reports: $(REPORTS)
 
 # ---------------------------------------------------------------- the routed block
 block: $(B)/block/signoff.ok

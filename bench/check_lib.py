@@ -24,7 +24,6 @@ capacitive_load_unit * voltage_unit^2, as STA tools read it):
 import argparse
 import json
 import os
-import sys
 
 from bench import liberty_read as lr
 from bench import run_bench

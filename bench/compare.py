@@ -71,6 +71,35 @@ def lef_size(path, macro):
     return float(s.group(1)), float(s.group(2))
 
 
+def netlist_summary(path, subckt):
+    """'nfet_01v8 W 0.74, pfet_01v8 W 1.12; 10 R, 24 C' for the .subckt in a SPICE file."""
+    with open(path) as f:
+        lines = f.read().splitlines()
+    inside, devs, nr, nc = False, [], 0, 0
+    for line in lines:
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1] == subckt
+            continue
+        if not inside:
+            continue
+        if w[0].lower() == ".ends":
+            break
+        if w[0][0] in "Xx":
+            model = next((x for x in w if x.startswith("sky130_fd_pr__")), None)
+            width = next((x.split("=", 1)[1] for x in w if x.lower().startswith("w=")), None)
+            if model and width:
+                um = float(width[:-1]) * 1e-6 if width.endswith("u") else float(width)
+                devs.append(f"{model.replace('sky130_fd_pr__', '')} W {um:.2f}")
+        nr += w[0][0] in "Rr"
+        nc += w[0][0] in "Cc"
+    if not devs:
+        common.fail(f"{path}: no device in .subckt {subckt}")
+    return ", ".join(devs) + (f"; {nr} R, {nc} C" if nr or nc else "; no parasitics")
+
+
 def bilinear(i1, i2, rows, x, y):
     """Bilinear interpolation (extrapolation at the edges) in a Liberty table."""
     def seg(idx, v):
@@ -114,7 +143,9 @@ def measure_all():
     hdlib = liberty_delays(hd_lib(), HD, SLEW_NS, load)
     ours_lib = os.path.join(common.BUILD, "lib", f"ondivra__{CORNER}.lib")
     ourlib = liberty_delays(ours_lib, OURS, SLEW_NS, load) if os.path.exists(ours_lib) else None
-    return {"c_in_pf": c_in, "load_pf": load, "ours": ours, "hd": hd, "hs": hs,
+    return {"c_in_pf": c_in, "load_pf": load,
+            "net_ours": netlist_summary(ours_net, OURS), "net_hd": netlist_summary(hd_spice(), HD),
+            "ours": ours, "hd": hd, "hs": hs,
             "hd_lib": hdlib, "ours_lib": ourlib, "ours_lib_path": ours_lib,
             "area": {OURS: lef_size(our_lef(), OURS), HD: lef_size(hd_lef(), HD), HS: lef_size(hs_lef(), HS)}}
 
@@ -153,10 +184,10 @@ def render(r):
               "the kit's own (we did not look into how the kit's Liberty was characterized); so the hs row, "
               "which has no netlist here, compares our simulation with the kit's characterization. For ours, "
               "the row checks our characterizer against this bench.",
-              "", "Netlists: ours `build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice` (Magic RC extraction); "
-              "hd `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (nfet_01v8 W 0.65, "
-              "pfet_01v8_hvt W 1.00, no parasitics); hs `$FLOW_HOME/platforms/sky130hs/lib/"
-              "sky130_fd_sc_hs__tt_025C_1v80.lib`. Models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.",
+              "", "Netlists: ours `build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice` (Magic RC extraction: "
+              f"{r['net_ours']}); hd `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` "
+              f"({r['net_hd']}); hs `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`. "
+              "Models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.",
               "", "Input capacitance of each (for reference, not the load): "
               f"ours {r['c_in_pf'] * 1000:.3f} fF (bench), hd {0.5 * (r['hd']['c_in_rise_pf'] + r['hd']['c_in_fall_pf']) * 1000:.3f} fF "
               f"(same bench), hs {r['hs']['c_in_pf'] * 1000:.3f} fF (its Liberty).", "",

@@ -12,7 +12,7 @@ Steps (each a module of its own; every step fails with a clear error):
   9. block_sta       OpenRCX + OpenSTA at every corner-RC pair; the clock-period edge
 Writes build/block/summary.json and summary.md always, signoff.ok only when all pass.
 
-Run: python -m ondivra.block [--views DIR]
+Run: python3 -m ondivra.block [--views DIR]
 """
 import argparse
 import json
@@ -62,8 +62,8 @@ def taps_per_row(def_path):
 
 
 def markdown(s):
-    L = [f"# Routed block {s['design']}: sign-off summary", "",
-         common.header(CMD, "<!--").rstrip().replace("\n", "") + " -->", "",
+    L = [common.header(CMD, "").strip(), "",
+         f"# Routed block {s['design']}: sign-off summary", "",
          f"Result: **{'PASS' if s['ok'] else 'FAIL'}**", ""]
     c = s.get("cells", {})
     if c:
@@ -121,7 +121,7 @@ def run(views_folder=None):
         os.remove(ok_file)
     facts = block_paths.facts()
     design = facts["design"]
-    s = {"design": design, "ok": False, "seconds": {},
+    s = {"generated_by": CMD, "design": design, "ok": False, "seconds": {},
          "die_area_um": facts["die_area"], "core_area_um": facts["core_area"]}
     t_all = time.time()
 

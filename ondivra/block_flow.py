@@ -4,7 +4,7 @@ Writes build/block/config.mk from flow/config.mk.in and runs the flow once, to t
 (the default `make` target: with SYNTH_NETLIST_FILES every `make <stage>` would re-run
 the stages before it).  Results: build/block/orfs/{results,logs,reports}/ondivra/<design>/base/.
 
-Run: python -m ondivra.block_flow PLATFORM_DIR NETLIST.v
+Run: python3 -m ondivra.block_flow PLATFORM_DIR NETLIST.v
 """
 import os
 import re
@@ -38,7 +38,7 @@ def config_text(platform, netlist, facts, num_cores):
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
         common.fail(f"{block_paths.CONFIG_TEMPLATE}: unfilled fields {left}")
-    return common.header("python -m ondivra.block_flow") + text
+    return common.header("python3 -m ondivra.block_flow") + text
 
 
 def run(platform, netlist):
@@ -68,7 +68,7 @@ def run(platform, netlist):
 
 def main(argv):
     if len(argv) != 2:
-        sys.exit("usage: python -m ondivra.block_flow PLATFORM_DIR NETLIST.v")
+        sys.exit("usage: python3 -m ondivra.block_flow PLATFORM_DIR NETLIST.v")
     res, dt = run(argv[0], argv[1])
     print(f"flow done in {dt:.0f} s: {res}")
 

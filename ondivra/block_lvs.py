@@ -28,7 +28,7 @@ The comparison is flat, at transistor level:
 netgen runs through ondivra.lvs.lvs (the kit's setup, tightened W/L tolerance, strict
 reading of the whole report).
 
-Run: python -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR]
+Run: python3 -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR]
 """
 import os
 import sys
@@ -138,7 +138,7 @@ def check(gds, final_v, top, rundir):
 
 def main(argv):
     if len(argv) not in (3, 4):
-        sys.exit("usage: python -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR]")
+        sys.exit("usage: python3 -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR]")
     rundir = argv[3] if len(argv) == 4 else os.path.join(common.BUILD, "block", "lvs")
     r = check(argv[0], argv[1], argv[2], rundir)
     print(f"{r['final']} devices {r['devices']} nets {r['nets']} pins {r['pins']}")

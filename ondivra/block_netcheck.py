@@ -10,7 +10,7 @@ of every instance is connected.
                                  dont_touch instances: a missed one shows here)
   def_count(def, final_pwr.v)    the DEF holds exactly the instances of the netlist
 
-Run: python -m ondivra.block_netcheck INPUT.v FINAL_PWR.v FINAL.def
+Run: python3 -m ondivra.block_netcheck INPUT.v FINAL_PWR.v FINAL.def
 """
 import sys
 
@@ -95,7 +95,7 @@ def check(input_v, final_v, def_path):
 
 def main(argv):
     if len(argv) != 3:
-        sys.exit("usage: python -m ondivra.block_netcheck INPUT.v FINAL_PWR.v FINAL.def")
+        sys.exit("usage: python3 -m ondivra.block_netcheck INPUT.v FINAL_PWR.v FINAL.def")
     r = check(*argv)
     print(f"ok: final netlist equals the input; {r}")
 

@@ -4,16 +4,15 @@ ondivra__inv_1 between ports.  No synthesis touches it; the flow must keep it as
 Also a small reader of structural Verilog (the flow's write_verilog output) that
 block_netcheck uses to compare netlists.
 
-Run: python -m ondivra.block_netlist [OUT.v]
+Run: python3 -m ondivra.block_netlist [OUT.v]
 """
 import os
 import re
-import sys
 
 from ondivra import block_paths, common
 
 
-def netlist_text(f, cmd="python -m ondivra.block_netlist"):
+def netlist_text(f, cmd="python3 -m ondivra.block_netlist"):
     design, cell, chains, length = f["design"], f["cell"], int(f["chains"]), int(f["length"])
     if chains < 1 or length < 1:
         common.fail(f"{block_paths.BLOCK_YAML}: chains and length must be >= 1")

@@ -541,6 +541,9 @@ def main(argv):
     ap.add_argument("--netlist", help="netlist to use instead of build/<cell>/extract/<cell>.rc.spice")
     ap.add_argument("--out", help="json to write instead of build/<cell>/char/<corner>.json")
     a = ap.parse_args(argv)
+    if a.netlist and not a.out:
+        common.fail("--netlist needs --out: build/<cell>/char/<corner>.json is only for the "
+                    "build's own extracted netlist")
     common.corner(a.corner)
     r = characterize(a.cell, a.corner, a.netlist, a.out)
     print(f"{a.cell} {a.corner}: {r['runtime_s']} s, netlist {r['netlist']}")

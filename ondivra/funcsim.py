@@ -1,6 +1,6 @@
 """Functional check of a cell on its extracted RC netlist.
 
-Run: python3 -m ondivra.funcsim <cell> [--netlist N.spice] [--verilog ondivra.v] [--limit-ohm R]
+Run: python3 -m ondivra.funcsim <cell> [--netlist N.spice --verilog ondivra.v --run-dir DIR]
 Makes build/<cell>/funcsim/funcsim.ok (and decks, logs and a short report beside it).
 
 Logic cells: one input sequence walks every directed edge of the input hypercube once (an
@@ -11,8 +11,9 @@ loaded with LOAD_PF) and reads every output at the end of each step: above 90 % 
 under 10 % is 0, between is a failure.  iverilog simulates the cell's module from the library's
 Verilog (build/lib/ondivra.v) with the same sequence; every settled level must equal it.
 
-Tap cell: a DC test on the extracted netlist: 1 uA forced into VPB with VPWR at 0 V (and into VNB
-with VGND at 0 V); the tie resistance V/I must be under cell.yaml's well_tie_max_ohm.
+Tap cell: a DC test on the extracted netlist (tt): 1 mV forced on VPB with VPWR at 0 V (and on VNB
+with VGND at 0 V, every other pin at 0 V); the tie resistance V/I must be under cell.yaml's
+well_tie_max_ohm (no path: no current, infinite resistance, a failure).
 Fill cells: no device in the netlist, and no DC path between any two of its pins: with 0.1 V across
 each pair (1 Tohm from every pin to ground so no node floats) the resistance must exceed
 FILL_MIN_OHM.
@@ -31,7 +32,7 @@ STEP_SLEW_NS = 0.1      # 20-80 % input slew
 LOAD_PF = 0.01
 HI, LO = 0.9, 0.1       # fractions of VDD for a settled 1 / 0
 FUNC_PROCESSES = ("tt", "ss")
-TIE_CURRENT_A = 1e-6
+TIE_TEST_V = 1e-3       # forced on the well pin, its rail at 0 V: R = V / I
 FILL_MIN_OHM = 1e9
 FILL_TEST_V = 0.1       # small, so no junction between the wells would conduct
 DEVICE = re.compile(r"^\s*([xmdq]\S*)\s", re.I)
@@ -197,12 +198,14 @@ def tie_resistances(cell, facts, ports, netlist, rd):
         conn[wp] = f"nw{k}"
         conn[rp] = f"nr{k}"
         lines += [f"X{k} " + " ".join(conn[p] for p in ports) + f" {cell}\n",
-                  f"Vr{k} nr{k} 0 0\n", f"If{k} 0 nw{k} {TIE_CURRENT_A:g}\n"]
-        prints.append(f"v(nw{k})")
+                  f"Vr{k} nr{k} 0 0\n", f"Vf{k} nw{k} 0 {TIE_TEST_V:g}\n"]
+        prints.append(f"i(vf{k})")
         names.append(f"{wp}-{rp}")
     vals = run_op(cell, netlist, lines, prints, os.path.join(rd, "tie.sp"),
                   os.path.join(rd, "tie.ngspice.log"))
-    return {n: vals[p] / TIE_CURRENT_A for n, p in zip(names, prints)}
+    # i(Vf) < 0: the source drives current into the well pin
+    return {n: (TIE_TEST_V / -vals[p] if vals[p] < 0 else float("inf"))
+            for n, p in zip(names, prints)}
 
 
 def check_tap(cell, facts, ports, netlist, rd, limit=None):
@@ -210,7 +213,7 @@ def check_tap(cell, facts, ports, netlist, rd, limit=None):
     if limit is None:
         common.fail(f"cells/{cell}/cell.yaml: no well_tie_max_ohm")
     res = tie_resistances(cell, facts, ports, netlist, rd)
-    report = [f"tt DC, {TIE_CURRENT_A * 1e6:g} uA forced: {k} = {v:.3f} ohm "
+    report = [f"tt DC, {TIE_TEST_V * 1e3:g} mV forced: {k} = {v:.3f} ohm "
               f"(limit {limit} ohm)" for k, v in res.items()]
     bad = [r for r, (k, v) in zip(report, res.items()) if not (0 <= v < limit)]
     if bad:
@@ -294,10 +297,13 @@ def main(argv):
     ap.add_argument("cell")
     ap.add_argument("--netlist", help="netlist instead of build/<cell>/extract/<cell>.rc.spice")
     ap.add_argument("--verilog", help="library Verilog instead of build/lib/ondivra.v")
-    ap.add_argument("--limit-ohm", type=float, help="tap: tie limit instead of cell.yaml's")
-    ap.add_argument("--run-dir", help="folder for the run instead of build/<cell>/funcsim")
+    ap.add_argument("--run-dir", help="folder for the run instead of build/<cell>/funcsim "
+                                          "(required with --netlist or --verilog)")
     a = ap.parse_args(argv)
-    rep = funcsim(a.cell, a.netlist, a.verilog, a.limit_ohm, a.run_dir)
+    if (a.netlist or a.verilog) and not a.run_dir:
+        common.fail("--netlist/--verilog need --run-dir: build/<cell>/funcsim/funcsim.ok "
+                    "is only for the build's own netlist and Verilog")
+    rep = funcsim(a.cell, a.netlist, a.verilog, None, a.run_dir)
     print("\n".join(rep[-6:]))
     print(f"ok: {a.cell}")
 

@@ -12,7 +12,6 @@ import copy
 import json
 import os
 import re
-import shutil
 
 import pytest
 

@@ -10,8 +10,8 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO, run
-from ondivra import (block, block_drc, block_gds, block_lvs, block_netcheck, block_netlist,
-                     block_paths, block_platform, block_sta, common, drc)
+from ondivra import (block, block_gds, block_lvs, block_netcheck, block_paths, block_platform,
+                     block_sta, common, drc)
 
 DESIGN = block_paths.facts()["design"]
 INV, TAP, FILL = "ondivra__inv_1", common.TAP_CELL, common.FILL_CELLS[0]
@@ -22,6 +22,13 @@ def s():
     path = common.need_file(os.path.join(common.BUILD, "block", "summary.json"),
                             "block summary (make block)")
     return json.load(open(path))
+
+
+@pytest.fixture(scope="module")
+def platform(s):
+    """The run-time platform the block was built on (outside the repository)."""
+    common.need_file(os.path.join(s["platform"], "config.mk"), "run-time platform (make block)")
+    return s["platform"]
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +54,7 @@ def test_signoff_ok(s):
     assert core[2] - core[0] > 30 and core[3] - core[1] > 30
 
 
-def test_platform_outside_repo_from_sky130hs(s):
+def test_platform_outside_repo_from_sky130hs(s, platform):
     p = s["platform"]
     assert not os.path.abspath(p).startswith(REPO + os.sep)
     cfg = open(os.path.join(common.BUILD, "block", "config.mk")).read()
@@ -153,7 +160,7 @@ def test_def_count_damage_caught(res, tmp_path):
         block_netcheck.def_count(str(bad), res["6_final_pwr.v"])
 
 
-def test_global_connect_before_dont_touch(s, tmp_path):
+def test_global_connect_before_dont_touch(s, platform, tmp_path):
     """The pitfall itself: dont_touch first, then global_connect, leaves power pins open;
     our hook's order connects them all.  Both orders run in OpenROAD on the block's input."""
     p = s["platform"]
@@ -207,13 +214,13 @@ def test_every_row_has_a_tap(res, tmp_path):
 
 
 # ------------------------------------------------------------------ GDS merge
-def test_gds_inputs_clean(s):
+def test_gds_inputs_clean(s, platform):
     files = [os.path.join(s["platform"], "gds", f"{c}.gds") for c in common.CELLS]
     owner = block_gds.check_inputs(files, s["views"]["ondivra.lef"])
     assert sorted(owner) == sorted(common.CELLS)
 
 
-def test_duplicate_cell_name_refused(s, tmp_path):
+def test_duplicate_cell_name_refused(s, platform, tmp_path):
     files = [os.path.join(s["platform"], "gds", f"{c}.gds") for c in common.CELLS]
     dup = copy(common.gds_path(INV), tmp_path / "another_inv.gds")
     with pytest.raises(common.SetupError, match=f"cell {INV} is in two GDS files"):
@@ -222,7 +229,7 @@ def test_duplicate_cell_name_refused(s, tmp_path):
 
 @pytest.mark.parametrize("old,new", [("SIZE 0.960 BY 3.330", "SIZE 0.965 BY 3.330"),
                                      ("SIZE 0.480 BY 3.330", "SIZE 0.480 BY 3.335")])
-def test_lef_size_against_prboundary(s, tmp_path, old, new):
+def test_lef_size_against_prboundary(s, platform, tmp_path, old, new):
     files = [os.path.join(s["platform"], "gds", f"{c}.gds") for c in common.CELLS]
     bad = _edit(s["views"]["ondivra.lef"], tmp_path / "bad.lef", old, new)
     with pytest.raises(common.SetupError, match="LEF SIZE"):
@@ -248,7 +255,7 @@ def merge(tmp_path, def_path, gds_files, lyt_template, lefs, name):
     return str(out), r
 
 
-def test_merge_reproduced_matches_flow(s, res, tmp_path):
+def test_merge_reproduced_matches_flow(s, platform, res, tmp_path):
     p = s["platform"]
     files = [os.path.join(p, "gds", f"{c}.gds") for c in common.CELLS]
     lefs = [os.path.join(p, "lef", "ondivra_tech.tlef"), os.path.join(p, "lef", "ondivra.lef")]
@@ -258,7 +265,7 @@ def test_merge_reproduced_matches_flow(s, res, tmp_path):
     block_gds.check_layers(out, DESIGN, list(owner))
 
 
-def test_merge_stacking_caught(s, res, tmp_path):
+def test_merge_stacking_caught(s, platform, res, tmp_path):
     """A second GDS holding another ondivra__inv_1: the merge exits 0 and stacks them."""
     p = s["platform"]
     files = [os.path.join(p, "gds", f"{c}.gds") for c in common.CELLS]
@@ -278,7 +285,7 @@ def test_merge_stacking_caught(s, res, tmp_path):
         block_gds.check_inputs(files + [other], lefs[1])
 
 
-def test_sky130hs_lyt_puts_routing_on_made_up_layers(s, res, tmp_path):
+def test_sky130hs_lyt_puts_routing_on_made_up_layers(s, platform, res, tmp_path):
     """The pitfall: the sky130hs .lyt (element names KLayout 0.30 ignores) merges without
     an error, with the routing on layers that are not the kit's; check_layers refuses it."""
     p = s["platform"]

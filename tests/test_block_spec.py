@@ -184,7 +184,8 @@ def test_corner_rc_pairs_as_used(spec, summary):
         assert os.path.basename(lib) == f"ondivra__{c['name']}.lib"
         text = open(lib).read()
         assert float(re.search(r"nom_voltage\s*:\s*([\d.]+)", text).group(1)) == pytest.approx(c["voltage"])
-        assert float(re.search(r"nom_temperature\s*:\s*(-?[\d.]+)", text).group(1)) == pytest.approx(c["temperature"])
+        temp = float(re.search(r"nom_temperature\s*:\s*(-?[\d.]+)", text).group(1))
+        assert temp == pytest.approx(c["temperature"])
         assert re.search(r"^\s*library\s*\(\s*\"?ondivra__" + c["name"], text, re.M)
         # the SPEF STA read is the one OpenRCX wrote with this pair's rules
         spef = log_value(sta_log, "ONDIVRA_SPEF")

@@ -14,7 +14,7 @@ Corner tt_025C_1v80 (tt models, 1.80 V, 25 C). Input slew 50 ps (20-80%, a linea
 
 The cross-check rows read the same FO4 point from a Liberty. For hd, the difference between the kit's Liberty and the kit's netlist simulated in this deck with this machine's models is the kit's own (we did not look into how the kit's Liberty was characterized); so the hs row, which has no netlist here, compares our simulation with the kit's characterization. For ours, the row checks our characterizer against this bench.
 
-Netlists: ours `build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice` (Magic RC extraction); hd `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (nfet_01v8 W 0.65, pfet_01v8_hvt W 1.00, no parasitics); hs `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`. Models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
+Netlists: ours `build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice` (Magic RC extraction: pfet_01v8 W 1.12, nfet_01v8 W 0.74; 10 R, 24 C); hd `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` (nfet_01v8 W 0.65, pfet_01v8_hvt W 1.00; no parasitics); hs `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`. Models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.
 
 Input capacitance of each (for reference, not the load): ours 2.996 fF (bench), hd 2.056 fF (same bench), hs 2.950 fF (its Liberty).
 

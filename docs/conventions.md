@@ -100,8 +100,12 @@ that it keeps the rule against a mirrored copy of itself across the edge:
 * `ondivra__tap_1` (one site) ties the p-substrate to VGND with a p+ tap and the nwell to
   VPWR with an n+ tap.
 * Magic's latch-up rules LU.2/LU.3 want every diffusion within 15 um of a tap; the kit
-  KLayout deck has no such rule. Rows carry a tap cell at least every 28 um (OpenROAD
-  `tapcell -distance 14`, i.e. taps 28 um apart at most, every diffusion within 14 um).
+  KLayout deck has no such rule. Blocks place taps with OpenROAD `tapcell -distance 14`:
+  one tap every 28 um along each row, alternate rows offset by 14 um (a checkerboard), so
+  every diffusion lies within 14 um (horizontally) of a tap in its own row or in the row
+  that shares its well (flipped rows share the nwell at VPWR and the substrate at VGND).
+  Measured: a row tap | 29 x inv_1 | tap (27.84 um) passes Magic's LU rules, 32 inv_1
+  (30.72 um) fail them (tests/test_drc.py).
 * nwell.4 wants a tap in every nwell: every row has at least one tap cell, and each row's
   nwell is continuous from end to end (fill cells carry the nwell too).
 * A cell checked alone fails these rules by design, so every cell is DRC-checked between
