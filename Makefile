@@ -55,10 +55,10 @@ $(B)/$(1)/lvs/lvs.ok: $(B)/$(1)/layout/$(1).gds $(B)/$(1)/netlist/$(1).spice ond
 	$$(PYTHON) -m ondivra.lvs $(1)
 $(B)/$(1)/extract/$(1).rc.spice: $(B)/$(1)/layout/$(1).gds cells/$(1)/$(1).sch ondivra/netlist.py ondivra/extract.py
 	$$(PYTHON) -m ondivra.extract $(1)
-$(B)/$(1)/funcsim/funcsim.ok: $(B)/$(1)/extract/$(1).rc.spice $(B)/lib/ondivra.v ondivra/funcsim.py
+$(B)/$(1)/funcsim/funcsim.ok: $(B)/$(1)/extract/$(1).rc.spice $(B)/lib/ondivra.v ondivra/funcsim.py ondivra/characterize.py cells/$(1)/cell.yaml
 	$$(PYTHON) -m ondivra.funcsim $(1)
 $(foreach k,$(CORNERS),
-$(B)/$(1)/char/$(k).json: $(B)/$(1)/extract/$(1).rc.spice ondivra/characterize.py
+$(B)/$(1)/char/$(k).json: $(B)/$(1)/extract/$(1).rc.spice ondivra/characterize.py cells/$(1)/cell.yaml docs/signoff.yaml
 	$$(PYTHON) -m ondivra.characterize $(1) $(k)
 )
 endef
@@ -86,7 +86,7 @@ $(B)/lib/ondivra.lef: $(GDS) ondivra/lef.py ondivra/layout.py $(wildcard cells/*
 	$(PYTHON) -m ondivra.lef lef $@
 $(B)/lib/ondivra__%.lib: $(CHAR) ondivra/liberty.py
 	$(PYTHON) -m ondivra.liberty $* $@
-$(B)/lib/ondivra.v: $(B)/lib/ondivra__tt_025C_1v80.lib ondivra/verilog.py
+$(B)/lib/ondivra.v: $(B)/lib/ondivra__tt_025C_1v80.lib ondivra/verilog.py ondivra/characterize.py ondivra/liberty.py
 	$(PYTHON) -m ondivra.verilog $< $@
 
 VIEWS := $(B)/lib/ondivra.tlef $(B)/lib/ondivra.lef $(B)/lib/ondivra.v \

@@ -58,7 +58,8 @@ def run(platform, netlist):
     log = os.path.join(bdir, "flow.log")
     t0 = time.time()
     common.run(["make", "-C", fh, f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}"],
-               log=log, env={"TMPDIR": "/tmp"})
+               log=log, env={"TMPDIR": "/tmp", "MAKEFLAGS": "", "MFLAGS": "", "MAKELEVEL": ""})
+    # the flow's Makefile is run serially: an outer `make -j` must not hand it its jobserver
     dt = time.time() - t0
     res = block_paths.results_dir(facts["design"])
     for r in RESULTS:

@@ -32,8 +32,12 @@ Logic cells, one ngspice process for the whole sweep (one thread, fixed seed):
 Tap and fill cells: leakage only (one static instance), so the Liberty can list them.
 
 LOAD INDEX (pF) for drive d: 7 points, geometric from 0.0005 to 0.2 * d (ratio 400^(1/6) = 2.714);
-for inv_1 0.0005, 0.001357, 0.003684, 0.01, 0.02714, 0.07368, 0.2.  0.2 pF is where inv_1's output
-transition reaches 1.5 ns at tt with a 1.5 ns input slew.
+for inv_1 0.0005, 0.001357, 0.003684, 0.01, 0.02714, 0.07368, 0.2.  The top point lies above inv_1's
+max_capacitance at every corner (extracted netlist: 0.173 pF tt, 0.136 pF ss, 0.194 pF ff), so the
+tables cover every load the cell may legally drive.
+
+The netlist is copied once into the run folder (<corner>.netlist.spice) and that copy is simulated,
+so a netlist rewritten during the run cannot mix two versions; its sha256 goes into the json.
 """
 import argparse
 import hashlib
@@ -56,7 +60,9 @@ SETTLE_FRAC = 1e-3      # an output counts as settled within 0.1 % of VDD of its
 CAP_SLEW_I, CAP_LOAD_J = 2, 0
 # Accuracy: against single-instance runs at reltol 1e-5 and 0.05 ps steps these settings keep
 # delays and transitions of inv_1 (hand netlist, tt) within 0.15 ps at the grid's corner points.
-SPICE_OPTIONS = "reltol=1e-4 trtol=1"
+# gmin 1e-15 S: the default 1e-12 S puts ~2 pA across each junction at 1.8 V, the order of
+# the off-state leakage itself.
+SPICE_OPTIONS = "reltol=1e-4 trtol=1 gmin=1e-15"
 TRAN_STEP = 2e-12       # also ngspice's largest time step (tmax)
 
 
@@ -417,8 +423,10 @@ def max_capacitance(loads, tables, limit):
                     if row[j - 1] >= limit:
                         c = loads[j - 1]
                     else:
-                        f = (math.log(limit) - math.log(row[j - 1])) / (math.log(row[j]) - math.log(row[j - 1]))
-                        c = math.exp(math.log(loads[j - 1]) + f * (math.log(loads[j]) - math.log(loads[j - 1])))
+                        lo, hi = math.log(row[j - 1]), math.log(row[j])
+                        f = (math.log(limit) - lo) / (hi - lo)
+                        c0, c1 = math.log(loads[j - 1]), math.log(loads[j])
+                        c = math.exp(c0 + f * (c1 - c0))
                     best = min(best, c)
                     break
     return float(f"{best:.5g}")

@@ -188,7 +188,8 @@ def build(corner, out, char_root=None, cmd=None):
                         f"{c['temperature']} C")
         if r["kind"] == "logic" and r["index_1_slew_ns"] != lib["input_slew_index_ns"]:
             common.fail(f"{cell} {corner}: slew index differs from {common.SPEC_FILE}")
-        if r["kind"] == "logic" and [len(r["index_1_slew_ns"]), len(r["index_2_load_pf"])] != lib["table_size"]:
+        size = [len(r["index_1_slew_ns"]), len(r["index_2_load_pf"])]
+        if r["kind"] == "logic" and size != lib["table_size"]:
             common.fail(f"{cell} {corner}: table size differs from {common.SPEC_FILE}")
     units = lib["units"]
     th = lib["thresholds_pct"]

@@ -205,7 +205,8 @@ def resim(cell, corner, i, j, workdir):
     t1, t2 = 1.0, 11.0
     in_rise_out = "fall" if arc["sense"] == "negative_unate" else "rise"
     in_fall_out = "rise" if in_rise_out == "fall" else "fall"
-    deck = f"""* resimulation of {cell} {arc['input']}->{arc['output']} at {corner}, slew {slew} ns, load {load} pF
+    title = f"resimulation of {cell} {arc['input']}->{arc['output']} at {corner}"
+    deck = f"""* {title}, slew {slew} ns, load {load} pF
 .lib {common.models_lib()} {c['process']}
 .include {net}
 .temp {c['temperature']}
@@ -310,6 +311,14 @@ def test_liberty_refuses_a_characterization_of_another_corner(tmp_path):
         (root / cell / "char" / f"{TT}.json").write_text(json.dumps(r))
     with pytest.raises(common.SetupError, match="characterized at ss"):
         liberty.build(TT, str(tmp_path / "x.lib"), char_root=str(root))
+
+
+def test_max_capacitance_interpolates_and_caps():
+    loads = [0.001, 0.01, 0.1]
+    assert characterize.max_capacitance(loads, [[[0.1, 0.5, 1.0]]], 1.5) == 0.1
+    c = characterize.max_capacitance(loads, [[[0.1, 1.0, 2.25]], [[0.1, 0.2, 0.3]]], 1.5)
+    assert c == pytest.approx(0.1 * 10 ** (-0.5), rel=1e-4)      # log-log midpoint
+    assert characterize.max_capacitance(loads, [[[2.0, 3.0, 4.0]]], 1.5) == 0.001
 
 
 def test_function_parser():

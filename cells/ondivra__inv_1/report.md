@@ -12,15 +12,15 @@ Size 0.96 x 3.33 um (2 sites of ondivra_site), area 3.1968 um2. Pins: A (input),
 |---|---|
 | Magic drc(full), between two tap cells | 0 errors on 8.763 um2 |
 | KLayout sky130A_mr.drc (feol, beol, offgrid), between taps | 0 violations, 236 of 236 rules ran |
-| netgen LVS against the xschem schematic | Circuits match uniquely. devices 2/2, nets 6/6 |
+| netgen LVS against the xschem schematic | Circuits match uniquely. Devices 2/2, nets 6/6 |
 
 ## Leakage (nW, extracted RC netlist, static inputs)
 
 | corner | !A | A | cell_leakage_power |
 |---|---|---|---|
-| tt_025C_1v80 | 0.003498 | 0.5268 | 0.2652 |
-| ss_100C_1v60 | 0.009138 | 2.832 | 1.421 |
-| ff_n40C_1v95 | 0.003813 | 0.13 | 0.06688 |
+| tt_025C_1v80 | 0.0002612 | 0.5236 | 0.2619 |
+| ss_100C_1v60 | 0.006581 | 2.83 | 1.418 |
+| ff_n40C_1v95 | 1.408e-05 | 0.1262 | 0.06308 |
 
 ## Timing and energy
 
