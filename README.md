@@ -44,7 +44,33 @@ After a change that moves a figure, `make update-lib` copies the regenerated vie
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere |
 | `UNMET.md` | figures not yet met |
 
+## What CI checks
+
+`.ci/run` (with `CI=true`, any HOME) runs `make deps`, then `make -j"$(nproc)" test`: every cell
+rebuilt from source; DRC (Magic drc(full) between two taps, KLayout `sky130A_mr.drc` with
+feol/beol/offgrid and all its rules counted, the kit's pin-purpose deck); the abutment array
+(3 rows, flipped, every ordered pair in every orientation); the boundary check; LVS (Magic
+`extract unique`, pin shapes clipped to drawn metal, netgen against the xschem netlist); RC
+extraction and functional simulation at tt and ss against the Verilog model; the tap's
+well-tie and the fill's no-short DC tests; characterization at three corners into Liberty;
+LEF, technology LEF and Verilog; the XOR against every kit cell; the independent bench
+(`bench/`); OpenSTA reading the Liberty files; the routed block (`flow/`) with its DRC, LVS,
+and sign-off STA at each corner-RC pair. Every gate has damaged copies just past its limit
+that must fail. It prints `UNMET.md` and ends with pytest's summary line.
+
+## Notes for users of the views
+
+* OpenROAD names a LEF library after its file's stem: read `lib/ondivra.tlef` under another
+  name (the block's platform copies it to `ondivra_tech.tlef`), or `lib/ondivra.lef` is
+  dropped as a second library called `ondivra`.
+* Liberty internal power follows the kit's split: `table + C_load * VDD^2 / 2` is the energy
+  the supply gives on that output edge, so `fall_power` is negative at large loads.
+* Tap and fill cells are physical-only in Liberty (`is_tap_cell`, `is_filler_cell`).
+
 ## Tools used, and substitutes
 
-The characterizer is our own (ngspice driven from Python): no Liberty characterization package
-that the registries serve could be used here.
+* The characterizer is our own (`ondivra/characterize.py`, ngspice driven from Python): the
+  registry refused `lctime`, and CharLib simulates the wrong slew and writes no power.
+* LVS of cells and of the routed block is Magic extraction + netgen: the flow's `make lvs`
+  fails as installed.
+* Layouts are KLayout Python (`klayout.db`), read by Magic for DRC and extraction.
