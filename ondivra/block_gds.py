@@ -22,7 +22,7 @@ import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
-from ondivra import common
+from ondivra import common, layout
 
 PRBOUNDARY = (235, 4)
 # the routed top cell must carry wires and vias on these drawn layers (met1, via, met2, mcon)
@@ -30,13 +30,7 @@ ROUTING_LAYERS = {(68, 20): "met1", (69, 20): "met2", (68, 44): "via", (67, 44):
 
 
 def read(path):
-    common.need_file(path, "GDS")
-    ly = db.Layout()
-    try:
-        ly.read(path)
-    except RuntimeError as e:
-        common.fail(f"cannot read GDS {path}: {e}")
-    return ly
+    return layout.read_gds(path)
 
 
 def lef_sizes(lef):

@@ -57,15 +57,7 @@ def layer_names():
 
 def check(gds, cell):
     """Return (violations, facts): violations is a list of dicts (layer, what, box_um)."""
-    common.need_file(gds, "GDS")
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except RuntimeError as e:
-        common.fail(f"cannot read GDS {gds}: {e}")
-    if not ly.has_cell(cell):
-        common.fail(f"top cell '{cell}' not found in {gds}")
-    top = ly.cell(cell)
+    ly, top = lay.read_gds(gds, cell)
     um = ly.dbu
     if abs(um - 0.001) > 1e-12:
         common.fail(f"{gds}: dbu {um} um, the conventions use 0.001 um")

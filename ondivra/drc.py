@@ -18,7 +18,7 @@ import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
-from ondivra import common
+from ondivra import common, layout
 from ondivra.layout import L
 
 MR_DECK = ("libs.tech", "klayout", "drc", "sky130A_mr.drc")
@@ -34,16 +34,7 @@ ORIENT = {"R0": db.Trans.R0, "MY": db.Trans.M90, "MX": db.Trans.M0, "R180": db.T
 # ------------------------------------------------------------------ GDS helpers
 def read_gds(gds, top):
     """Read a GDS, check that `top` is in it; return (layout, top cell)."""
-    common.need_file(gds, "GDS")
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except RuntimeError as e:
-        common.fail(f"cannot read GDS {gds}: {e}")
-    if not ly.has_cell(top):
-        names = sorted(c.name for c in ly.each_cell())
-        common.fail(f"top cell '{top}' not found in {gds} (cells: {', '.join(names) or 'none'})")
-    return ly, ly.cell(top)
+    return layout.read_gds(gds, top)
 
 
 def outline(ly, cell, gds="?"):

@@ -30,7 +30,7 @@ import re
 
 import klayout.db as db
 
-from ondivra import common, netlist
+from ondivra import common, layout, netlist
 
 PIN_DT, DRAWN_DT = 16, 20
 NWELL = (64, 20)
@@ -42,15 +42,7 @@ LABEL_PIN_HALF = 85      # nm: the pin box put under a well label is 0.17 x 0.17
 def prepare_gds(gds, top, out, well_label_pins=True, clip_pins=True):
     """Write a copy of `gds` with pin shapes clipped to drawn shapes (see module doc).
     Returns a dict of counts (pin shapes seen, area removed, well pins added)."""
-    common.need_file(gds, "GDS")
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except RuntimeError as e:
-        common.fail(f"cannot read GDS {gds}: {e}")
-    if not ly.has_cell(top):
-        tops = ", ".join(c.name for c in ly.top_cells())
-        common.fail(f"GDS {gds} has no cell named {top} (top cells: {tops or 'none'})")
+    ly, _ = layout.read_gds(gds, top)
     stats = {"pin_shapes": 0, "pin_area_removed_um2": 0.0, "well_label_pins": 0}
     if well_label_pins:
         for text_ld, pin_ld in WELL_LABEL_PINS.items():

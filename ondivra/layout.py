@@ -38,6 +38,24 @@ EDGE_KEEP = 85              # non-rail li1 stays this far inside the outline (ot
 CONTACT = 170
 
 
+def read_gds(path, top=None):
+    """Read a GDS (clear error naming it if missing or unreadable); with `top`, also check
+    that the cell is there and return (layout, cell), else the layout."""
+    from ondivra import common
+    common.need_file(path, "GDS")
+    ly = db.Layout()
+    try:
+        ly.read(path)
+    except RuntimeError as e:
+        common.fail(f"cannot read GDS {path}: {e}")
+    if top is None:
+        return ly
+    if not ly.has_cell(top):
+        names = sorted(c.name for c in ly.top_cells())
+        common.fail(f"top cell '{top}' not found in {path} (top cells: {', '.join(names) or 'none'})")
+    return ly, ly.cell(top)
+
+
 def box(x0, y0, x1, y1):
     return db.Box(int(x0), int(y0), int(x1), int(y1))
 

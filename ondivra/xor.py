@@ -23,7 +23,7 @@ import time
 
 import klayout.db as db
 
-from ondivra import common
+from ondivra import common, layout
 
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
 ORIENTS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
@@ -42,13 +42,7 @@ def kit_gds():
 
 
 def read_gds(path):
-    common.need_file(path, "GDS")
-    ly = db.Layout()
-    try:
-        ly.read(path)
-    except RuntimeError as e:
-        common.fail(f"{path}: cannot read GDS ({e})")
-    return ly
+    return layout.read_gds(path)
 
 
 def shapes(ly, cell):

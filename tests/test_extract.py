@@ -100,7 +100,7 @@ def test_prepare_errors_name_the_file(tmp_path):
     bad.write_text("not a gds")
     with pytest.raises(common.SetupError, match=re.escape(str(bad))):
         extract.prepare_gds(str(bad), "t", str(tmp_path / "o.gds"))
-    with pytest.raises(common.SetupError, match="no cell named nosuch"):
+    with pytest.raises(common.SetupError, match="top cell 'nosuch' not found in"):
         extract.extract_lvs(common.gds_path(INV), "nosuch", str(tmp_path / "x"))
 
 

@@ -216,7 +216,7 @@ def test_missing_gds_named(tmp_path):
 
 def test_wrong_top_named(tmp_path):
     gds = damaged(INV, tmp_path, lambda ly, top: top.__setattr__("name", "other"))
-    with pytest.raises(common.SetupError, match=f"no cell named {INV}"):
+    with pytest.raises(common.SetupError, match=f"top cell '{INV}' not found in"):
         lvs.lvs_cell(INV, gds=gds, rundir=str(tmp_path / "lvs"))
 
 
