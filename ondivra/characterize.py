@@ -24,7 +24,8 @@ Logic cells, one ngspice process for the whole sweep (one thread, fixed seed):
     divided by VDD (rise_capacitance on the input's rising edge, fall_capacitance on its falling
     edge), on the instance at slew index 2 (0.053 ns) and load index 0.  The total charge moved by
     an edge is set by the start and end states, so it barely depends on slew and load.
-  * leakage: VDD * the supply current of a static instance per input vector (same deck), in nW;
+  * leakage: VDD * the supply current of a static instance per input vector (same deck), in nW
+    (0 below LEAK_RESOLUTION_NW);
     cell_leakage_power is the mean over all vectors.
   * max_capacitance: the load at which the output transition (rise or fall, at any index slew)
     reaches default_max_transition_ns, by log-log interpolation of the tables; the top load index
@@ -63,6 +64,10 @@ CAP_SLEW_I, CAP_LOAD_J = 2, 0
 # gmin 1e-15 S: the default 1e-12 S puts ~2 pA across each junction at 1.8 V, the order of
 # the off-state leakage itself.
 SPICE_OPTIONS = "reltol=1e-4 trtol=1 gmin=1e-15"
+# Leakage resolution (nW): a cell without devices (tap, fill) shows ~1e-9 nW of numerical
+# noise of either sign; anything under 1e-6 nW (1 fW) is written as 0.  inv_1's smallest
+# state leaks 1.4e-5 nW (ff, A low).
+LEAK_RESOLUTION_NW = 1e-6
 TRAN_STEP = 2e-12       # also ngspice's largest time step (tmax)
 
 
@@ -520,7 +525,10 @@ def characterize(cell, cname, netlist=None, out=None):
     for vi, vec in enumerate(plan["leak"]):
         i_lk = need(vals, f"lk_{vi}", deck)
         when = "&".join(p if v else f"!{p}" for p, v in vec.items())
-        leak.append({"when": when, "value_nw": -vdd * i_lk * 1e9 + 0.0})
+        value = -vdd * i_lk * 1e9
+        if abs(value) < LEAK_RESOLUTION_NW:     # below what the deck resolves: no device leaks
+            value = 0.0
+        leak.append({"when": when, "value_nw": value + 0.0})
     with open(netlist, "rb") as f:
         sha = hashlib.sha256(f.read()).hexdigest()
     netlist = netlist_src

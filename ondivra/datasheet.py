@@ -101,7 +101,8 @@ def build(cell, lef):
            common.header(f"python3 -m ondivra.datasheet {cell} <out.md>", "<!--").rstrip()
            + " -->", "",
            f"{facts['description']}.", "",
-           f"Size {w:.2f} x {h:.2f} um ({facts['sites']} sites of ondivra_site), "
+           f"Size {w:.2f} x {h:.2f} um ({facts['sites']} site{'s' if facts['sites'] > 1 else ''} "
+           f"of ondivra_site), "
            f"area {w * h:.4f} um2. Pins: "
            + ", ".join([f"{p} ({d['direction']})" for p, d in facts["pins"].items()]
                        + [f"{p} ({k})" for p, k in facts["power"].items()]) + ".", ""]

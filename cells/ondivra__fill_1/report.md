@@ -4,7 +4,7 @@
 
 Fill, one site: rails and nwell only, no device.
 
-Size 0.48 x 3.33 um (1 sites of ondivra_site), area 1.5984 um2. Pins: VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell).
+Size 0.48 x 3.33 um (1 site of ondivra_site), area 1.5984 um2. Pins: VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell).
 
 ## Checks
 
@@ -20,7 +20,7 @@ Size 0.48 x 3.33 um (1 sites of ondivra_site), area 1.5984 um2. Pins: VPWR (prim
 |---|---|---|
 | tt_025C_1v80 | 0 | 0 |
 | ss_100C_1v60 | 0 | 0 |
-| ff_n40C_1v95 | -2.114e-10 | -2.114e-10 |
+| ff_n40C_1v95 | 0 | 0 |
 
 ## DC test
 

@@ -4,7 +4,7 @@
 
 Well tap: p+ tap ties the substrate (VNB) to VGND, n+ tap ties the nwell (VPB) to VPWR.
 
-Size 0.48 x 3.33 um (1 sites of ondivra_site), area 1.5984 um2. Pins: VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell).
+Size 0.48 x 3.33 um (1 site of ondivra_site), area 1.5984 um2. Pins: VPWR (primary_power), VGND (primary_ground), VPB (nwell), VNB (pwell).
 
 ## Checks
 
@@ -18,9 +18,9 @@ Size 0.48 x 3.33 um (1 sites of ondivra_site), area 1.5984 um2. Pins: VPWR (prim
 
 | corner | all | cell_leakage_power |
 |---|---|---|
-| tt_025C_1v80 | -5.855e-10 | -5.855e-10 |
-| ss_100C_1v60 | -5.204e-10 | -5.204e-10 |
-| ff_n40C_1v95 | -6.343e-10 | -6.343e-10 |
+| tt_025C_1v80 | 0 | 0 |
+| ss_100C_1v60 | 0 | 0 |
+| ff_n40C_1v95 | 0 | 0 |
 
 ## DC test
 
