@@ -85,7 +85,9 @@ def logic_section(cell, chars):
 def tap_section(cell):
     path = os.path.join(common.BUILD, cell, "funcsim", "funcsim.ok")
     text = open(common.need_file(path, f"DC test result of {cell}")).read()
-    lines = [ln for ln in text.splitlines() if not ln.startswith("#")]
+    # the netlist's sha256 is left out: the extracted file holds paths of the run
+    lines = [re.sub(r"\s*\(sha256 [0-9a-f]+\)", "", ln) for ln in text.splitlines()
+             if not ln.startswith("#")]
     return ["DC test on the extracted RC netlist (`python3 -m ondivra.funcsim`):", "", "```"] + \
         lines + ["```", ""]
 

@@ -27,7 +27,7 @@ Size 0.48 x 3.33 um (1 site of ondivra_site), area 1.5984 um2. Pins: VPWR (prima
 DC test on the extracted RC netlist (`python3 -m ondivra.funcsim`):
 
 ```
-netlist build/ondivra__fill_1/extract/ondivra__fill_1.rc.spice (sha256 d33e33dd47ff55489e8df9fe0ce497e81e46fae1d6cbe13c5cc8fc5a9c64451a)
+netlist build/ondivra__fill_1/extract/ondivra__fill_1.rc.spice
 no device in the netlist
 tt DC, 0.1 V across VPWR-VGND: 2e+12 ohm (must exceed 1e+09)
 tt DC, 0.1 V across VPWR-VPB: 2e+12 ohm (must exceed 1e+09)

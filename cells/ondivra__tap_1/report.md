@@ -27,7 +27,7 @@ Size 0.48 x 3.33 um (1 site of ondivra_site), area 1.5984 um2. Pins: VPWR (prima
 DC test on the extracted RC netlist (`python3 -m ondivra.funcsim`):
 
 ```
-netlist build/ondivra__tap_1/extract/ondivra__tap_1.rc.spice (sha256 75ebb6281c8d9134ebe82e8fe6db15c6f95eb57fb47d6066a420cb635c216733)
+netlist build/ondivra__tap_1/extract/ondivra__tap_1.rc.spice
 tt DC, 1 mV forced: VPB-VPWR = 320.558 ohm (limit 1500 ohm)
 tt DC, 1 mV forced: VNB-VGND = 1010.710 ohm (limit 1500 ohm)
 ```
