@@ -126,11 +126,7 @@ def inside_band(band, pt):
 
 
 def main(argv):
-    if len(argv) != 1:
-        common.fail("usage: python -m ondivra.boundary <cell>")
-    cell = argv[0]
-    if cell not in common.CELLS:
-        common.fail(f"unknown cell {cell} (cells: {', '.join(common.CELLS)})")
+    cell = common.cell_arg(argv, "boundary")
     gds = common.gds_path(cell)
     rundir = common.run_dir(cell, "boundary")
     ok = os.path.join(rundir, "boundary.ok")

@@ -371,11 +371,7 @@ def write_result(s, rundir, ok_name, cmd, line):
 
 
 def main(argv):
-    if len(argv) != 1:
-        common.fail("usage: python -m ondivra.drc <cell>")
-    cell = argv[0]
-    if cell not in common.CELLS:
-        common.fail(f"unknown cell {cell} (cells: {', '.join(common.CELLS)})")
+    cell = common.cell_arg(argv, "drc")
     rundir = common.run_dir(cell, "drc")
     ok = os.path.join(rundir, "drc.ok")
     if os.path.exists(ok):

@@ -277,8 +277,7 @@ def rc_cell(cell):
 
 
 def main(argv):
-    if len(argv) != 1:
-        common.fail("usage: python -m ondivra.extract <cell>")
+    common.cell_arg(argv, "extract")
     print(rc_cell(argv[0]))
 
 

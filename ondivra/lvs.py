@@ -225,8 +225,7 @@ def lvs_cell(cell, gds=None, rundir=None, **extract_options):
 
 
 def main(argv):
-    if len(argv) != 1:
-        common.fail("usage: python -m ondivra.lvs <cell>")
+    common.cell_arg(argv, "lvs")
     r = lvs_cell(argv[0])
     print(f"{argv[0]}: LVS clean ({r['mode']}): devices {r['devices']}, nets {r['nets']}, "
           f"pins {len(r['pins'])}")

@@ -113,8 +113,7 @@ def netlist_cell(cell):
 
 
 def main(argv):
-    if len(argv) != 1:
-        common.fail("usage: python -m ondivra.netlist <cell>")
+    common.cell_arg(argv, "netlist")
     print(netlist_cell(argv[0]))
 
 
