@@ -72,12 +72,15 @@ GDS      := $(foreach c,$(CELLS),$(call gds,$(c)))
 # the abutment array: every ordered pair, both orientations, three rows, alternate rows flipped
 $(B)/array/drc/array.ok: $(GDS) ondivra/array.py ondivra/drc.py
 	$(PYTHON) -m ondivra.array
+# the mixed array: the same with the kit's sky130_fd_sc_hs cells (read from $$FLOW_HOME at run time)
+$(B)/array/mixed/array.ok: $(GDS) ondivra/array.py ondivra/drc.py ondivra/hs.py
+	$(PYTHON) -m ondivra.array mixed
 
 # no cell of ours equals a kit cell (diff, tap, poly, li1, met1; four orientations)
 $(B)/xor/xor.ok: $(GDS) ondivra/xor.py
 	$(PYTHON) -m ondivra.xor
 
-cells: $(CELL_OKS) $(B)/array/drc/array.ok $(B)/xor/xor.ok
+cells: $(CELL_OKS) $(B)/array/drc/array.ok $(B)/array/mixed/array.ok $(B)/xor/xor.ok
 
 # ---------------------------------------------------------------- library views (regenerated)
 $(B)/lib/ondivra.tlef: ondivra/lef.py docs/signoff.yaml $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
@@ -104,15 +107,19 @@ $(B)/reports/%.md: $(CELL_OKS) $(VIEWS) $(CHAR) ondivra/datasheet.py
 	$(PYTHON) -m ondivra.datasheet $* $@
 reports: $(REPORTS)
 
-# ---------------------------------------------------------------- the routed block
-block: $(B)/block/signoff.ok
+# ---------------------------------------------------------------- the routed blocks
+# spine: our cells only, every corner-RC pair; mixed: our cells with sky130_fd_sc_hs cells
+block: $(B)/block/signoff.ok $(B)/block_mixed/signoff.ok
 # inputs: the views (committed lib/ files where they exist, else build/lib/), every cell's
 # GDS, the cells' schematic netlists (LVS reference), the flow files, the block modules
-$(B)/block/signoff.ok: $(VIEWS) $(GDS) $(wildcard lib/ondivra*) \
+BLOCK_DEPS := $(VIEWS) $(GDS) $(wildcard lib/ondivra*) \
         $(foreach c,$(CELLS),$(B)/$(c)/netlist/$(c).spice) \
         $(wildcard flow/* flow/hooks/*) $(wildcard ondivra/block*.py) \
         ondivra/drc.py ondivra/extract.py ondivra/lvs.py
+$(B)/block/signoff.ok: $(BLOCK_DEPS)
 	$(PYTHON) -m ondivra.block
+$(B)/block_mixed/signoff.ok: $(BLOCK_DEPS) ondivra/hs.py
+	$(PYTHON) -m ondivra.block --block mixed
 
 # ---------------------------------------------------------------- tests
 test: all

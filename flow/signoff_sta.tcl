@@ -1,12 +1,13 @@
 # Sign-off STA of the routed block at one corner-RC pair (ondivra/block_sta.py runs it
-# with OpenSTA).  env: ONDIVRA_LIB (the corner's Liberty), ONDIVRA_NETLIST (routed
+# with OpenSTA).  env: ONDIVRA_LIB (the corner's Liberty files, ours first, then the kit's
+# for a mixed block; one ONDIVRA_LIB line each in the log), ONDIVRA_NETLIST (routed
 # netlist), ONDIVRA_DESIGN, ONDIVRA_SPEF (OpenRCX with the pair's rules), ONDIVRA_SDC
 # (the block's SDC: clock, I/O, derates, limits), ONDIVRA_SDC_OUT (the constraints as
 # this run applied them, written back by write_sdc).
-puts "ONDIVRA_LIB $::env(ONDIVRA_LIB)"
+foreach lib $::env(ONDIVRA_LIB) { puts "ONDIVRA_LIB $lib" }
 puts "ONDIVRA_SPEF $::env(ONDIVRA_SPEF)"
 puts "ONDIVRA_SDC $::env(ONDIVRA_SDC)"
-read_liberty $::env(ONDIVRA_LIB)
+foreach lib $::env(ONDIVRA_LIB) { read_liberty $lib }
 read_verilog $::env(ONDIVRA_NETLIST)
 link_design $::env(ONDIVRA_DESIGN)
 read_spef $::env(ONDIVRA_SPEF)

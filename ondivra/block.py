@@ -1,4 +1,6 @@
-"""The routed test block, end to end: `make block` -> build/block/signoff.ok.
+"""A routed test block, end to end: `make block` -> build/block/signoff.ok (the spine,
+flow/spine.yaml) and build/block_mixed/signoff.ok (the mixed block, flow/mixed.yaml: our
+cells with sky130_fd_sc_hs cells, signed off at the corners both libraries have).
 
 Steps (each a module of its own; every step fails with a clear error):
   1. block_platform  the OpenROAD-flow-scripts platform `ondivra`, built outside the repo
@@ -10,9 +12,9 @@ Steps (each a module of its own; every step fails with a clear error):
   7. block_drc       layers are the kit's; pins 16 -> 20; sky130A_mr.drc; Magic drc(full)
   8. block_lvs       flat Magic extraction + netgen against the power-pin netlist
   9. block_sta       OpenRCX + OpenSTA at every corner-RC pair; the clock-period edge
-Writes build/block/summary.json and summary.md always, signoff.ok only when all pass.
+Writes <block dir>/summary.json and summary.md always, signoff.ok only when all pass.
 
-Run: python3 -m ondivra.block [--views DIR]
+Run: python3 -m ondivra.block [--views DIR] [--block spine|mixed]
 """
 import argparse
 import json
@@ -61,8 +63,34 @@ def taps_per_row(def_path):
     return {"rows": len(rows), "taps": sum(len(v) for v in taps.values())}
 
 
+def junctions(def_path, lefs, kit_cells):
+    """Side-by-side neighbours in the placed rows: {"ours|kit": n, "ours|ours": n, ...}
+    (a pair counts when one cell's right edge is the next one's left edge in a row)."""
+    text = open(common.need_file(def_path, "DEF")).read()
+    unit = int(re.search(r"^UNITS DISTANCE MICRONS (\d+)", text, re.M).group(1))
+    width = {}
+    for lef in lefs:
+        width.update({m: round(w * unit) for m, (w, _) in block_gds.lef_sizes(lef).items()})
+    rows = {}
+    for m in re.finditer(r"^\s*-\s+\S+\s+(\S+)\s.*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)",
+                         text, re.M):
+        master, x, y = m.group(1), int(m.group(2)), int(m.group(3))
+        if master not in width:
+            common.fail(f"{def_path}: master {master} is in no LEF of {lefs}")
+        rows.setdefault(y, []).append((x, x + width[master], master))
+    kit = set(kit_cells)
+    out = {}
+    for cells in rows.values():
+        cells.sort()
+        for (_, r0, a), (l1, _, b) in zip(cells, cells[1:]):
+            if r0 == l1:
+                key = "|".join(sorted("kit" if c in kit else "ours" for c in (a, b)))
+                out[key] = out.get(key, 0) + 1
+    return out
+
+
 def markdown(s):
-    L = [common.header(CMD, "").strip(), "",
+    L = [common.header(s.get("generated_by", CMD), "").strip(), "",
          f"# Routed block {s['design']}: sign-off summary", "",
          f"Result: **{'PASS' if s['ok'] else 'FAIL'}**", ""]
     c = s.get("cells", {})
@@ -71,6 +99,9 @@ def markdown(s):
         L += [f"| {m} | {n} |" for m, n in sorted(c.items())]
         L += ["", f"Die {s['die_area_um']} um, core {s['core_area_um']} um, "
                   f"{s.get('rows', '?')} rows."]
+        if s.get("junctions"):
+            L += ["", "Side-by-side neighbours in the rows: "
+                  + ", ".join(f"{k} {v}" for k, v in sorted(s["junctions"].items())) + "."]
     if "drc" in s:
         d = s["drc"]
         L += ["", "## DRC (merged GDS, pins 16 copied to 20)", "",
@@ -114,15 +145,18 @@ def write_summary(s, bdir):
         f.write(markdown(s))
 
 
-def run(views_folder=None):
-    bdir = block_paths.block_dir()
+def run(views_folder=None, name="spine"):
+    bdir = block_paths.block_dir(name)
     ok_file = os.path.join(bdir, "signoff.ok")
     if os.path.exists(ok_file):
         os.remove(ok_file)
-    facts = block_paths.facts()
+    facts = block_paths.facts(name)
     design = facts["design"]
-    s = {"generated_by": CMD, "design": design, "ok": False, "seconds": {},
-         "die_area_um": facts["die_area"], "core_area_um": facts["core_area"]}
+    cmd = CMD + ("" if name == "spine" else f" --block {name}")
+    kit_cells = list(facts.get("kit_cells") or [])
+    s = {"generated_by": cmd, "block": name, "design": design, "ok": False, "seconds": {},
+         "die_area_um": facts["die_area"], "core_area_um": facts["core_area"],
+         "kit_cells": kit_cells}
     t_all = time.time()
 
     def step(name, fn, *a, **k):
@@ -133,17 +167,23 @@ def run(views_folder=None):
             s["seconds"][name] = round(time.time() - t0, 1)
 
     try:
-        platform, views = step("platform", block_platform.build, None, views_folder)
+        platform, views = step("platform", block_platform.build, None, views_folder, name)
         s["platform"] = platform
         s["views"] = views
-        netlist_v = step("netlist", block_netlist.write)
+        netlist_v = step("netlist", block_netlist.write, None, name)
         s["netlist"] = netlist_v
         gds_files = [os.path.join(platform, "gds", f"{c}.gds") for c in common.CELLS]
-        owner = step("gds_inputs", block_gds.check_inputs, gds_files, views["ondivra.lef"])
-        res, _ = step("flow", block_flow.run, platform, netlist_v)
+        lefs = [views["ondivra.lef"]]
+        kit_gds = None
+        if kit_cells:
+            kit_gds = os.path.join(platform, "gds", block_platform.HS_GDS)
+            gds_files.append(kit_gds)
+            lefs.append(os.path.join(platform, "lef", block_platform.HS_LEF))
+        owner = step("gds_inputs", block_gds.check_inputs, gds_files, lefs)
+        res, _ = step("flow", block_flow.run, platform, netlist_v, name)
         s["results"] = res
         f = {k: os.path.join(res, k) for k in block_flow.RESULTS}
-        logs = block_paths.logs_dir(design)
+        logs = block_paths.logs_dir(design, name)
 
         def netcheck():
             r = block_netcheck.check(netlist_v, f["6_final_pwr.v"], f["6_final.def"])
@@ -156,6 +196,7 @@ def run(views_folder=None):
         nc = step("netcheck", netcheck)
         s["cells"], s["rows"] = nc["instances"], nc["rows"]["rows"]
         s["netcheck"] = nc
+        s["junctions"] = junctions(f["6_final.def"], lefs, kit_cells)
         s["merged_placed"] = step("gds_merged", block_gds.check_merged, f["6_final.gds"], design,
                                   owner, f["6_final.def"])
         d = step("drc", block_drc.check, f["6_final.gds"], design, os.path.join(bdir, "drc"),
@@ -166,19 +207,22 @@ def run(views_folder=None):
                         f"{d['magic_full']['count']} Magic errors ({d['klayout_mr']['report']}, "
                         f"{d['magic_full']['log']})")
         v = step("lvs", block_lvs.check, d["checked_gds"], f["6_final_pwr.v"], design,
-                 os.path.join(bdir, "lvs"))
+                 os.path.join(bdir, "lvs"), kit_gds)
         s["lvs"] = {k: v[k] for k in ("ok", "final", "devices", "nets", "pins", "reasons",
                                       "report", "reference_instances", "port_labels")}
         if not v["ok"]:
             common.fail("LVS of the block: " + " | ".join(v["reasons"]))
         sdir = os.path.join(bdir, "signoff")
-        sta = step("sta", block_sta.signoff, f["6_final.odb"], f["6_final.v"], design, views,
-                   sdir)
+        sdc = block_paths.sdc(name)
+        s["sdc"] = sdc
+        sta = step("sta", block_sta.signoff, f["6_final.odb"], f["6_final.v"], design,
+                   block_platform.liberty_by_corner(platform, views, name), sdir, sdc,
+                   block_paths.corners(name))
         s["sta"] = sta
         bad = {c: r["violations"] for c, r in sta.items() if not r["ok"]}
         if bad:
             common.fail(f"sign-off STA violations: {bad} (logs in {sdir})")
-        e = step("period_edge", block_sta.period_edge, sta, f["6_final.v"], design, sdir)
+        e = step("period_edge", block_sta.period_edge, sta, f["6_final.v"], design, sdir, sdc)
         s["period_edge"] = e
         if e["under"]["setup_violations"] == 0 or not e["over"]["ok"]:
             common.fail(f"clock-period edge not proved: at {e['under']['period_ns']} ns "
@@ -192,7 +236,7 @@ def run(views_folder=None):
         s["seconds"]["total"] = round(time.time() - t_all, 1)
         write_summary(s, bdir)
     with open(ok_file, "w") as fh:
-        fh.write(common.header(CMD))
+        fh.write(common.header(cmd))
         worst = min(s["sta"].values(), key=lambda r: r["setup_wns"])
         fh.write(f"{design}: {s['cells']}; DRC 0/0; LVS {s['lvs']['final']}; STA clean at "
                  f"{len(s['sta'])} pairs (worst setup slack {worst['setup_wns']:.4f} ns at "
@@ -203,9 +247,10 @@ def run(views_folder=None):
 def main(argv):
     ap = argparse.ArgumentParser(prog=CMD)
     ap.add_argument("--views", help="folder of the library views (default: lib/, else build/lib/)")
+    ap.add_argument("--block", default="spine", choices=block_paths.BLOCKS)
     a = ap.parse_args(argv)
-    s = run(a.views)
-    print(open(os.path.join(block_paths.block_dir(), "signoff.ok")).read().strip())
+    s = run(a.views, a.block)
+    print(open(os.path.join(block_paths.block_dir(a.block), "signoff.ok")).read().strip())
     for k, v in s["seconds"].items():
         print(f"  {k}: {v} s")
 

@@ -1,10 +1,11 @@
 """Place and route the test block with OpenROAD-flow-scripts on the run-time platform.
 
-Writes build/block/config.mk from flow/config.mk.in and runs the flow once, to the end
+Writes <block dir>/config.mk from flow/config.mk.in and runs the flow once, to the end
 (the default `make` target: with SYNTH_NETLIST_FILES every `make <stage>` would re-run
-the stages before it).  Results: build/block/orfs/{results,logs,reports}/ondivra/<design>/base/.
+the stages before it).  Results: <block dir>/orfs/{results,logs,reports}/ondivra/<design>/base/
+(block dir: block_paths.block_dir, build/block/ for the spine).
 
-Run: python3 -m ondivra.block_flow PLATFORM_DIR NETLIST.v
+Run: python3 -m ondivra.block_flow PLATFORM_DIR NETLIST.v [BLOCK]
 """
 import os
 import re
@@ -19,14 +20,14 @@ RESULTS = ["6_final.odb", "6_final.def", "6_final.v", "6_final_pwr.v", "6_final.
            "6_final.sdc", "1_synth.sdc"]
 
 
-def config_text(platform, netlist, facts, num_cores):
+def config_text(platform, netlist, facts, num_cores, sdc=None):
     with open(common.need_file(block_paths.CONFIG_TEMPLATE, "flow config template")) as f:
         text = f.read()
     values = {
         "PLATFORM_DIR": platform,
         "DESIGN_NAME": facts["design"],
         "NETLIST": os.path.abspath(netlist),
-        "SDC": block_paths.SDC,
+        "SDC": sdc or block_paths.SDC,
         "DIE_AREA": " ".join(f"{v:g}" for v in facts["die_area"]),
         "CORE_AREA": " ".join(f"{v:g}" for v in facts["core_area"]),
         "PLACE_DENSITY": f"{facts['place_density']:g}",
@@ -41,36 +42,37 @@ def config_text(platform, netlist, facts, num_cores):
     return common.header("python3 -m ondivra.block_flow") + text
 
 
-def run(platform, netlist):
-    facts = block_paths.facts()
+def run(platform, netlist, name="spine"):
+    facts = block_paths.facts(name)
     fh = common.flow_home()
     common.tool("openroad")
     common.tool("yosys")
     common.tool("klayout")
-    bdir = block_paths.block_dir()
-    work = block_paths.orfs_dir()
+    bdir = block_paths.block_dir(name)
+    work = block_paths.orfs_dir(name)
     if os.path.isdir(work):          # a fresh run every time: no stale stage is reused
         shutil.rmtree(work)
     os.makedirs(work)
     cfg = os.path.join(bdir, "config.mk")
     with open(cfg, "w") as f:
-        f.write(config_text(platform, netlist, facts, block_paths.num_cores()))
+        f.write(config_text(platform, netlist, facts, block_paths.num_cores(),
+                            block_paths.sdc(name)))
     log = os.path.join(bdir, "flow.log")
     t0 = time.time()
     common.run(["make", "-C", fh, f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}"],
                log=log, env={"TMPDIR": "/tmp", "MAKEFLAGS": "", "MFLAGS": "", "MAKELEVEL": ""})
     # the flow's Makefile is run serially: an outer `make -j` must not hand it its jobserver
     dt = time.time() - t0
-    res = block_paths.results_dir(facts["design"])
+    res = block_paths.results_dir(facts["design"], name)
     for r in RESULTS:
         common.need_file(os.path.join(res, r), f"flow result {r} (log {log})")
     return res, dt
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: python3 -m ondivra.block_flow PLATFORM_DIR NETLIST.v")
-    res, dt = run(argv[0], argv[1])
+    if len(argv) not in (2, 3):
+        sys.exit("usage: python3 -m ondivra.block_flow PLATFORM_DIR NETLIST.v [BLOCK]")
+    res, dt = run(*argv)
     print(f"flow done in {dt:.0f} s: {res}")
 
 

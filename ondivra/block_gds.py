@@ -48,8 +48,8 @@ def lef_sizes(lef):
 
 
 def check_inputs(gds_files, lef):
-    """Refuse duplicate cell names across the GDS files; check each LEF SIZE against the
-    GDS prBoundary.  Returns {cell: gds file}."""
+    """Refuse duplicate cell names across the GDS files; check each LEF SIZE (of `lef`, one
+    file or a list) against the GDS prBoundary.  Returns {cell: gds file}."""
     owner = {}
     for path in gds_files:
         ly = read(path)
@@ -58,7 +58,10 @@ def check_inputs(gds_files, lef):
                 common.fail(f"cell {c.name} is in two GDS files ({owner[c.name]} and {path}): "
                             f"the merge would stack one on the other")
             owner[c.name] = path
-    for macro, (w, h) in lef_sizes(lef).items():
+    sizes = {}
+    for one in ([lef] if isinstance(lef, str) else lef):
+        sizes.update({m: (v, one) for m, v in lef_sizes(one).items()})
+    for macro, ((w, h), lef) in sizes.items():
         if macro not in owner:
             common.fail(f"LEF MACRO {macro} ({lef}) has no cell in the GDS files")
         ly = read(owner[macro])

@@ -25,10 +25,14 @@ The comparison is flat, at transistor level:
     their count and geometry in the merged GDS (block_gds: each placed as often as the
     DEF says, each equal to its own GDS), their pins (block_netcheck: power only, all
     four connected), and each cell's own LVS and DC test.  No class is ignored in netgen.
+    A kit cell (sky130_fd_sc_hs, in the mixed block) has no schematic and the kit ships no
+    hs netlist: its reference subcircuit is Magic's extraction of the kit's own GDS of that
+    cell (ondivra.extract.extract_lvs, made at run time), so the block's comparison proves
+    the routing, the placement and the neighbourhood of the hs cells, not their insides.
 netgen runs through ondivra.lvs.lvs (the kit's setup, tightened W/L tolerance, strict
 reading of the whole report).
 
-Run: python3 -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR]
+Run: python3 -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR [KIT_GDS]]
 """
 import os
 import sys
@@ -75,7 +79,15 @@ def flat_layout(gds, top, out):
     return ports
 
 
-def reference_spice(final_v, out, cells_dir=None):
+def kit_reference(kit_gds, master, rundir):
+    """Magic's extraction of a kit cell from the kit's GDS: its LVS reference subcircuit."""
+    if not kit_gds:
+        common.fail(f"{master} is not a cell of this library and no kit GDS was given for "
+                    f"its reference")
+    return extract.extract_lvs(kit_gds, master, os.path.join(rundir, "kit", master))
+
+
+def reference_spice(final_v, out, cells_dir=None, kit_gds=None):
     """SPICE reference of the block from its power-pin netlist (see module doc)."""
     nl = block_netlist.read_verilog(final_v)
     top = nl["module"]
@@ -84,8 +96,11 @@ def reference_spice(final_v, out, cells_dir=None):
     for inst, (master, pins) in nl["insts"].items():
         if master in physical or master in subckts:
             continue
-        path = os.path.join(cells_dir or common.BUILD, master, "netlist", f"{master}.spice")
-        common.need_file(path, f"schematic netlist of {master}")
+        if master in common.CELLS:
+            path = os.path.join(cells_dir or common.BUILD, master, "netlist", f"{master}.spice")
+            common.need_file(path, f"schematic netlist of {master}")
+        else:
+            path = kit_reference(kit_gds, master, os.path.dirname(os.path.abspath(out)))
         sub = netlist.parse_subckt(path, master)
         if sub is None:
             common.fail(f"{path}: no .subckt {master}")
@@ -121,7 +136,7 @@ def reference_spice(final_v, out, cells_dir=None):
     return out, n
 
 
-def check(gds, final_v, top, rundir):
+def check(gds, final_v, top, rundir, kit_gds=None):
     os.makedirs(rundir, exist_ok=True)
     rundir = os.path.abspath(rundir)
     t0 = time.time()
@@ -129,7 +144,8 @@ def check(gds, final_v, top, rundir):
     nports = flat_layout(gds, top, flat)
     lay = extract.extract_lvs(flat, top, os.path.join(rundir, "extract"))
     t1 = time.time()
-    ref, n = reference_spice(final_v, os.path.join(rundir, f"{top}.reference.spice"))
+    ref, n = reference_spice(final_v, os.path.join(rundir, f"{top}.reference.spice"),
+                             kit_gds=kit_gds)
     r = lvs.lvs(lay, ref, top, rundir)
     r.update({"flat_gds": flat, "port_labels": nports, "reference_instances": n,
               "seconds": {"extract": round(t1 - t0, 2), "netgen": round(time.time() - t1, 2)}})
@@ -137,10 +153,11 @@ def check(gds, final_v, top, rundir):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        sys.exit("usage: python3 -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR]")
-    rundir = argv[3] if len(argv) == 4 else os.path.join(common.BUILD, "block", "lvs")
-    r = check(argv[0], argv[1], argv[2], rundir)
+    if len(argv) not in (3, 4, 5):
+        sys.exit("usage: python3 -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR "
+                 "[KIT_GDS]]")
+    rundir = argv[3] if len(argv) >= 4 else os.path.join(common.BUILD, "block", "lvs")
+    r = check(argv[0], argv[1], argv[2], rundir, argv[4] if len(argv) == 5 else None)
     print(f"{r['final']} devices {r['devices']} nets {r['nets']} pins {r['pins']}")
     if not r["ok"]:
         common.fail("block LVS failed: " + " | ".join(r["reasons"]))

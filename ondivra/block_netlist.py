@@ -1,21 +1,46 @@
-"""Write the pre-mapped netlist of the routed test block (flow/spine.yaml): chains of
-ondivra__inv_1 between ports.  No synthesis touches it; the flow must keep it as is.
+"""Write the pre-mapped netlist of a routed test block: chains of cells between ports
+(flow/<block>.yaml).  No synthesis touches it; the flow must keep it as is.
+
+A block yaml gives either `cell` and `length` (a chain of one cell, pins A -> Y) or
+`chain`, a list of [master, count] from port in<k> to port out<k>, with `pins`
+{master: [input, output]} for every master in it.
 
 Also a small reader of structural Verilog (the flow's write_verilog output) that
 block_netcheck uses to compare netlists.
 
-Run: python3 -m ondivra.block_netlist [OUT.v]
+Run: python3 -m ondivra.block_netlist [BLOCK] [OUT.v]
 """
 import os
 import re
+import sys
 
 from ondivra import block_paths, common
 
 
-def netlist_text(f, cmd="python3 -m ondivra.block_netlist"):
-    design, cell, chains, length = f["design"], f["cell"], int(f["chains"]), int(f["length"])
-    if chains < 1 or length < 1:
-        common.fail(f"{block_paths.BLOCK_YAML}: chains and length must be >= 1")
+def chain_of(f, where="block yaml"):
+    """[(master, input pin, output pin)] of one chain, from port to port."""
+    if "chain" in f:
+        pins = f.get("pins") or {}
+        out = []
+        for item in f["chain"]:
+            if len(item) != 2 or int(item[1]) < 1:
+                common.fail(f"{where}: chain entry {item} is not [master, count >= 1]")
+            master, n = item[0], int(item[1])
+            if len(pins.get(master) or []) != 2:
+                common.fail(f"{where}: no [input, output] pins for {master}")
+            out += [(master, *pins[master])] * n
+        return out
+    if int(f["length"]) < 1:
+        common.fail(f"{where}: chains and length must be >= 1")
+    return [(f["cell"], "A", "Y")] * int(f["length"])
+
+
+def netlist_text(f, cmd="python3 -m ondivra.block_netlist", where="block yaml"):
+    design, chains = f["design"], int(f["chains"])
+    if chains < 1:
+        common.fail(f"{where}: chains and length must be >= 1")
+    chain = chain_of(f, where)
+    length = len(chain)
     ins = [f"in{c}" for c in range(chains)]
     outs = [f"out{c}" for c in range(chains)]
     lines = [common.header(cmd, "//").rstrip("\n"),
@@ -24,19 +49,20 @@ def netlist_text(f, cmd="python3 -m ondivra.block_netlist"):
     for c in range(chains):
         lines += [f"  wire c{c}_n{k};" for k in range(1, length)]
     for c in range(chains):
-        for k in range(length):
+        for k, (cell, a_pin, y_pin) in enumerate(chain):
             a = ins[c] if k == 0 else f"c{c}_n{k}"
             y = outs[c] if k == length - 1 else f"c{c}_n{k + 1}"
-            lines.append(f"  {cell} c{c}_u{k} (.A({a}), .Y({y}));")
+            lines.append(f"  {cell} c{c}_u{k} (.{a_pin}({a}), .{y_pin}({y}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
-def write(out=None):
-    f = block_paths.facts()
-    out = out or os.path.join(block_paths.block_dir(), f"{f['design']}.v")
+def write(out=None, name="spine"):
+    f = block_paths.facts(name)
+    out = out or os.path.join(block_paths.block_dir(name), f"{f['design']}.v")
     with open(out, "w") as fh:
-        fh.write(netlist_text(f))
+        fh.write(netlist_text(f, f"python3 -m ondivra.block_netlist {name}",
+                              block_paths.block_yaml(name)))
     return out
 
 
@@ -97,8 +123,10 @@ def read_verilog(path):
 
 
 def main(argv):
-    out = write(argv[0] if argv else None)
-    print(out)
+    if len(argv) > 2:
+        sys.exit("usage: python3 -m ondivra.block_netlist [BLOCK] [OUT.v]")
+    name = argv[0] if argv else "spine"
+    print(write(argv[1] if len(argv) > 1 else None, name))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,14 @@
-"""Where the routed test block finds its inputs and keeps its run: one place for the
+"""Where the routed test blocks find their inputs and keep their runs: one place for the
 block_* modules.
 
+Blocks: `spine` (flow/spine.yaml: our cells only, signed off at every corner-RC pair) and
+`mixed` (flow/mixed.yaml: our cells and sky130_fd_sc_hs cells, signed off at the corners
+for which both libraries have Liberty).  Each function takes the block's name; `spine`
+is the default.
 Views: each committed lib/ondivra.* file where it exists, else the regenerated
-build/lib/ondivra.* file (the summary says which).  Run folder: build/block/.  The
-run-time platform lives outside the repository (see platform_dir()).
+build/lib/ondivra.* file (the summary says which).  Run folder: build/block/ (spine),
+build/block_<name>/ (others).  The run-time platform lives outside the repository (see
+platform_dir()).
 """
 import hashlib
 import os
@@ -14,7 +19,7 @@ import yaml
 from ondivra import common
 
 FLOW_DIR = os.path.join(common.REPO, "flow")
-BLOCK_YAML = os.path.join(FLOW_DIR, "spine.yaml")
+BLOCKS = ("spine", "mixed")
 SDC = os.path.join(FLOW_DIR, "spine.sdc")
 CONFIG_TEMPLATE = os.path.join(FLOW_DIR, "config.mk.in")
 VIEW_NAMES = ["ondivra.tlef", "ondivra.lef"]
@@ -28,16 +33,44 @@ def num_cores():
         return max(1, os.cpu_count() or 1)
 
 
-def block_dir():
-    d = os.path.join(common.BUILD, "block")
+def _known(name):
+    if name not in BLOCKS:
+        common.fail(f"unknown block {name!r} (blocks: {', '.join(BLOCKS)})")
+    return name
+
+
+def block_yaml(name="spine"):
+    return os.path.join(FLOW_DIR, f"{_known(name)}.yaml")
+
+
+def block_dir(name="spine"):
+    d = os.path.join(common.BUILD, "block" if _known(name) == "spine" else f"block_{name}")
     os.makedirs(d, exist_ok=True)
     return d
 
 
-def facts():
-    common.need_file(BLOCK_YAML, "block description")
-    with open(BLOCK_YAML) as f:
+def facts(name="spine"):
+    path = common.need_file(block_yaml(name), "block description")
+    with open(path) as f:
         return yaml.safe_load(f)
+
+
+def sdc(name="spine"):
+    """The block's SDC: flow/<sdc of its yaml> (default flow/<name>.sdc)."""
+    return common.need_file(os.path.join(FLOW_DIR, facts(name).get("sdc", f"{name}.sdc")),
+                            f"SDC of block {name}")
+
+
+def corners(name="spine"):
+    """The spec's corners the block is signed off at: all, or those its yaml names."""
+    want = facts(name).get("corners")
+    every = common.corners()
+    if want is None:
+        return every
+    unknown = sorted(set(want) - {c["name"] for c in every})
+    if unknown:
+        common.fail(f"{block_yaml(name)}: corners {unknown} are not in {common.SPEC_FILE}")
+    return [c for c in every if c["name"] in want]
 
 
 def view_files(folder):
@@ -63,24 +96,22 @@ def views(folder=None):
     return files
 
 
-def platform_dir():
-    """The run-time platform: outside the repository, one fixed folder per checkout
-    (so two clones never share one), under the system's temporary folder."""
+def platform_dir(name="spine"):
+    """The run-time platform: outside the repository, one fixed folder per checkout and
+    block (so two clones never share one), under the system's temporary folder."""
     key = hashlib.sha1(os.path.abspath(common.BUILD).encode()).hexdigest()[:10]
-    return os.path.join(tempfile.gettempdir(), f"ondivra_platform_{key}", "ondivra")
+    tag = "" if _known(name) == "spine" else f"_{name}"
+    return os.path.join(tempfile.gettempdir(), f"ondivra_platform_{key}{tag}", "ondivra")
 
 
-def orfs_dir():
-    return os.path.join(block_dir(), "orfs")
+def orfs_dir(name="spine"):
+    return os.path.join(block_dir(name), "orfs")
 
 
-def results_dir(design):
-    return os.path.join(orfs_dir(), "results", "ondivra", design, "base")
+def results_dir(design, name="spine"):
+    return os.path.join(orfs_dir(name), "results", "ondivra", design, "base")
 
 
-def logs_dir(design):
-    return os.path.join(orfs_dir(), "logs", "ondivra", design, "base")
+def logs_dir(design, name="spine"):
+    return os.path.join(orfs_dir(name), "logs", "ondivra", design, "base")
 
-
-def reports_dir(design):
-    return os.path.join(orfs_dir(), "reports", "ondivra", design, "base")

@@ -3,19 +3,22 @@
 Start from $FLOW_HOME/platforms/sky130hs (track, global-route and layer-RC scripts,
 which match our pitches) and put in our own pieces: our technology LEF (SITE
 ondivra_site), our cell LEF, our Liberty files (tt for the flow, ss/ff kept for
-sign-off), our GDS only (no kit GDS), tap cell ondivra__tap_1, fill cell ondivra__fill_1,
-our pdn.tcl and tapcell.tcl (flow/).  The KLayout technology (.lyt/.lyp) is based on
+sign-off), our GDS, tap cell ondivra__tap_1, fill cell ondivra__fill_1, our pdn.tcl and
+tapcell.tcl (flow/).  A block whose yaml names `kit_cells` (the mixed block) also gets
+those sky130_fd_sc_hs cells (ondivra.hs): their LEF re-sited to ondivra_site (one row site
+for both libraries; our technology LEF has no SITE `unit`), their GDS with a prBoundary,
+and their Liberty at the block's sign-off corners.  The KLayout technology (.lyt/.lyp) is based on
 sky130hd's: the sky130hs .lyt uses element names that KLayout 0.30 ignores, so routing
 would land on made-up layers.
 
-Run: python3 -m ondivra.block_platform [--views DIR] [--out DIR]
+Run: python3 -m ondivra.block_platform [--views DIR] [--out DIR] [--block NAME]
 """
 import argparse
 import os
 import re
 import shutil
 
-from ondivra import block_paths, common
+from ondivra import block_paths, common, hs
 
 FROM_HS = ["make_tracks.tcl", "fastroute.tcl", "setRC.tcl", "rcx_patterns.rules"]
 FROM_FLOW = {"pdn.tcl": "pdn.tcl", "tapcell.tcl": "tapcell.tcl"}
@@ -53,7 +56,7 @@ export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/ondivra.lyt
 export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 
-export PWR_NETS_VOLTAGES ?= VPWR 1.8
+{kit}export PWR_NETS_VOLTAGES ?= VPWR 1.8
 export GND_NETS_VOLTAGES ?= VGND 0.0
 export IR_DROP_LAYER ?= met1
 """
@@ -80,14 +83,50 @@ def lyt_from_hd(text):
     return head + text
 
 
-def build(out=None, views_folder=None):
+HS_LEF = "sky130_fd_sc_hs.lef"
+HS_GDS = "sky130_fd_sc_hs_cells.gds"
+
+
+def kit_liberty(out, corner):
+    return os.path.join(out, "lib", f"sky130_fd_sc_hs__{corner}.lib")
+
+
+def liberty_by_corner(out, views, name="spine"):
+    """{corner: [Liberty files]} of the block's sign-off corners: ours, then the kit's."""
+    kit = block_paths.facts(name).get("kit_cells")
+    return {c["name"]: [views[f"ondivra__{c['name']}.lib"]]
+            + ([kit_liberty(out, c["name"])] if kit else [])
+            for c in block_paths.corners(name)}
+
+
+def add_kit_cells(out, cells, corners):
+    """The hs cells of a mixed block: re-sited LEF, GDS with prBoundary, Liberty.  Returns
+    the config lines that make the flow read them."""
+    from ondivra.lef import SITE_NAME
+    lef = hs.lef(cells, os.path.join(out, "lef", HS_LEF), SITE_NAME)
+    gds = hs.gds(cells, os.path.join(out, "gds", HS_GDS))[cells[0]]
+    libs = []
+    for c in corners:
+        shutil.copy(hs.liberty(c), kit_liberty(out, c))
+        libs.append(kit_liberty(out, c))
+    return ("# sky130_fd_sc_hs cells of this block (ondivra.hs): LEF re-sited to ondivra_site,\n"
+            "# GDS with a prBoundary of the LEF SIZE, Liberty of the sign-off corners\n"
+            f"export ADDITIONAL_LEFS = {lef}\n"
+            f"export ADDITIONAL_LIBS = {kit_liberty(out, TT)}\n"
+            f"export ADDITIONAL_GDS = {gds}\n"
+            f"export ONDIVRA_KIT_CELLS = {' '.join(cells)}\n"
+            f"export ONDIVRA_KIT_LIBS = {' '.join(libs)}\n\n")
+
+
+def build(out=None, views_folder=None, name="spine"):
     fh = common.flow_home()
     hs = os.path.join(fh, "platforms", "sky130hs")
     hd = os.path.join(fh, "platforms", "sky130hd")
     for d in (hs, hd):
         if not os.path.isdir(d):
             common.fail(f"OpenROAD-flow-scripts platform missing: {d}")
-    out = out or block_paths.platform_dir()
+    out = out or block_paths.platform_dir(name)
+    facts = block_paths.facts(name)
     if os.path.abspath(out).startswith(common.REPO + os.sep):
         common.fail(f"the platform must be built outside the repository, not in {out}")
     views = block_paths.views(views_folder)
@@ -114,9 +153,9 @@ def build(out=None, views_folder=None):
     shutil.copy(views["ondivra.lef"], os.path.join(out, "lef", "ondivra.lef"))
     libs = []
     for c in common.corners():
-        name = f"ondivra__{c['name']}.lib"
-        shutil.copy(views[name], os.path.join(out, "lib", name))
-        libs.append(os.path.join(out, "lib", name))
+        lib = f"ondivra__{c['name']}.lib"
+        shutil.copy(views[lib], os.path.join(out, "lib", lib))
+        libs.append(os.path.join(out, "lib", lib))
     gds = []
     for cell in common.CELLS:
         src = common.need_file(common.gds_path(cell), f"GDS of {cell}")
@@ -124,10 +163,17 @@ def build(out=None, views_folder=None):
         shutil.copy(src, dst)
         gds.append(dst)
 
+    kit = ""
+    if facts.get("kit_cells"):
+        corners = [c["name"] for c in block_paths.corners(name)]
+        if TT not in corners:
+            common.fail(f"{block_paths.block_yaml(name)}: the flow times at {TT}, which is not "
+                        f"among the block's corners {corners}")
+        kit = add_kit_cells(out, list(facts["kit_cells"]), corners)
     with open(os.path.join(out, "config.mk"), "w") as f:
-        f.write(common.header("python3 -m ondivra.block_platform"))
+        f.write(common.header(f"python3 -m ondivra.block_platform --block {name}"))
         f.write(CONFIG.format(tt=TT, gds=" ".join(gds), signoff_libs=" ".join(libs),
-                              fill=" ".join(common.FILL_CELLS), tap=common.TAP_CELL))
+                              fill=" ".join(common.FILL_CELLS), tap=common.TAP_CELL, kit=kit))
     return out, views
 
 
@@ -135,8 +181,9 @@ def main(argv):
     ap = argparse.ArgumentParser(prog="python3 -m ondivra.block_platform")
     ap.add_argument("--views", help="folder of the library views (default: lib/ or build/lib/)")
     ap.add_argument("--out", help="platform folder (default: outside the repository)")
+    ap.add_argument("--block", default="spine", choices=block_paths.BLOCKS)
     a = ap.parse_args(argv)
-    out, _ = build(a.out, a.views)
+    out, _ = build(a.out, a.views, a.block)
     print(f"platform ondivra: {out}")
 
 

@@ -48,14 +48,17 @@ def rcx(odb, rc, rundir):
 
 
 def sta(lib, netlist, design, spef, sdc, rundir, tag):
-    """One OpenSTA run.  Returns the parsed results (slacks in ns, violation counts)."""
+    """One OpenSTA run with the Liberty file `lib` (or a list: ours, then the kit's).
+    Returns the parsed results (slacks in ns, violation counts)."""
+    libs = [os.path.abspath(common.need_file(p, "Liberty"))
+            for p in ([lib] if isinstance(lib, str) else lib)]
     os.makedirs(rundir, exist_ok=True)
     log = os.path.join(rundir, f"sta_{tag}.log")
     sdc_out = os.path.join(rundir, f"sta_{tag}.applied.sdc")
     if os.path.exists(sdc_out):
         os.remove(sdc_out)
     out = common.run([common.tool("sta"), "-no_splash", "-exit", STA_TCL], cwd=rundir, log=log,
-                     env={"ONDIVRA_LIB": os.path.abspath(common.need_file(lib, "Liberty")),
+                     env={"ONDIVRA_LIB": " ".join(libs),
                           "ONDIVRA_NETLIST": os.path.abspath(common.need_file(netlist, "netlist")),
                           "ONDIVRA_DESIGN": design,
                           "ONDIVRA_SPEF": os.path.abspath(common.need_file(spef, "SPEF")),
@@ -69,7 +72,7 @@ def sta(lib, netlist, design, spef, sdc, rundir, tag):
     m = re.search(r"Found (\d+) unannotated drivers", out)
     if not m or int(m.group(1)) != 0:
         common.fail(f"SPEF {spef} does not annotate every driver (log {log})")
-    r = {"log": log, "applied_sdc": sdc_out, "liberty": os.path.abspath(lib),
+    r = {"log": log, "applied_sdc": sdc_out, "liberty": libs,
          "spef": os.path.abspath(spef), "sdc": os.path.abspath(sdc)}
     for key in ("SETUP_WNS", "HOLD_WNS"):
         m = re.search(rf"^ONDIVRA_{key} (\S+)$", out, re.M)
@@ -88,16 +91,19 @@ def sta(lib, netlist, design, spef, sdc, rundir, tag):
     return r
 
 
-def signoff(odb, netlist, design, libs, rundir, sdc=None):
-    """Every corner-RC pair of the spec.  Returns {corner: result}."""
+def signoff(odb, netlist, design, libs, rundir, sdc=None, corners=None):
+    """Every corner-RC pair of the spec (or of `corners`, the spec's corner entries).
+    `libs`: {corner name: Liberty file or list of files}.  Returns {corner: result}."""
     sdc = sdc or block_paths.SDC
     res = {}
-    for c in common.corners():
+    for c in corners or common.corners():
         t0 = time.time()
         d = os.path.join(rundir, c["name"])
         spef = rcx(odb, c["rc"], d)
         t1 = time.time()
-        r = sta(libs[f"ondivra__{c['name']}.lib"], netlist, design, spef, sdc, d, "signoff")
+        if c["name"] not in libs:
+            common.fail(f"no Liberty given for corner {c['name']} (have {sorted(libs)})")
+        r = sta(libs[c["name"]], netlist, design, spef, sdc, d, "signoff")
         r.update({"corner": c["name"], "rc": c["rc"], "rules": rules_file(c["rc"]),
                   "rcx_seconds": round(t1 - t0, 2), "sta_seconds": round(time.time() - t1, 2)})
         res[c["name"]] = r
@@ -148,7 +154,8 @@ def main(argv):
     a = ap.parse_args(argv)
     views = block_paths.views(a.views)
     rundir = os.path.join(block_paths.block_dir(), "signoff")
-    res = signoff(a.odb, a.netlist, a.design, views, rundir)
+    libs = {c["name"]: views[f"ondivra__{c['name']}.lib"] for c in common.corners()}
+    res = signoff(a.odb, a.netlist, a.design, libs, rundir)
     for c, r in res.items():
         print(f"{c}/{r['rc']}: setup {r['setup_wns']:+.4f} ns, hold {r['hold_wns']:+.4f} ns, "
               f"violations {r['violations']}")

@@ -26,11 +26,11 @@ KEEP = {"li1": 85, "met1": 70, "diff": 135, "tap": 135, "poly": 105, "licon1": 8
 # layers that may reach the outline in their bands only; anything of them outside the
 # bands must not touch the outline (one grid inside)
 GRID = 5
-BANDED_ONLY = ("nwell", "nsdm", "psdm", "npc")
-# pin and label purposes follow their drawn layer
+BANDED_ONLY = ("nwell", "nsdm", "psdm", "npc", "nwell.pin", "pwell.pin")
+# pin and label purposes follow their drawn layer (the well pins have bands of their own)
 PURPOSE_OF = {"li1.pin": "li1", "li1.label": "li1", "met1.pin": "met1", "met1.label": "met1",
-              "nwell.pin": "nwell", "nwell.label": "nwell"}
-BODY_LABELS = ("pwell.label", "pwell.pin")       # VNB: no drawn layer, inside the outline
+              "nwell.label": "nwell"}
+BODY_LABELS = ("pwell.label",)       # VNB's label: no drawn layer, inside the outline
 
 
 def bands(width):
@@ -44,7 +44,10 @@ def bands(width):
         # rail mcons centred on y = 0 and y = h; in x they keep the mcon distance
         "mcon": [db.Box(KEEP["mcon"], -half, w - KEEP["mcon"], half),
                  db.Box(KEEP["mcon"], h - half, w - KEEP["mcon"], h + half)],
-        "nwell": [db.Box(-o, lay.NWELL_Y0, w + o, h)],
+        "nwell": [db.Box(-o, lay.NWELL_Y0, w + o, lay.NWELL_Y1)],
+        # the well pins, as the kit's cells: VPB under the VPWR rail, VNB under VGND
+        "nwell.pin": [db.Box(0, h - lay.WELL_PIN_H, w, h)],
+        "pwell.pin": [db.Box(0, 0, w, lay.WELL_PIN_H)],
         "nsdm": [db.Box(0, -io, w, h + io)],
         "psdm": [db.Box(0, -io, w, h + io)],
         "npc": [db.Box(0, lay.NPC_BAND[0], w, lay.NPC_BAND[1])],

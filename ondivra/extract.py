@@ -3,16 +3,13 @@
     extract_lvs(gds, top, rundir) -> path of <rundir>/<top>.lvs.spice
     python -m ondivra.extract <cell>  ->  build/<cell>/extract/<cell>.rc.spice
 
-Before Magic reads a GDS, klayout.db makes a copy in which
-  * every pin-purpose shape (L/16) is clipped to the drawn shapes of its layer (L/20) in
-    the same cell and the cells below it; the substrate pin (122/16) is clipped to the area
-    outside nwell.  Magic reads pin shapes as material, so without this a cut bridged only
-    by a pin shape would extract as closed;
-  * every label on the nwell label purpose (64/5) and on the pwell label purpose (64/59)
-    gets a 0.17 x 0.17 pin-purpose box (64/16, 122/16) centred on it, then clipped as
-    above.  Our body pins VPB/VNB are such labels (docs/conventions.md); Magic reads those
-    purposes as plain text, not ports.  A VPB label off the nwell or a VNB label on it gives
-    an empty box, so no port, and LVS fails.
+Before Magic reads a GDS, klayout.db makes a copy in which every pin-purpose shape
+(L/16) is clipped to the drawn shapes of its layer (L/20) in the same cell and the cells
+below it; the substrate pin (122/16) is clipped to the area outside nwell.  Magic reads pin
+shapes as material, so without this a cut bridged only by a pin shape would extract as
+closed.  The body pins VPB/VNB are drawn in the GDS as the kit's cells draw them (nwell pin
+  64/16 with its 64/5 label, pwell pin 122/16 with its 64/59 label; docs/conventions.md),
+  so Magic makes ports of them with nothing added here.
 Magic runs with the kit's magicrc (-dnull -noconsole), `extract unique` (same-named labels
 on separate nets stay separate), and `ext2spice short resistor`: two ports on one net are
 written as a 0-ohm resistor between them, so ties (the tap cell) and shorts (anything
@@ -35,28 +32,15 @@ from ondivra import common, layout, netlist
 PIN_DT, DRAWN_DT = 16, 20
 NWELL = (64, 20)
 SUB_PIN = (122, 16)
-WELL_LABEL_PINS = {(64, 5): (64, 16), (64, 59): SUB_PIN}
-LABEL_PIN_HALF = 85      # nm: the pin box put under a well label is 0.17 x 0.17
 
 
-def prepare_gds(gds, top, out, well_label_pins=True, clip_pins=True):
+def prepare_gds(gds, top, out, clip_pins=True):
     """Write a copy of `gds` with pin shapes clipped to drawn shapes (see module doc).
-    Returns a dict of counts (pin shapes seen, area removed, well pins added)."""
+    Returns a dict of counts (pin shapes seen, area removed)."""
     ly, _ = layout.read_gds(gds, top)
-    stats = {"pin_shapes": 0, "pin_area_removed_um2": 0.0, "well_label_pins": 0}
-    if well_label_pins:
-        for text_ld, pin_ld in WELL_LABEL_PINS.items():
-            ly.layer(*pin_ld)
-            ly.layer(*text_ld)
+    stats = {"pin_shapes": 0, "pin_area_removed_um2": 0.0}
     layers = {(ly.get_info(i).layer, ly.get_info(i).datatype): i for i in ly.layer_indexes()}
-    h = LABEL_PIN_HALF
     for cell in ly.each_cell():
-        if well_label_pins:
-            for text_ld, pin_ld in WELL_LABEL_PINS.items():
-                for s in cell.shapes(layers[text_ld]).each(db.Shapes.STexts):
-                    p = s.text.trans.disp
-                    cell.shapes(layers[pin_ld]).insert(db.Box(p.x - h, p.y - h, p.x + h, p.y + h))
-                    stats["well_label_pins"] += 1
         for (lay, dt), idx in layers.items():
             if dt != PIN_DT or not clip_pins:
                 continue
@@ -115,14 +99,13 @@ def _check_subckt(path, top, log):
         common.fail(f"Magic wrote no `.subckt {top}` into {path} (log {log})")
 
 
-def extract_lvs(gds, top, rundir, well_label_pins=True, short="resistor", clip_pins=True,
-                unique=True):
+def extract_lvs(gds, top, rundir, short="resistor", clip_pins=True, unique=True):
     """Magic LVS netlist of cell `top` in `gds`, made in `rundir`; returns its path.
     clip_pins=False / unique=False exist only so that tests can show what each step catches."""
     os.makedirs(rundir, exist_ok=True)
     gds = os.path.abspath(gds)
     prepped = os.path.join(os.path.abspath(rundir), f"{top}.pinclip.gds")
-    prepare_gds(gds, top, prepped, well_label_pins, clip_pins)
+    prepare_gds(gds, top, prepped, clip_pins)
     out = os.path.join(os.path.abspath(rundir), f"{top}.lvs.spice")
     if os.path.exists(out):
         os.remove(out)
@@ -146,7 +129,7 @@ def port_aliases(ext_path):
     return [p for p in ports if p not in nodes]
 
 
-def extract_rc(gds, top, rundir, well_label_pins=True):
+def extract_rc(gds, top, rundir):
     """Magic R+C netlist (extresist) of `top`; returns the raw path (Magic's port order).
 
     Magic 8.3.629's extresist crashes (SIGSEGV in ResExtractNet) on a net that holds two
@@ -158,7 +141,7 @@ def extract_rc(gds, top, rundir, well_label_pins=True):
     os.makedirs(rundir, exist_ok=True)
     gds = os.path.abspath(gds)
     prepped = os.path.join(os.path.abspath(rundir), f"{top}.pinclip.gds")
-    prepare_gds(gds, top, prepped, well_label_pins)
+    prepare_gds(gds, top, prepped)
     run_magic(_magic_head(prepped, top) + ["extract all"], rundir, "extract_ports")
     ext = os.path.join(rundir, f"{top}.ext")
     common.need_file(ext, f"Magic extraction of {top}")

@@ -26,12 +26,14 @@ SITE_W = 480
 ROW_H = 3330
 RAIL_M1_HALF = 240          # met1 rails: y in [-240, 240] and [3090, 3570]
 RAIL_LI_HALF = 85           # li1 rails: y in [-85, 85] and [3245, 3415]
-NWELL_Y0 = 1640             # nwell from y=1640 to the top edge (3330)
+NWELL_Y0 = 1660             # nwell from y=1660 to NWELL_Y1, as every sky130_fd_sc_hs cell
+NWELL_Y1 = 3520             # 0.19 um over the top edge (the unshared VPWR rail of a last row)
 NWELL_OVERHANG = 190       # nwell runs 0.19 um past the left and right edges
-IMPLANT_Y = 1640            # nsdm below / psdm above in logic cells
+IMPLANT_Y = 1660            # nsdm below / psdm above in logic cells (hs's edge)
 IMPLANT_OVERHANG = 190      # implants run 0.19 um past the bottom and top edges
 TAP_IMPLANT_TOP = 1230      # tap cell: psdm y in [190, 1230], nsdm y in [2100, 3140]
-NPC_BAND = (1470, 1840)     # full-width npc band in cells with a poly contact
+NPC_BAND = (1230, 1840)     # full-width npc band in cells with a poly contact
+WELL_PIN_H = 245            # well pins: VNB 122/16 over y 0..0.245, VPB 64/16 over 3.085..3.33
 TRACK_X0, TRACK_PX = 240, 480     # li1 / met2 vertical tracks: x = 240 + 480k
 TRACK_Y0, TRACK_PY = 185, 370     # met1 horizontal tracks: y = 185 + 370k
 EDGE_KEEP = 85              # non-rail li1 stays this far inside the outline (other layers: boundary.KEEP)
@@ -99,13 +101,19 @@ class Cell:
                 self.contact("mcon", xc, yc)
 
     def nwell(self):
-        self.rect("nwell", -NWELL_OVERHANG, NWELL_Y0, self.width + NWELL_OVERHANG, ROW_H)
+        self.rect("nwell", -NWELL_OVERHANG, NWELL_Y0, self.width + NWELL_OVERHANG, NWELL_Y1)
 
-    def body_labels(self, vpb=None, vnb=None):
-        """VPB on the nwell, VNB on the substrate (pwell label purpose); a tap cell puts
-        them on its taps, where the well ties are."""
-        self.label("nwell.label", "VPB", *(vpb or (self.width // 2, (NWELL_Y0 + ROW_H) // 2)))
-        self.label("pwell.label", "VNB", *(vnb or (self.width // 2, 400)))
+    def well_pins(self, vpb=None, vnb=None):
+        """The body pins as the kit's cells draw them: VPB on the nwell pin purpose (64/16)
+        under the VPWR rail, VNB on the pwell pin purpose (122/16) under the VGND rail, each
+        0..W wide, WELL_PIN_H high, with its label (64/5, 64/59) at the centre.  A tap cell
+        gives its own boxes (vpb, vnb): its well pins sit on its ties."""
+        w, h = self.width, WELL_PIN_H
+        for layer, name, b in (("nwell", "VPB", vpb or (0, ROW_H - h, w, ROW_H)),
+                               ("pwell", "VNB", vnb or (0, 0, w, h))):
+            self.rect(layer + ".pin", *b)
+            # the centre, half a nanometre rounded up as the kit's cells do (3.208, 0.123)
+            self.label(layer + ".label", name, (b[0] + b[2] + 1) // 2, (b[1] + b[3] + 1) // 2)
 
     def implants(self):
         """Logic cells: nsdm below IMPLANT_Y, psdm above, each 0.19 um past the rail edge."""

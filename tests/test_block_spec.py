@@ -1,7 +1,11 @@
-"""The routed block's SDC, derates, limits and corner-RC pairs, read back AS THE RUN USED
+"""Each routed block's SDC, derates, limits and corner-RC pairs, read back AS THE RUN USED
 THEM (the constraints each sign-off STA run wrote back with write_sdc after reading them,
 the flow's own final SDC, the Liberty, SPEF and rules file each run logged), compared
-with docs/signoff.yaml.  The parsing here is the test's own, not the generator's."""
+with docs/signoff.yaml.  The parsing here is the test's own, not the generator's.
+
+Blocks: the spine (build/block/, every corner-RC pair of the spec) and the mixed block
+(build/block_mixed/, our cells with sky130_fd_sc_hs cells: the spec's corners at which the
+platform has hs Liberty too, each with its RC pair), both under blocks.spine."""
 import glob
 import json
 import os
@@ -14,8 +18,11 @@ from conftest import REPO
 from ondivra import common
 
 SPEC_FILE = os.path.join(REPO, "docs", "signoff.yaml")
-SHARED_SPEC = os.path.join(REPO, "..", "shared", "spec", "signoff.yaml")
-BLOCK = os.path.join(common.BUILD, "block")
+SHARED = os.path.join(REPO, "..", "shared", "spec")
+# block name -> (run folder, the spec's blocks.<key> its SDC must carry)
+BLOCKS = {"spine": (os.path.join(common.BUILD, "block"), "spine"),
+          "mixed": (os.path.join(common.BUILD, "block_mixed"), "spine")}
+HS_LIB = os.path.join("platforms", "sky130hs", "lib")
 
 
 @pytest.fixture(scope="module")
@@ -24,20 +31,35 @@ def spec():
         return yaml.safe_load(f)
 
 
-@pytest.fixture(scope="module")
-def summary():
-    path = os.path.join(BLOCK, "summary.json")
+@pytest.fixture(scope="module", params=sorted(BLOCKS))
+def blk(request, spec):
+    """(run folder, summary, spec block key, corners the block must be signed off at)."""
+    d, key = BLOCKS[request.param]
+    path = os.path.join(d, "summary.json")
     assert os.path.exists(path), f"{path} missing: run `make block` first"
-    return json.load(open(path))
+    summary = json.load(open(path))
+    corners = spec["corners"]
+    if request.param == "mixed":      # where the platform has hs Liberty too
+        have = {re.match(r"sky130_fd_sc_hs__(.*)\.lib$", f).group(1)
+                for f in os.listdir(os.path.join(common.flow_home(), HS_LIB))}
+        corners = [c for c in corners if c["name"] in have]
+        assert corners and len(corners) < len(spec["corners"])
+    return d, summary, key, corners
 
 
-def test_spec_is_the_shared_copy():
-    """docs/signoff.yaml is byte-equal to ../shared/spec/signoff.yaml where that exists."""
-    mine = open(SPEC_FILE, "rb").read()
-    if os.path.exists(SHARED_SPEC):
-        assert mine == open(SHARED_SPEC, "rb").read()
+@pytest.mark.parametrize("name", ["signoff.yaml", "brief.yaml"])
+def test_spec_is_the_shared_copy(name):
+    """docs/<name> is byte-equal to ../shared/spec/<name> where that exists (CI lays
+    shared/ beside the clone)."""
+    mine = open(os.path.join(REPO, "docs", name), "rb").read()
+    if os.environ.get("CI") == "true":
+        assert os.path.exists(os.path.join(SHARED, name)), "CI runs with ../shared/spec beside"
+    if os.path.exists(os.path.join(SHARED, name)):
+        assert mine == open(os.path.join(SHARED, name), "rb").read()
     y = yaml.safe_load(mine)
-    for key in ("corners", "blocks", "derates", "limits", "signoff_result"):
+    keys = (("corners", "blocks", "derates", "limits", "signoff_result") if name == "signoff.yaml"
+            else ("release_1",))
+    for key in keys:
         assert key in y
 
 
@@ -105,9 +127,10 @@ def parse_sdc(text):
     return out
 
 
-def compare_sdc(parsed, spec, inputs, outputs):
-    """Every difference between the constraints in `parsed` and the spec (list of str)."""
-    b = spec["blocks"]["spine"]
+def compare_sdc(parsed, spec, inputs, outputs, block="spine"):
+    """Every difference between the constraints in `parsed` and the spec's blocks.<block>
+    (list of str)."""
+    b = spec["blocks"][block]
     bad = []
     clk = b["clock"]
     if len(parsed["clocks"]) != 1:
@@ -163,13 +186,21 @@ def log_value(path, key):
     return m.group(1).strip()
 
 
+def log_values(path, key):
+    vals = [v.strip() for v in re.findall(rf"^{key} (.+)$", open(path).read(), re.M)]
+    assert vals, f"{key} not in {path}"
+    return vals
+
+
 # ------------------------------------------------------------------ as the run used them
-def test_corner_rc_pairs_as_used(spec, summary):
-    sdir = os.path.join(BLOCK, "signoff")
+def test_corner_rc_pairs_as_used(blk):
+    bdir, summary, _, corners = blk
+    sdir = os.path.join(bdir, "signoff")
     ran = sorted(d for d in os.listdir(sdir) if os.path.isdir(os.path.join(sdir, d))
                  and d != "period_edge")
-    assert ran == sorted(c["name"] for c in spec["corners"])
-    for c in spec["corners"]:
+    assert ran == sorted(c["name"] for c in corners)
+    assert sorted(summary["sta"]) == ran
+    for c in corners:
         d = os.path.join(sdir, c["name"])
         rcx_logs = glob.glob(os.path.join(d, "rcx_*.log"))
         assert len(rcx_logs) == 1
@@ -180,13 +211,18 @@ def test_corner_rc_pairs_as_used(spec, summary):
         assert os.path.exists(rules)
         assert "ONDIVRA_RCX_DONE" in open(rcx_logs[0]).read()
         sta_log = os.path.join(d, "sta_signoff.log")
-        lib = log_value(sta_log, "ONDIVRA_LIB")
-        assert os.path.basename(lib) == f"ondivra__{c['name']}.lib"
-        text = open(lib).read()
-        assert float(re.search(r"nom_voltage\s*:\s*([\d.]+)", text).group(1)) == pytest.approx(c["voltage"])
-        temp = float(re.search(r"nom_temperature\s*:\s*(-?[\d.]+)", text).group(1))
-        assert temp == pytest.approx(c["temperature"])
-        assert re.search(r"^\s*library\s*\(\s*\"?ondivra__" + c["name"], text, re.M)
+        libs = log_values(sta_log, "ONDIVRA_LIB")
+        names = [os.path.basename(p) for p in libs]
+        want = [f"ondivra__{c['name']}.lib"]
+        if summary.get("kit_cells"):
+            want.append(f"sky130_fd_sc_hs__{c['name']}.lib")
+        assert names == want
+        for lib in libs:
+            text = open(lib).read()
+            assert float(re.search(r"nom_voltage\s*:\s*([\d.]+)", text).group(1)) == pytest.approx(c["voltage"])
+            temp = float(re.search(r"nom_temperature\s*:\s*(-?[\d.]+)", text).group(1))
+            assert temp == pytest.approx(c["temperature"])
+            assert re.search(r"^\s*library\s*\(\s*\"?" + os.path.basename(lib)[:-4], text, re.M)
         # the SPEF STA read is the one OpenRCX wrote with this pair's rules
         spef = log_value(sta_log, "ONDIVRA_SPEF")
         assert spef == os.path.join(d, f"{c['rc']}.spef")
@@ -194,43 +230,50 @@ def test_corner_rc_pairs_as_used(spec, summary):
         assert summary["sta"][c["name"]]["rc"] == c["rc"]
 
 
-def test_sdc_derates_limits_as_used(spec, summary):
+def test_sdc_derates_limits_as_used(spec, blk):
+    bdir, summary, key, corners = blk
     inputs, outputs = block_ports(summary)
     assert inputs and outputs
-    files = [os.path.join(BLOCK, "signoff", c["name"], "sta_signoff.applied.sdc")
-             for c in spec["corners"]]
+    files = [os.path.join(bdir, "signoff", c["name"], "sta_signoff.applied.sdc") for c in corners]
     files.append(os.path.join(summary["results"], "6_final.sdc"))     # the flow's own
     for f in files:
-        bad = compare_sdc(parse_sdc(open(f).read()), spec, inputs, outputs)
+        bad = compare_sdc(parse_sdc(open(f).read()), spec, inputs, outputs, key)
         assert not bad, f"{f}: {bad}"
 
 
-def test_max_capacitance_is_the_liberty_value(spec, summary):
+def test_max_capacitance_is_the_liberty_value(blk):
     """No SDC override; the limit STA checked is the output pin's Liberty max_capacitance."""
-    for c in spec["corners"]:
-        log = open(os.path.join(BLOCK, "signoff", c["name"], "sta_signoff.log")).read()
+    bdir, summary, _, corners = blk
+    from ondivra import block_netlist
+    insts = block_netlist.read_verilog(summary["netlist"])["insts"]
+    for c in corners:
+        log_path = os.path.join(bdir, "signoff", c["name"], "sta_signoff.log")
+        log = open(log_path).read()
         m = re.search(r"^Pin (\S+)/(\S+) \S\s*\nmax capacitance\s+([\d.]+)", log, re.M)
         assert m, "no max capacitance check in the STA log"
         inst, pin, limit = m.group(1), m.group(2), float(m.group(3))
-        from ondivra import block_netlist
-        master = block_netlist.read_verilog(summary["netlist"])["insts"][inst][0]
-        lib = open(log_value(os.path.join(BLOCK, "signoff", c["name"], "sta_signoff.log"),
-                             "ONDIVRA_LIB")).read()
-        cell = re.search(r"cell\s*\(\s*\"?" + master + r"\"?\s*\)(.*?)\n\s*cell\s*\(|cell\s*\(\s*\"?"
-                         + master + r"\"?\s*\)(.*)", lib, re.S)
-        body = cell.group(1) or cell.group(2)
-        pm = re.search(r"pin\s*\(\s*\"?" + pin + r"\"?\s*\)(.*?)(?:\bpin\s*\(|$)", body, re.S)
+        master = insts[inst][0]
+        bodies = []
+        for lib_path in log_values(log_path, "ONDIVRA_LIB"):
+            lib = open(lib_path).read()
+            cell = re.search(r"cell\s*\(\s*\"?" + master + r"\"?\s*\)(.*?)\n\s*cell\s*\(|cell\s*\(\s*\"?"
+                             + master + r"\"?\s*\)(.*)", lib, re.S)
+            if cell:
+                bodies.append(cell.group(1) or cell.group(2))
+        assert len(bodies) == 1, (master, len(bodies))
+        pm = re.search(r"pin\s*\(\s*\"?" + pin + r"\"?\s*\)(.*?)(?:\bpin\s*\(|$)", bodies[0], re.S)
         lib_limit = float(re.search(r"max_capacitance\s*:\s*([\d.eE+-]+)", pm.group(1)).group(1))
         assert limit == pytest.approx(lib_limit, abs=0.006)     # the log prints 2 decimals
 
 
-def test_signoff_result_as_spec(spec, summary):
+def test_signoff_result_as_spec(spec, blk):
+    _, summary, _, corners = blk
     want = spec["signoff_result"]
     key = {"setup_violations": "setup_violations", "hold_violations": "hold_violations",
            "max_slew_violations": "max_slew_violations", "max_cap_violations": "max_cap_violations",
            "max_fanout_violations": "max_fanout_violations"}
     assert set(want) == set(key)
-    for c in spec["corners"]:
+    for c in corners:
         r = summary["sta"][c["name"]]
         for k, v in want.items():
             assert r[key[k]] == v, (c["name"], k)
@@ -249,18 +292,20 @@ def test_signoff_result_as_spec(spec, summary):
     (r"set_max_transition 1.500000 [current_design]",
      "set_max_transition 1.500000 [current_design]\nset_max_capacitance 0.2 [current_design]"),
 ])
-def test_damaged_sdc_caught(spec, summary, old, new):
+def test_damaged_sdc_caught(spec, blk, old, new):
+    bdir, summary, _, _ = blk
     inputs, outputs = block_ports(summary)
-    f = os.path.join(BLOCK, "signoff", spec["corners"][0]["name"], "sta_signoff.applied.sdc")
+    f = os.path.join(bdir, "signoff", spec["corners"][0]["name"], "sta_signoff.applied.sdc")
     text = open(f).read()
     assert old in text
     assert compare_sdc(parse_sdc(text), spec, inputs, outputs) == []
     assert compare_sdc(parse_sdc(text.replace(old, new)), spec, inputs, outputs) != []
 
 
-def test_period_edge_copies_differ_only_in_period(spec, summary):
+def test_period_edge_copies_differ_only_in_period(spec, blk):
+    bdir, summary, key, _ = blk
     inputs, outputs = block_ports(summary)
     for tag in ("under", "over"):
-        f = os.path.join(BLOCK, "signoff", "period_edge", f"sta_{tag}.applied.sdc")
-        bad = compare_sdc(parse_sdc(open(f).read()), spec, inputs, outputs)
+        f = os.path.join(bdir, "signoff", "period_edge", f"sta_{tag}.applied.sdc")
+        bad = compare_sdc(parse_sdc(open(f).read()), spec, inputs, outputs, key)
         assert len(bad) == 1 and bad[0].startswith("period"), bad

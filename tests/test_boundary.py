@@ -55,7 +55,9 @@ def test_bands_come_from_layout_constants():
     b = boundary.bands(W)
     assert b["met1"][0] == db.Box(0, -lay.RAIL_M1_HALF, W, lay.RAIL_M1_HALF)
     assert b["li1"][1] == db.Box(0, lay.ROW_H - lay.RAIL_LI_HALF, W, lay.ROW_H + lay.RAIL_LI_HALF)
-    assert b["nwell"][0] == db.Box(-lay.NWELL_OVERHANG, lay.NWELL_Y0, W + lay.NWELL_OVERHANG, lay.ROW_H)
+    assert b["nwell"][0] == db.Box(-lay.NWELL_OVERHANG, lay.NWELL_Y0, W + lay.NWELL_OVERHANG, lay.NWELL_Y1)
+    assert b["nwell.pin"][0] == db.Box(0, lay.ROW_H - lay.WELL_PIN_H, W, lay.ROW_H)
+    assert b["pwell.pin"][0] == db.Box(0, 0, W, lay.WELL_PIN_H)
     assert b["npc"][0] == db.Box(0, lay.NPC_BAND[0], W, lay.NPC_BAND[1])
 
 
@@ -100,7 +102,16 @@ def test_li1_past_the_left_edge_and_its_pin_shape(tmp_path):
     ("licon1", (80, 1570, 250, 1740), True),               # licon 0.08 inside
     ("nwell", (-250, 1640, 0, 3330), True),                # nwell 0.25 past the edge
     ("nsdm", (0, -250, W, 0), True),                       # nsdm 0.25 below the edge
-    ("npc", (0, 1400, W, 1470), True),                     # npc outside its band, on the edge
+    ("npc", (0, 1100, W, 1230), True),                     # npc outside its band, on the edge
+    ("npc", (0, 1230, W, 1840), False),                    # exactly the band
+    ("nwell", (-190, 1660, W + 190, 3525), True),          # nwell one grid over its top
+    ("nwell", (-190, 1655, W + 190, 3520), True),          # nwell one grid under its bottom
+    ("nwell", (-190, 1660, W + 190, 3520), False),         # exactly the band
+    ("nwell.pin", (0, 3080, W, 3330), True),               # VPB pin one grid under its band
+    ("nwell.pin", (100, 2000, 300, 2200), False),          # a VPB pin inside the outline
+    ("pwell.pin", (0, 0, W, 250), True),                   # VNB pin one grid over its band
+    ("pwell.pin", (0, -5, W, 245), True),                  # VNB pin past the bottom edge
+    ("pwell.pin", (0, 0, W, 245), False),                  # exactly the band
     ((81, 4), (100, 100, 200, 200), True),                 # a layer conventions.md does not name
 ])
 def test_other_layers(tmp_path, layer, box, caught):

@@ -41,7 +41,7 @@ def same(a, b):
     return (a ^ b).is_empty()
 
 
-def test_prepare_clips_pin_shapes_and_adds_well_pins(tmp_path):
+def test_prepare_clips_pin_shapes(tmp_path):
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("t")
@@ -56,12 +56,10 @@ def test_prepare_clips_pin_shapes_and_adds_well_pins(tmp_path):
     top.shapes(ly.layer(64, 20)).insert(db.Box(0, 2000, 1000, 3000))     # nwell
     top.shapes(ly.layer(122, 16)).insert(db.Box(0, 1800, 1000, 2200))   # half in the nwell
     top.shapes(ly.layer(64, 5)).insert(db.Text("VPB", db.Trans(500, 2500)))
-    top.shapes(ly.layer(64, 5)).insert(db.Text("OFF", db.Trans(500, 500)))   # not on nwell
-    top.shapes(ly.layer(64, 59)).insert(db.Text("VNB", db.Trans(500, 400)))
     src, out = str(tmp_path / "in.gds"), str(tmp_path / "out.gds")
     ly.write(src)
     stats = extract.prepare_gds(src, "t", out)
-    assert stats["well_label_pins"] == 3
+    assert stats["pin_shapes"] == 3
 
     r = db.Layout()
     r.read(out)
@@ -71,13 +69,10 @@ def test_prepare_clips_pin_shapes_and_adds_well_pins(tmp_path):
     texts = [s.text.string for s in t.shapes(r.layer(67, 16)).each(db.Shapes.STexts)]
     assert texts == ["B"]
     assert [s.text.string for s in t.shapes(r.layer(67, 5)).each(db.Shapes.STexts)] == ["A"]
-    # the nwell label gets a 0.17 x 0.17 pin inside the nwell; the one off the nwell gets none
-    assert same(region(r, t, (64, 16)), db.Region(db.Box(415, 2415, 585, 2585)))
-    # 122/16 keeps only what lies outside the nwell (plus the VNB label's box)
-    sub = region(r, t, (122, 16))
-    assert (sub & db.Region(db.Box(0, 2000, 1000, 3000))).is_empty()
-    assert sub.area() == (db.Region(db.Box(0, 1800, 1000, 2000))
-                          + db.Region(db.Box(415, 315, 585, 485))).area()
+    # nothing is added under a well label: the well pins are drawn in the GDS
+    assert region(r, t, (64, 16)).is_empty()
+    # 122/16 keeps only what lies outside the nwell
+    assert same(region(r, t, (122, 16)), db.Region(db.Box(0, 1800, 1000, 2000)))
 
 
 def test_prepare_without_clip_keeps_pins(tmp_path):
@@ -200,4 +195,6 @@ def test_extract_lvs_hierarchical_gds(tmp_path):
     assert re.search(r"^\.subckt pair .*IN2", text, re.M)
     assert len(re.findall(rf"^X\S* .* {INV}$", text, re.M)) == 2
     assert re.search(rf"^\.subckt {INV} ", text, re.M)
-    assert re.search(rf"^X\S* IN2 .* {INV}$", text, re.M)     # IN2 is one inverter's A
+    ports = re.search(rf"^\.subckt {INV} (.*)$", text, re.M).group(1).split()
+    on_a = [ln.split()[1 + ports.index("A")] for ln in re.findall(rf"^X\S* .* {INV}$", text, re.M)]
+    assert "IN2" in on_a                                       # IN2 is one inverter's A

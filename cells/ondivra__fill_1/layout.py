@@ -12,7 +12,7 @@ def build():
     c.boundary()
     c.rails()
     c.nwell()
-    c.body_labels()
+    c.well_pins()
     return c
 
 

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-from ondivra.layout import Cell, ROW_H, main  # noqa: E402
+from ondivra.layout import CONTACT, ROW_H, Cell, main  # noqa: E402
 
 TAP_X = (155, 325)
 PTAP_Y = (315, 1065)
@@ -17,9 +17,11 @@ def build():
     c.rails()
     c.nwell()
     c.tap_implants()
-    xc = (TAP_X[0] + TAP_X[1]) // 2
-    yc = (PTAP_Y[0] + PTAP_Y[1]) // 2
-    c.body_labels(vpb=(xc, ROW_H - yc), vnb=(xc, yc))
+    # the well pins sit on the ties: a 0.17 x 0.17 box at the centre of the p+ tap (VNB)
+    # and of the n+ tap (VPB), where the DC test measures each tie to its rail
+    xc, yc, h = (TAP_X[0] + TAP_X[1]) // 2, (PTAP_Y[0] + PTAP_Y[1]) // 2, CONTACT // 2
+    c.well_pins(vpb=(xc - h, ROW_H - yc - h, xc + h, ROW_H - yc + h),
+                vnb=(xc - h, yc - h, xc + h, yc + h))
     for mirror in (False, True):
         def y(v):
             return ROW_H - v if mirror else v

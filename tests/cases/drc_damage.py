@@ -96,3 +96,30 @@ def remove_layer(src, cell, out, layer):
     ly, c = _load(src, cell)
     c.shapes(ly.layer(*L[layer])).clear()
     return _write(ly, out)
+
+
+def move_nwell(src, cell, out, bottom=None, top=None):
+    """The cell's nwell with its bottom and/or top edge moved to `bottom` / `top` nm (the
+    other edges as drawn)."""
+    ly, c = _load(src, cell)
+    nw = c.shapes(ly.layer(*L["nwell"]))
+    b = db.Region(nw).bbox()
+    nw.clear()
+    nw.insert(db.Box(b.left, b.bottom if bottom is None else bottom, b.right,
+                     b.top if top is None else top))
+    return _write(ly, out)
+
+
+def move_implant_edge(src, cell, out, y):
+    """A logic cell's nsdm/psdm boundary moved to `y` nm: nsdm below, psdm above, their
+    outer edges as drawn."""
+    ly, c = _load(src, cell)
+    n, p = c.shapes(ly.layer(*L["nsdm"])), c.shapes(ly.layer(*L["psdm"]))
+    nb, pb = db.Region(n).bbox(), db.Region(p).bbox()
+    assert nb.top == pb.bottom, f"{cell}: nsdm and psdm do not meet ({nb}, {pb})"
+    n.clear()
+    p.clear()
+    n.insert(db.Box(nb.left, nb.bottom, nb.right, y))
+    p.insert(db.Box(pb.left, y, pb.right, pb.top))
+    return _write(ly, out)
+

@@ -36,29 +36,51 @@ After a change that moves a figure, `make update-lib` copies the regenerated vie
 |---|---|
 | `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem), `layout.py` (KLayout Python layout source), `cell.yaml` (function, pins), `report.md` (one-page datasheet, generated) |
 | `lib/` | committed views: `ondivra.tlef` (technology LEF with our SITE), `ondivra.lef`, `ondivra__tt_025C_1v80.lib`, `ondivra__ss_100C_1v60.lib`, `ondivra__ff_n40C_1v95.lib`, `ondivra.v` |
-| `ondivra/` | one Python module per job: `layout`, `netlist`, `drc`, `array`, `boundary`, `extract`, `lvs`, `funcsim`, `characterize`, `liberty`, `lef`, `verilog`, `xor`, `datasheet`, `block` |
+| `ondivra/` | one Python module per job: `layout`, `netlist`, `drc`, `array`, `hs`, `boundary`, `extract`, `lvs`, `funcsim`, `characterize`, `liberty`, `lef`, `verilog`, `xor`, `datasheet`, `block` |
 | `bench/` | the independent ngspice bench (own decks) and the comparison with the kit's inverters |
-| `flow/` | the routed test block (OpenROAD-flow-scripts on a platform built at run time from sky130hs with our SITE and LEF) |
+| `flow/` | the routed test blocks (OpenROAD-flow-scripts on a platform built at run time from sky130hs with our SITE and LEF): `spine.yaml` (our cells), `mixed.yaml` (our cells with sky130_fd_sc_hs cells) |
 | `docs/conventions.md` | rails, tracks, pins, wells, implants, tap policy |
-| `docs/signoff.yaml` | byte-equal copy of the sign-off spec |
+| `docs/signoff.yaml`, `docs/brief.yaml` | byte-equal copies of the sign-off spec and of the brief (every deliverable by id) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere |
-| `UNMET.md` | figures not yet met |
+| `UNMET.md` | what is not done: figures not met |
 
 ## What CI checks
 
 `.ci/run` (with `CI=true`, any HOME) runs `make deps`, then `make -j"$(nproc)" test`: every cell
 rebuilt from source; DRC (Magic drc(full) between two taps, KLayout `sky130A_mr.drc` with
-feol/beol/offgrid and all its rules counted, the kit's pin-purpose deck); the abutment array
-(3 rows, flipped, every ordered pair in every orientation); the boundary check; LVS (Magic
+feol/beol/offgrid and all its rules counted, the kit's pin-purpose deck); the abutment arrays
+(3 rows, flipped, every ordered pair in every orientation: our cells, and our cells mixed with
+sky130_fd_sc_hs inv_1, clkbuf_4, dfxtp_1, conb_1, tapvpwrvgnd_1 and fill_1/2/4/8 read from
+`$FLOW_HOME` at run time); the boundary check; a user's plain Magic extraction of each GDS
+giving every LEF pin (VPB and VNB too) as a port; LVS (Magic
 `extract unique`, pin shapes clipped to drawn metal, netgen against the xschem netlist); RC
 extraction and functional simulation at tt and ss against the Verilog model; the tap's
 well-tie and the fill's no-short DC tests; characterization at three corners into Liberty;
 LEF, technology LEF and Verilog; the XOR against every kit cell; the independent bench
-(`bench/`); OpenSTA reading the Liberty files; the routed block (`flow/`) with its DRC, LVS,
-and sign-off STA at each corner-RC pair. Every gate has damaged copies just past its limit
+(`bench/`); OpenSTA reading the Liberty files; the routed blocks (`flow/`) with their DRC,
+LVS and sign-off STA: the spine at each corner-RC pair, the mixed block at the spec's corners
+where sky130_fd_sc_hs has Liberty too (tt_025C_1v80 with its RC pair). Every gate has damaged copies just past its limit
 that must fail. It prints `UNMET.md` and ends with pytest's summary line.
 
 ## Notes for users of the views
+
+* **Our cells and sky130_fd_sc_hs cells in one block.** Both libraries are 3.33 um rows of
+  0.48 um sites, and our wells, implants and npc meet hs's at the cell outline
+  (`docs/conventions.md`), so the cells abut in one row on either side, in any orientation,
+  with either library's tap and fills. A block needs one row site for both: our
+  `lib/ondivra.tlef` declares `ondivra_site` only (it replaces hs's `unit`), so the hs cell
+  LEF cannot be read with it as shipped. Re-site a copy of it: in
+  `$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef`, take the MACROs you use
+  and replace `SITE unit ;` by `SITE ondivra_site ;` (the same 0.48 x 3.33), then read
+  `lib/ondivra.tlef`, `lib/ondivra.lef` and that copy, and both libraries' Liberty.
+  `python3 -m ondivra.hs lef OUT CELL...` writes such a copy; the mixed test block
+  (`flow/mixed.yaml`, `ondivra/block_platform.py`) builds its platform this way. hs's GDS
+  cells carry no prBoundary; tools that place by outline need one of the LEF SIZE
+  (`python3 -m ondivra.hs gds OUT CELL...`). hs has Liberty at tt_025C_1v80 and
+  tt_100C_1v80 only in `$FLOW_HOME`, so a mixed block is timed at tt_025C_1v80.
+* **Well pins.** VPB and VNB are pins in the GDS as in the kit's cells (nwell pin 64/16
+  with a 64/5 label, pwell pin 122/16 with a 64/59 label), so your own Magic extraction of
+  our GDS gives them as ports; the tap's wells are its rails.
 
 * OpenROAD names a LEF library after its file's stem: read `lib/ondivra.tlef` under another
   name (the block's platform copies it to `ondivra_tech.tlef`), or `lib/ondivra.lef` is

@@ -49,30 +49,55 @@ exactly on the cells' rails.
   with a whole 0.17 x 0.17 mcon centred on that crossing inside the pin shape, so the
   router drops an mcon there. inv_1: A at (0.24, 1.665), Y at (0.72, 0.555 .. 2.775).
 * VPWR and VGND are pins on the met1 rails.
-* **VPB** is the nwell, **VNB** the p-substrate (pwell). In GDS: a label `VPB` on nwell
-  (64/5), a label `VNB` on the pwell label purpose (64/59). In LEF: `PIN VPB USE POWER`
-  with `PORT LAYER nwell` (the cell's nwell rectangle), `PIN VNB USE GROUND` with
-  `PORT LAYER pwell` (the cell's area below the nwell edge). `nwell` and `pwell` are
-  `MASTERSLICE` layers of `lib/ondivra.tlef`. Logic cells contain no tap: VPB/VNB reach
-  VPWR/VGND only through the tap cells.
+* **VPB** is the nwell, **VNB** the p-substrate (pwell). In GDS they are pins as in the
+  kit's cells: VPB a pin-purpose shape on nwell (64/16) over x 0 .. W, y 3.085 .. 3.33 (under
+  the VPWR rail, inside the nwell) with a `VPB` label on 64/5; VNB a pin-purpose shape on
+  pwell (122/16) over x 0 .. W, y 0 .. 0.245 (under the VGND rail, outside the nwell) with a
+  `VNB` label on 64/59. A plain Magic extraction of the GDS then gives both as ports
+  (tests/test_well_pins.py). The tap cell puts its two well pins on its ties instead: a
+  0.17 x 0.17 box at the centre of the n+ tap (VPB) and of the p+ tap (VNB), where its DC
+  test measures each tie to its rail; extracted, its wells are its rails (VPB = VPWR,
+  VNB = VGND). In LEF: `PIN VPB USE POWER` with `PORT LAYER nwell` (the cell's nwell
+  rectangle), `PIN VNB USE GROUND` with `PORT LAYER pwell` (the cell's area below the
+  nwell edge). `nwell` and `pwell` are `MASTERSLICE` layers of `lib/ondivra.tlef`. Logic
+  cells contain no tap: VPB/VNB reach VPWR/VGND only through the tap cells.
 
 ## Wells and implants
 
+Our cells abut the kit's sky130_fd_sc_hs cells in one row, on either side, in every
+orientation and in flipped rows: at the outline our wells and implants meet hs's edges
+exactly (measured: `make build/array/mixed/array.ok`, tests/test_array.py).
+
 | layer | logic cells (inv, buffers, flip-flops) | tap cell | fill cell |
 |---|---|---|---|
-| nwell (64/20) | x -0.19 .. W+0.19, y 1.64 .. 3.33 | same | same |
-| nsdm (93/44) | x 0 .. W, y -0.19 .. 1.64 | y -0.19 .. 0.19 and 2.10 .. 3.14 | none |
-| psdm (94/20) | x 0 .. W, y 1.64 .. 3.52 | y 0.19 .. 1.23 and 3.14 .. 3.52 | none |
-| npc (95/20) | x 0 .. W, y 1.47 .. 1.84 (only in cells with a poly contact) | none | none |
+| nwell (64/20) | x -0.19 .. W+0.19, y 1.66 .. 3.52 | same | same |
+| nsdm (93/44) | x 0 .. W, y -0.19 .. 1.66 | y -0.19 .. 0.19 and 2.10 .. 3.14 | none |
+| psdm (94/20) | x 0 .. W, y 1.66 .. 3.52 | y 0.19 .. 1.23 and 3.14 .. 3.52 | none |
+| npc (95/20) | x 0 .. W, y 1.23 .. 1.84 (only in cells with a poly contact) | none | none |
 
-* The nwell edge at y = 1.64 is the same in every cell, so wells merge along a row and,
-  with a flipped row above, across the shared VPWR rail. The 0.19 overhang left and right
-  keeps n+ taps and p-diffusion 0.18 inside the nwell at the end of a row.
+* **nwell: 1.66 .. 3.52, the edges of every hs cell.** Any step in the merged nwell edge
+  of a row fails nwell.2a (both decks) and hvi.5 (Magic), even a 5 nm one, so the bottom
+  edge is hs's 1.66 exactly. The top runs 0.19 past the VPWR rail, as hs's: in a flipped
+  pair of rows the wells overlap under the shared rail, but in the last row of a block
+  the VPWR rail is shared with nothing and an edge at 3.33 beside hs's 3.52 is a step.
+  The 0.19 overhang left and right keeps n+ taps and p-diffusion 0.18 inside the nwell at
+  the end of a row.
+* **nsdm/psdm boundary: 1.66.** The hs tap (sky130_fd_sc_hs__tapvpwrvgnd_1) has psdm
+  0.19 .. 1.275 and nsdm 2.04 .. 3.14 beside the rail bands; psdm.1 and nsdm.1 (0.38) then
+  leave 1.655 .. 1.66 for the boundary of a neighbour. 1.66 is hs's own (its fills use
+  1.655); a boundary at 1.665 fails nsdm.1 and one at 1.65 fails psdm.1 beside the hs tap.
 * Implants keep the same layer along the rail bands (nsdm at VGND, psdm at VPWR) in every
   cell that has implants, so no two implant corners of different cells touch (a corner
   touch is an nsdm.1/psdm.1 spacing fault). Inside a tap cell the p+ tap sits in psdm and
-  the n+ tap in nsdm; their edges stay 0.41 um (>= 0.38) from the neighbours' same implant.
+  the n+ tap in nsdm; their edges stay 0.43 um (>= 0.38) from the neighbours' same implant.
 * nsdm and psdm never overlap; they may abut.
+* **npc policy.** A cell with a poly contact carries one npc band 1.23 .. 1.84 from edge to
+  edge; any other npc stays 0.27 inside the outline. Where two npc bands meet at a cell
+  edge their y ranges must overlap by 0.27 or more (or stay 0.27 apart), else npc.1
+  measures the neck corner to corner. The hs bands at the cell edges lie between 0.135
+  and 2.45 and each overlaps 1.23 .. 1.84 by more than 0.27 (inv_1 1.23 .. 1.73, clkbuf_4
+  1.06 .. 1.70, dfxtp_1 1.065 .. 2.45, conb_1 0.135 .. 1.81). Cells without a poly contact
+  (tap, fill) have no npc.
 
 ## Keep-outs at the outline (what may cross it)
 
@@ -80,8 +105,9 @@ The boundary check (`ondivra/boundary.py`) fails any shape that crosses or touch
 outline except:
 
 * met1 and li1 rails and their mcons (y bands above), running edge to edge;
-* nwell (overhang 0.19 left and right), nsdm / psdm (0.19 above and below the outline,
-  edge to edge in x), npc band (edge to edge in x);
+* nwell (overhang 0.19 left and right, 0.19 above the top edge), nsdm / psdm (0.19 above
+  and below the outline, edge to edge in x), npc band (edge to edge in x);
+* the well pins (64/16 over y 3.085 .. 3.33, 122/16 over y 0 .. 0.245, edge to edge in x);
 * prBoundary itself.
 
 Every other shape stays inside the outline by at least half its layer's spacing rule, so
@@ -106,6 +132,9 @@ that it keeps the rule against a mirrored copy of itself across the edge:
   that shares its well (flipped rows share the nwell at VPWR and the substrate at VGND).
   Measured: a row tap | 29 x inv_1 | tap (27.84 um) passes Magic's LU rules, 32 inv_1
   (30.72 um) fail them (tests/test_drc.py).
+* Our tap and fills serve hs cells too, and the hs tap (sky130_fd_sc_hs__tapvpwrvgnd_1)
+  serves ours: their wells and implants meet at the outline (above), and the mixed
+  abutment array counts either tap for the 28 um span.
 * nwell.4 wants a tap in every nwell: every row has at least one tap cell, and each row's
   nwell is continuous from end to end (fill cells carry the nwell too).
 * A cell checked alone fails these rules by design, so every cell is DRC-checked between
