@@ -114,7 +114,7 @@ block: $(B)/block/signoff.ok $(B)/block_mixed/signoff.ok
 # GDS, the cells' schematic netlists (LVS reference), the flow files, the block modules
 BLOCK_DEPS := $(VIEWS) $(GDS) $(wildcard lib/ondivra*) \
         $(foreach c,$(CELLS),$(B)/$(c)/netlist/$(c).spice) \
-        $(wildcard flow/* flow/hooks/*) $(wildcard ondivra/block*.py) \
+        $(wildcard flow/* flow/hooks/*) $(wildcard ondivra/block/*.py) \
         ondivra/drc.py ondivra/extract.py ondivra/lvs.py
 $(B)/block/signoff.ok: $(BLOCK_DEPS)
 	$(PYTHON) -m ondivra.block

@@ -1,4 +1,4 @@
-# OpenRCX of the routed block for one sign-off RC corner (ondivra/block_sta.py runs it).
+# OpenRCX of the routed block for one sign-off RC corner (ondivra/block/sta.py runs it).
 # env: ONDIVRA_ODB (routed design), ONDIVRA_RCX_RULES (the kit's
 # rules.openrcx.sky130A.<rc>.calibre), ONDIVRA_SPEF_OUT.
 puts "ONDIVRA_RCX_RULES $::env(ONDIVRA_RCX_RULES)"

@@ -1,4 +1,4 @@
-# Sign-off STA of the routed block at one corner-RC pair (ondivra/block_sta.py runs it
+# Sign-off STA of the routed block at one corner-RC pair (ondivra/block/sta.py runs it
 # with OpenSTA).  env: ONDIVRA_LIB (the corner's Liberty files, ours first, then the kit's
 # for a mixed block; one ONDIVRA_LIB line each in the log), ONDIVRA_NETLIST (routed
 # netlist), ONDIVRA_DESIGN, ONDIVRA_SPEF (OpenRCX with the pair's rules), ONDIVRA_SDC

@@ -174,7 +174,7 @@ def main(argv):
     if os.path.exists(ok):
         os.remove(ok)
     if mixed:
-        from ondivra import block_paths
+        from ondivra.block import paths as block_paths
         cells, gds_by_cell, taps = mixed_inputs(rundir)
         s = check_array(gds_by_cell, rundir, cells, taps, threads=block_paths.num_cores())
     else:

@@ -179,7 +179,7 @@ def test_mixed_array_holds_every_pair_in_every_row():
     ly.read(s["gds"])
     kit = db.Layout()
     kit.read(os.path.join(common.flow_home(), *hs.GDS))
-    from ondivra import block_gds
+    from ondivra.block import gds as block_gds
     for c in hs.ARRAY_CELLS:
         diffs = block_gds.same_cell(ly, ly.cell(c), kit, kit.cell(c))
         assert diffs == ["layer 235/4 only in merged"], (c, diffs)

@@ -10,8 +10,10 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO, run
-from ondivra import (block, block_gds, block_lvs, block_netcheck, block_paths, block_platform,
-                     block_sta, common, drc)
+from ondivra import common, drc
+from ondivra.block import gds as block_gds, lvs as block_lvs, netcheck as block_netcheck
+from ondivra.block import paths as block_paths, platform as block_platform, run as block
+from ondivra.block import sta as block_sta
 
 DESIGN = block_paths.facts()["design"]
 INV, TAP, FILL = "ondivra__inv_1", common.TAP_CELL, common.FILL_CELLS[0]

@@ -9,7 +9,9 @@ import re
 import klayout.db as db
 import pytest
 
-from ondivra import block, block_lvs, block_netcheck, block_paths, block_platform, common, hs
+from ondivra import common, hs
+from ondivra.block import (run as block, lvs as block_lvs, netcheck as block_netcheck,
+                           paths as block_paths, platform as block_platform)
 
 NAME = "mixed"
 FACTS = block_paths.facts(NAME)

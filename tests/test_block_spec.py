@@ -174,7 +174,7 @@ def compare_sdc(parsed, spec, inputs, outputs, block="spine"):
 
 
 def block_ports(summary):
-    from ondivra import block_netlist
+    from ondivra.block import netlist as block_netlist
     nl = block_netlist.read_verilog(summary["netlist"])
     return ([p for p, d in nl["ports"].items() if d == "input"],
             [p for p, d in nl["ports"].items() if d == "output"])
@@ -244,7 +244,7 @@ def test_sdc_derates_limits_as_used(spec, blk):
 def test_max_capacitance_is_the_liberty_value(blk):
     """No SDC override; the limit STA checked is the output pin's Liberty max_capacitance."""
     bdir, summary, _, corners = blk
-    from ondivra import block_netlist
+    from ondivra.block import netlist as block_netlist
     insts = block_netlist.read_verilog(summary["netlist"])["insts"]
     for c in corners:
         log_path = os.path.join(bdir, "signoff", c["name"], "sta_signoff.log")

@@ -22,8 +22,10 @@ import os
 import re
 import time
 
-from ondivra import (block_drc, block_flow, block_gds, block_lvs, block_netcheck,
-                     block_netlist, block_paths, block_platform, block_sta, common)
+from ondivra import common
+from ondivra.block import drc as block_drc, flow as block_flow, gds as block_gds
+from ondivra.block import lvs as block_lvs, netcheck as block_netcheck, netlist as block_netlist
+from ondivra.block import paths as block_paths, platform as block_platform, sta as block_sta
 
 CMD = "python3 -m ondivra.block"
 

@@ -5,7 +5,7 @@ Writes <block dir>/config.mk from flow/config.mk.in and runs the flow once, to t
 the stages before it).  Results: <block dir>/orfs/{results,logs,reports}/ondivra/<design>/base/
 (block dir: block_paths.block_dir, build/block/ for the spine).
 
-Run: python3 -m ondivra.block_flow PLATFORM_DIR NETLIST.v [BLOCK]
+Run: python3 -m ondivra.block.flow PLATFORM_DIR NETLIST.v [BLOCK]
 """
 import os
 import re
@@ -13,7 +13,8 @@ import shutil
 import sys
 import time
 
-from ondivra import block_paths, common
+from ondivra import common
+from ondivra.block import paths as block_paths
 
 # results the rest of the sign-off reads
 RESULTS = ["6_final.odb", "6_final.def", "6_final.v", "6_final_pwr.v", "6_final.gds",
@@ -39,7 +40,7 @@ def config_text(platform, netlist, facts, num_cores, sdc=None):
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
         common.fail(f"{block_paths.CONFIG_TEMPLATE}: unfilled fields {left}")
-    return common.header("python3 -m ondivra.block_flow") + text
+    return common.header("python3 -m ondivra.block.flow") + text
 
 
 def run(platform, netlist, name="spine"):
@@ -71,7 +72,7 @@ def run(platform, netlist, name="spine"):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        sys.exit("usage: python3 -m ondivra.block_flow PLATFORM_DIR NETLIST.v [BLOCK]")
+        sys.exit("usage: python3 -m ondivra.block.flow PLATFORM_DIR NETLIST.v [BLOCK]")
     res, dt = run(*argv)
     print(f"flow done in {dt:.0f} s: {res}")
 

@@ -10,7 +10,7 @@ max_slew, max_capacitance and max_fanout violations.  Pass only on zero of each.
 The clock-period edge (a damaged copy of the SDC): the period the worst path needs is
 period - worst setup slack at the worst pair; 1 ps under it must fail, 1 ps over it pass.
 
-Run: python3 -m ondivra.block_sta ODB NETLIST.v DESIGN [--views DIR]
+Run: python3 -m ondivra.block.sta ODB NETLIST.v DESIGN [--views DIR]
 """
 import argparse
 import json
@@ -18,7 +18,8 @@ import os
 import re
 import time
 
-from ondivra import block_paths, common
+from ondivra import common
+from ondivra.block import paths as block_paths
 
 RCX_TCL = os.path.join(block_paths.FLOW_DIR, "rcx.tcl")
 STA_TCL = os.path.join(block_paths.FLOW_DIR, "signoff_sta.tcl")
@@ -146,7 +147,7 @@ def period_edge(results, netlist, design, rundir, sdc=None, step=0.001):
 
 
 def main(argv):
-    ap = argparse.ArgumentParser(prog="python3 -m ondivra.block_sta")
+    ap = argparse.ArgumentParser(prog="python3 -m ondivra.block.sta")
     ap.add_argument("odb")
     ap.add_argument("netlist")
     ap.add_argument("design")

@@ -8,13 +8,14 @@ A block yaml gives either `cell` and `length` (a chain of one cell, pins A -> Y)
 Also a small reader of structural Verilog (the flow's write_verilog output) that
 block_netcheck uses to compare netlists.
 
-Run: python3 -m ondivra.block_netlist [BLOCK] [OUT.v]
+Run: python3 -m ondivra.block.netlist [BLOCK] [OUT.v]
 """
 import os
 import re
 import sys
 
-from ondivra import block_paths, common
+from ondivra import common
+from ondivra.block import paths as block_paths
 
 
 def chain_of(f, where="block yaml"):
@@ -35,7 +36,7 @@ def chain_of(f, where="block yaml"):
     return [(f["cell"], "A", "Y")] * int(f["length"])
 
 
-def netlist_text(f, cmd="python3 -m ondivra.block_netlist", where="block yaml"):
+def netlist_text(f, cmd="python3 -m ondivra.block.netlist", where="block yaml"):
     design, chains = f["design"], int(f["chains"])
     if chains < 1:
         common.fail(f"{where}: chains and length must be >= 1")
@@ -61,7 +62,7 @@ def write(out=None, name="spine"):
     f = block_paths.facts(name)
     out = out or os.path.join(block_paths.block_dir(name), f"{f['design']}.v")
     with open(out, "w") as fh:
-        fh.write(netlist_text(f, f"python3 -m ondivra.block_netlist {name}",
+        fh.write(netlist_text(f, f"python3 -m ondivra.block.netlist {name}",
                               block_paths.block_yaml(name)))
     return out
 
@@ -124,7 +125,7 @@ def read_verilog(path):
 
 def main(argv):
     if len(argv) > 2:
-        sys.exit("usage: python3 -m ondivra.block_netlist [BLOCK] [OUT.v]")
+        sys.exit("usage: python3 -m ondivra.block.netlist [BLOCK] [OUT.v]")
     name = argv[0] if argv else "spine"
     print(write(argv[1] if len(argv) > 1 else None, name))
 

@@ -32,7 +32,7 @@ The comparison is flat, at transistor level:
 netgen runs through ondivra.lvs.lvs (the kit's setup, tightened W/L tolerance, strict
 reading of the whole report).
 
-Run: python3 -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR [KIT_GDS]]
+Run: python3 -m ondivra.block.lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR [KIT_GDS]]
 """
 import os
 import sys
@@ -40,7 +40,8 @@ import time
 
 import klayout.db as db
 
-from ondivra import block_netlist, common, extract, lvs, netlist
+from ondivra import common, extract, lvs, netlist
+from ondivra.block import netlist as block_netlist
 
 LABEL_DT, PIN_DT = 5, 16
 METALS = range(67, 73)     # li1 .. met5
@@ -118,7 +119,7 @@ def reference_spice(final_v, out, cells_dir=None, kit_gds=None):
             common.fail(f"{master} is left out of the block reference as a cell without "
                         f"transistors, but its schematic has {devices[:2]} ({path})")
     ports = list(nl["ports"])
-    lines = [common.header(f"python3 -m ondivra.block_lvs (reference of {top})", "*").rstrip()]
+    lines = [common.header(f"python3 -m ondivra.block.lvs (reference of {top})", "*").rstrip()]
     lines += text
     lines.append(f".subckt {top} {' '.join(ports)}")
     n = 0
@@ -154,7 +155,7 @@ def check(gds, final_v, top, rundir, kit_gds=None):
 
 def main(argv):
     if len(argv) not in (3, 4, 5):
-        sys.exit("usage: python3 -m ondivra.block_lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR "
+        sys.exit("usage: python3 -m ondivra.block.lvs MERGED_PINS20.gds FINAL_PWR.v TOP [RUNDIR "
                  "[KIT_GDS]]")
     rundir = argv[3] if len(argv) >= 4 else os.path.join(common.BUILD, "block", "lvs")
     r = check(argv[0], argv[1], argv[2], rundir, argv[4] if len(argv) == 5 else None)

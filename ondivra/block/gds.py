@@ -14,7 +14,7 @@ without a word.  So:
                                 not understand puts routing on made-up layers, and then a
                                 DRC deck finds nothing to check)
 
-Run: python3 -m ondivra.block_gds LEF MERGED.gds TOP DEF GDS...
+Run: python3 -m ondivra.block.gds LEF MERGED.gds TOP DEF GDS...
 """
 import re
 import sys
@@ -192,7 +192,7 @@ def check_layers(gds, top, library_cells=()):
 
 def main(argv):
     if len(argv) < 5:
-        sys.exit("usage: python3 -m ondivra.block_gds LEF MERGED.gds TOP DEF GDS...")
+        sys.exit("usage: python3 -m ondivra.block.gds LEF MERGED.gds TOP DEF GDS...")
     lef, merged, top, def_path, gds = argv[0], argv[1], argv[2], argv[3], argv[4:]
     owner = check_inputs(gds, lef)
     placed = check_merged(merged, top, owner, def_path)

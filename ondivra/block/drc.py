@@ -7,13 +7,14 @@ drc(full) (ondivra.drc.magic_drc, on a flat copy).  Before that, block_gds.check
 makes sure every layer is the kit's and the routing is on the kit's drawn layers: a GDS on
 made-up layers leaves the decks nothing to find.
 
-Run: python3 -m ondivra.block_drc MERGED.gds TOP [RUNDIR]
+Run: python3 -m ondivra.block.drc MERGED.gds TOP [RUNDIR]
 """
 import os
 import sys
 import time
 
-from ondivra import block_gds, block_paths, common, drc
+from ondivra import common, drc
+from ondivra.block import gds as block_gds, paths as block_paths
 
 
 def check(gds, top, rundir, library_cells=()):
@@ -40,7 +41,7 @@ def check(gds, top, rundir, library_cells=()):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        sys.exit("usage: python3 -m ondivra.block_drc MERGED.gds TOP [RUNDIR]")
+        sys.exit("usage: python3 -m ondivra.block.drc MERGED.gds TOP [RUNDIR]")
     rundir = argv[2] if len(argv) == 3 else os.path.join(block_paths.block_dir(), "drc")
     r = check(argv[0], argv[1], rundir, common.CELLS)
     print(f"KLayout sky130A_mr.drc {r['klayout_mr']['violations']} "

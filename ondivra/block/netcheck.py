@@ -10,11 +10,12 @@ of every instance is connected.
                                  dont_touch instances: a missed one shows here)
   def_count(def, final_pwr.v)    the DEF holds exactly the instances of the netlist
 
-Run: python3 -m ondivra.block_netcheck INPUT.v FINAL_PWR.v FINAL.def
+Run: python3 -m ondivra.block.netcheck INPUT.v FINAL_PWR.v FINAL.def
 """
 import sys
 
-from ondivra import block_gds, block_netlist, common
+from ondivra import common
+from ondivra.block import gds as block_gds, netlist as block_netlist
 
 POWER_NET, GROUND_NET = "VPWR", "VGND"
 POWER_PINS = {"VPWR": POWER_NET, "VPB": POWER_NET, "VGND": GROUND_NET, "VNB": GROUND_NET}
@@ -95,7 +96,7 @@ def check(input_v, final_v, def_path):
 
 def main(argv):
     if len(argv) != 3:
-        sys.exit("usage: python3 -m ondivra.block_netcheck INPUT.v FINAL_PWR.v FINAL.def")
+        sys.exit("usage: python3 -m ondivra.block.netcheck INPUT.v FINAL_PWR.v FINAL.def")
     r = check(*argv)
     print(f"ok: final netlist equals the input; {r}")
 

@@ -36,7 +36,7 @@ After a change that moves a figure, `make update-lib` copies the regenerated vie
 |---|---|
 | `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem), `layout.py` (KLayout Python layout source), `cell.yaml` (function, pins), `report.md` (one-page datasheet, generated) |
 | `lib/` | committed views: `ondivra.tlef` (technology LEF with our SITE), `ondivra.lef`, `ondivra__tt_025C_1v80.lib`, `ondivra__ss_100C_1v60.lib`, `ondivra__ff_n40C_1v95.lib`, `ondivra.v` |
-| `ondivra/` | one Python module per job: `layout`, `netlist`, `drc`, `array`, `hs`, `boundary`, `extract`, `lvs`, `funcsim`, `characterize`, `liberty`, `lef`, `verilog`, `xor`, `datasheet`, `block` |
+| `ondivra/` | one Python module per job: `layout`, `netlist`, `drc`, `array`, `hs`, `boundary`, `extract`, `lvs`, `funcsim`, `characterize`, `liberty`, `lef`, `verilog`, `xor`, `datasheet`; the package `block` (the routed test blocks, one module a step) |
 | `bench/` | the independent ngspice bench (own decks) and the comparison with the kit's inverters |
 | `flow/` | the routed test blocks (OpenROAD-flow-scripts on a platform built at run time from sky130hs with our SITE and LEF): `spine.yaml` (our cells), `mixed.yaml` (our cells with sky130_fd_sc_hs cells) |
 | `docs/conventions.md` | rails, tracks, pins, wells, implants, tap policy |
@@ -74,7 +74,7 @@ that must fail. It prints `UNMET.md` and ends with pytest's summary line.
   and replace `SITE unit ;` by `SITE ondivra_site ;` (the same 0.48 x 3.33), then read
   `lib/ondivra.tlef`, `lib/ondivra.lef` and that copy, and both libraries' Liberty.
   `python3 -m ondivra.hs lef OUT CELL...` writes such a copy; the mixed test block
-  (`flow/mixed.yaml`, `ondivra/block_platform.py`) builds its platform this way. hs's GDS
+  (`flow/mixed.yaml`, `ondivra/block/platform.py`) builds its platform this way. hs's GDS
   cells carry no prBoundary; tools that place by outline need one of the LEF SIZE
   (`python3 -m ondivra.hs gds OUT CELL...`). hs has Liberty at tt_025C_1v80 and
   tt_100C_1v80 only in `$FLOW_HOME`, so a mixed block is timed at tt_025C_1v80.
