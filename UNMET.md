@@ -1,8 +1,45 @@
-# Figures not yet met
+# What is not done
 
-Every figure that misses its target is a row here; CI prints this file. No release is cut
-while a row remains.
+The one list of what is not done: every figure that misses its target, and every id of the
+brief (../shared/spec/brief.yaml, copied to docs/brief.yaml) not yet built and proven. An id
+is proven by the tests docs/proofs.yaml names; tests/test_unmet.py fails when an id is in
+neither place, in both, or when a mapped test does not exist. CI prints this file. No release
+is cut while a row remains.
+
+## Figures not yet met
 
 | figure | target | measured | issue |
 |---|---|---|---|
 | inv_1 FO4 delay (average of cell_rise and cell_fall), tt_025C_1v80, 50 ps input slew, 11.98 fF load (4 x our inv_1 input) | no slower than sky130_fd_sc_hs__inv_1: 67.5 ps (its Liberty, bilinear) | 82.6 ps (extracted RC netlist, bench/compare.md); 11 % faster than sky130_fd_sc_hd__inv_1's netlist in the same bench (92.6 ps) | 2 |
+
+## Brief ids not yet built and proven
+
+| id | what is missing | issue |
+|---|---|---|
+| `cell.tff_1` | ondivra__tff_1 not built | 7 |
+| `cell.div23_1` | ondivra__div23_1 not built | 7 |
+| `cell.div23ao_1` | ondivra__div23ao_1 not built | later |
+| `cell.clkbuf_8` | ondivra__clkbuf_8 not built | later |
+| `cell.inv_2` | ondivra__inv_2 not built | later |
+| `cell.inv_4` | ondivra__inv_4 not built | later |
+| `cell.inv_8` | ondivra__inv_8 not built | later |
+| `cell.buf_2` | ondivra__buf_2 not built | later |
+| `cell.buf_4` | ondivra__buf_4 not built | later |
+| `cell.buf_8` | ondivra__buf_8 not built | later |
+| `cell.clkbuf_4` | ondivra__clkbuf_4 not built | later |
+| `cell.clkbuf_16` | ondivra__clkbuf_16 not built | later |
+| `cell.tie_1` | ondivra__tie_1 not built | later |
+| `cell.fill` | fill_1 built; the wider fills (2, 4, 8 sites) not built | later |
+| `cell.div23pc_1` | ondivra__div23pc_1 not built | later |
+| `check.independent_bench` | the bench checks inv_1's Liberty only; lacking: ondivra__tap_1, ondivra__fill_1 (their leakage and area are not compared with a bench) | 8 |
+| `fig.margin_corners` | no ratioed cell yet | 7 |
+| `fig.mc_margin` | no ratioed cell yet | later |
+| `fig.fmin_fmax` | no divider cell yet | later |
+| `proof.div2_wave` | no divider cell yet | 7 |
+| `proof.div3_wave` | no divider cell yet | 7 |
+| `proof.forbidden_10` | no divider cell yet | 7 |
+| `proof.switch_drain` | no divider cell yet | 7 |
+| `proof.prog_divider` | no divider cell yet | later |
+| `ci.order` | no sequential cell yet: the order central cells, routed block, sequential cells is not proven | 7 |
+| `ci.time` | measured in each issue's note (benchmark of `.ci/run` on 2 cores), not proven by a test in the run it would time | 6 |
+| `cell.div45_1` | next release | later |
