@@ -122,8 +122,9 @@ $(B)/block_mixed/signoff.ok: $(BLOCK_DEPS) ondivra/hs.py
 	$(PYTHON) -m ondivra.block --block mixed
 
 # ---------------------------------------------------------------- tests
+# pytest-xdist spreads the tests over the cores; every test keeps its own run folder
 test: all
-	$(PYTHON) -m pytest -ra tests
+	$(PYTHON) -m pytest -ra -n $(JOBS) tests
 
 clean:
 	rm -rf $(B)

@@ -1,26 +1,27 @@
-"""Our inv_1 next to the kit's inverters: delay at FO4 and area.  Regenerates bench/compare.md.
+"""Our inv_1 next to the kit's inverters on equal terms: delay at FO4, leakage and area.
+Regenerates bench/compare.md.
 
     python3 -m bench.compare [--out bench/compare.md]
 
-* ondivra__inv_1: the extracted RC netlist (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice)
-  in the bench's own deck (bench/decks/arc_tran.sp), tt, 1.80 V, 25 C;
-* sky130_fd_sc_hd__inv_1: the kit's SPICE netlist
-  ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice) in the same deck;
-* sky130_fd_sc_hs__inv_1: its Liberty ($FLOW_HOME/platforms/sky130hs/lib/
-  sky130_fd_sc_hs__tt_025C_1v80.lib), bilinear interpolation at the same slew and load.
-
-Load: FO4 = 4 x the input capacitance of our inv_1 measured by the bench at tt (charge into A
-over a full input edge / VDD), the same load in fF for all three.  Input slew 50 ps (20-80).
-Areas from the LEF views: build/lib/ondivra.lef, the kit's hd LEF, the sky130hs platform LEF.
+Each of ondivra__inv_1, sky130_fd_sc_hs__inv_1 and sky130_fd_sc_hd__inv_1 is extracted by the
+same flow (ondivra.extract.extract_rc: Magic R+C extraction of its GDS, each capacitance once)
+at run time: ours from build/, hs from the sky130hs platform's GDS, hd from the kit's hd GDS
+(one cell copied out of each).  Each runs in the bench's own deck (bench/decks/arc_tran.sp),
+tt, 1.80 V, 25 C, input slew 50 ps (20-80), into FO4 of its own input: 4 x its input
+capacitance as the bench measures it (charge into A over a full input edge / VDD).  Leakage per
+input state from the bench's DC deck.  The kit's Liberty (hs from $FLOW_HOME, hd from the kit)
+and ours are read at the same points as cross-checks.  Areas from the LEF views.
 """
 import argparse
 import os
 import re
 
+import klayout.db as db
+
 from bench import check_lib
 from bench import liberty_read as lr
 from bench import run_bench
-from ondivra import common
+from ondivra import common, extract, hs
 
 CORNER = "tt_025C_1v80"
 SLEW_NS = 0.05
@@ -31,8 +32,8 @@ OURS = run_bench.CELL
 CMD = "python3 -m bench.compare"
 
 
-def hd_spice():
-    return common.pdk_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+def hd_gds():
+    return common.pdk_path("libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
 
 
 def hd_lib():
@@ -129,68 +130,117 @@ def liberty_delays(path, cell, slew_ns, load_pf):
     return out
 
 
-def measure_all():
-    run_dir = os.path.join(common.run_dir(OURS, "bench"), "compare")
-    ours_net = run_bench.extracted_netlist(OURS)
-    common.need_file(ours_net, f"netlist under test (the extraction of {OURS}; make it first)")
-    # our input capacitance at tt, from the bench's own input-charge measurement
-    cin = run_bench.measure_arcs(CORNER, [(SLEW_NS, 0.0)], ours_net, OURS, run_dir, tag="cin_ours", cmd=CMD)[0]
+def one_cell_gds(src, cell, out):
+    """A GDS holding just `cell` (and what it instantiates) of the GDS `src`."""
+    ly = db.Layout()
+    ly.read(common.need_file(src, "kit GDS"))
+    if not ly.has_cell(cell):
+        common.fail(f"{src}: no cell {cell}")
+    one = db.Layout()
+    one.dbu = ly.dbu
+    one.create_cell(cell).copy_tree(ly.cell(cell))
+    one.write(out)
+    return out
+
+
+def netlists(run_dir):
+    """{cell: its R+C netlist}, each extracted by ondivra.extract.extract_rc."""
+    ours = run_bench.extracted_netlist(OURS)
+    common.need_file(ours, f"netlist under test (the extraction of {OURS}; make it first)")
+    out = {OURS: ours}
+    os.makedirs(run_dir, exist_ok=True)
+    for cell, gds in ((HS, hs.gds([HS], os.path.join(run_dir, "hs.gds"))[HS]),
+                      (HD, one_cell_gds(hd_gds(), HD, os.path.join(run_dir, "hd.gds")))):
+        out[cell] = extract.extract_rc(gds, cell, os.path.join(run_dir, cell))
+    return out
+
+
+def measure_cell(cell, net, run_dir):
+    """The cell's input capacitance, its FO4 load, the arc at FO4 and its leakage (bench)."""
+    tag = cell.split("__")[0].replace("sky130_fd_sc_", "")
+    cin = run_bench.measure_arcs(CORNER, [(SLEW_NS, 0.0)], net, cell, run_dir,
+                                 tag=f"cin_{tag}", cmd=CMD)[0]
     c_in = 0.5 * (cin["c_in_rise_pf"] + cin["c_in_fall_pf"])
     load = FANOUT * c_in
-    ours = run_bench.measure_arcs(CORNER, [(SLEW_NS, load)], ours_net, OURS, run_dir, tag="fo4_ours", cmd=CMD)[0]
-    hd = run_bench.measure_arcs(CORNER, [(SLEW_NS, load)], hd_spice(), HD, run_dir, tag="fo4_hd", cmd=CMD)[0]
-    hs = liberty_delays(hs_lib(), HS, SLEW_NS, load)
-    hdlib = liberty_delays(hd_lib(), HD, SLEW_NS, load)
+    arc = run_bench.measure_arcs(CORNER, [(SLEW_NS, load)], net, cell, run_dir,
+                                 tag=f"fo4_{tag}", cmd=CMD)[0]
+    dc = run_bench.measure_dc(CORNER, net, cell, os.path.join(run_dir, f"dc_{tag}"))
+    return {"c_in_pf": c_in, "load_pf": load, "arc": arc, "leakage_nw": dc["leakage_nw"],
+            "netlist": net, "summary": netlist_summary(net, cell)}
+
+
+def measure_all():
+    run_dir = os.path.join(common.run_dir(OURS, "bench"), "compare")
+    cells = {c: measure_cell(c, n, run_dir) for c, n in netlists(run_dir).items()}
     ours_lib = os.path.join(common.BUILD, "lib", f"ondivra__{CORNER}.lib")
-    ourlib = liberty_delays(ours_lib, OURS, SLEW_NS, load) if os.path.exists(ours_lib) else None
-    return {"c_in_pf": c_in, "load_pf": load,
-            "net_ours": netlist_summary(ours_net, OURS), "net_hd": netlist_summary(hd_spice(), HD),
-            "ours": ours, "hd": hd, "hs": hs,
-            "hd_lib": hdlib, "ours_lib": ourlib, "ours_lib_path": ours_lib,
-            "area": {OURS: lef_size(our_lef(), OURS), HD: lef_size(hd_lef(), HD), HS: lef_size(hs_lef(), HS)}}
+    libs = {HS: hs_lib(), HD: hd_lib()}
+    if os.path.exists(ours_lib):
+        libs[OURS] = ours_lib
+    lib_rows = {c: liberty_delays(p, c, SLEW_NS, cells[c]["load_pf"]) for c, p in libs.items()}
+    return {"cells": cells, "lib": lib_rows, "lib_paths": libs,
+            "area": {OURS: lef_size(our_lef(), OURS), HD: lef_size(hd_lef(), HD),
+                     HS: lef_size(hs_lef(), HS)}}
 
 
 def _ps(x):
     return f"{x * 1000:.1f}"
 
 
-def render(r):
-    load_ff = r["load_pf"] * 1000
-    rel = lambda p: os.path.relpath(p, common.REPO) if p.startswith(common.REPO) else p
-    lines = [common.header(CMD, ">").rstrip(), "",
-             "# ondivra__inv_1 next to the kit's inverters", "",
-             f"Corner tt_025C_1v80 (tt models, 1.80 V, 25 C). Input slew {SLEW_NS * 1000:.0f} ps (20-80%, "
-             f"a linear ramp of {SLEW_NS / 0.6 * 1000:.1f} ps). Load FO4 = {FANOUT} x the input capacitance of "
-             f"our inv_1 ({r['c_in_pf'] * 1000:.3f} fF, charge into A over a full edge / VDD, extracted "
-             f"netlist, tt) = **{load_ff:.2f} fF**, the same load for all three cells. Delay 50%-50%, "
-             f"transition 20%-80%; times in ps.", "",
-             "| cell | source | cell_rise | cell_fall | average | rise_transition | fall_transition |",
-             "|---|---|---|---|---|---|---|"]
+def fo4(d):
+    """The FO4 figure: the average of cell_rise and cell_fall (ns)."""
+    return 0.5 * (d["cell_rise"] + d["cell_fall"])
 
-    def line(cell, src, d):
-        avg = 0.5 * (d["cell_rise"] + d["cell_fall"])
-        return (f"| {cell} | {src} | {_ps(d['cell_rise'])} | {_ps(d['cell_fall'])} | **{_ps(avg)}** | "
-                f"{_ps(d['rise_transition'])} | {_ps(d['fall_transition'])} |")
-    lines.append(line(OURS, "extracted RC netlist, bench deck", r["ours"]))
-    lines.append(line(HD, "kit SPICE netlist, same bench deck", r["hd"]))
-    lines.append(line(HS, "kit Liberty tt_025C_1v80, bilinear", r["hs"]))
-    lines.append(line(HD, "kit Liberty tt_025C_1v80, bilinear (cross-check)", r["hd_lib"]))
-    if r["ours_lib"]:
-        lines.append(line(OURS, f"our Liberty {rel(r['ours_lib_path'])}, bilinear (cross-check)", r["ours_lib"]))
-    if not r["ours_lib"]:
-        lines.append(f"| {OURS} | our Liberty {rel(r['ours_lib_path'])} | not built | | | | |")
-    lines += ["", "The cross-check rows read the same FO4 point from a Liberty. For hd, the difference between "
-              "the kit's Liberty and the kit's netlist simulated in this deck with this machine's models is "
-              "the kit's own (we did not look into how the kit's Liberty was characterized); so the hs row, "
-              "which has no netlist here, compares our simulation with the kit's characterization. For ours, "
-              "the row checks our characterizer against this bench.",
-              "", "Netlists: ours `build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice` (Magic RC extraction: "
-              f"{r['net_ours']}); hd `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` "
-              f"({r['net_hd']}); hs `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`. "
-              "Models `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`.",
-              "", "Input capacitance of each (for reference, not the load): "
-              f"ours {r['c_in_pf'] * 1000:.3f} fF (bench), hd {0.5 * (r['hd']['c_in_rise_pf'] + r['hd']['c_in_fall_pf']) * 1000:.3f} fF "
-              f"(same bench), hs {r['hs']['c_in_pf'] * 1000:.3f} fF (its Liberty).", "",
+
+def render(r):
+    cells = r["cells"]
+
+    def rel(p):
+        """A path as a reader finds it: in the repository, or under $FLOW_HOME / $PDK_ROOT."""
+        for var, root in (("FLOW_HOME", common.flow_home()), ("PDK_ROOT", common.pdk()[0])):
+            if p.startswith(root.rstrip(os.sep) + os.sep):
+                return f"${var}/" + os.path.relpath(p, root)
+        return os.path.relpath(p, common.REPO) if p.startswith(common.REPO + os.sep) else p
+    lines = [common.header(CMD, ">").rstrip(), "",
+             "# ondivra__inv_1 next to the kit's inverters, on equal terms", "",
+             f"Corner tt_025C_1v80 (tt models, 1.80 V, 25 C). Input slew {SLEW_NS * 1000:.0f} ps "
+             f"(20-80%, a linear ramp of {SLEW_NS / 0.6 * 1000:.1f} ps). Every cell is extracted by the "
+             "same flow (Magic R+C extraction of its GDS, each capacitance once: "
+             "`ondivra.extract.extract_rc`) and simulated in the same bench deck, into FO4 of its "
+             "own input: 4 x its input capacitance as the bench measures it (charge into A over a "
+             "full edge / VDD). Delay 50%-50%, transition 20%-80%; times in ps.", "",
+             "| cell | netlist | input (fF) | FO4 load (fF) | cell_rise | cell_fall | average | "
+             "rise_transition | fall_transition |", "|---|---|---|---|---|---|---|---|---|"]
+    for cell in (OURS, HS, HD):
+        c, d = cells[cell], cells[cell]["arc"]
+        lines.append(f"| {cell} | extracted R+C | {c['c_in_pf'] * 1000:.3f} | {c['load_pf'] * 1000:.2f} | "
+                     f"{_ps(d['cell_rise'])} | {_ps(d['cell_fall'])} | **{_ps(fo4(d))}** | "
+                     f"{_ps(d['rise_transition'])} | {_ps(d['fall_transition'])} |")
+    lines += ["", "Cross-checks: each Liberty read (bilinear) at the same slew and the same cell's FO4 "
+              "load. The kit's Liberty files were characterized by the kit, not by this bench; ours "
+              "checks our characterizer against this bench.", "",
+              "| cell | Liberty | cell_rise | cell_fall | average | rise_transition | fall_transition |",
+              "|---|---|---|---|---|---|---|"]
+    for cell in (OURS, HS, HD):
+        if cell not in r["lib"]:
+            lines.append(f"| {cell} | not built | | | | | |")
+            continue
+        d = r["lib"][cell]
+        lines.append(f"| {cell} | {rel(r['lib_paths'][cell])} | {_ps(d['cell_rise'])} | "
+                     f"{_ps(d['cell_fall'])} | **{_ps(fo4(d))}** | {_ps(d['rise_transition'])} | "
+                     f"{_ps(d['fall_transition'])} |")
+    lines += ["", "Devices (W in um, L 0.15) and parasitics of each extracted netlist, and leakage "
+              "from the bench's DC deck (nW, tt, 1.80 V, 25 C) with A low and with A high:", "",
+              "| cell | devices; parasitics | leakage A=0 | leakage A=1 |", "|---|---|---|---|"]
+    for cell in (OURS, HS, HD):
+        c = cells[cell]
+        lines.append(f"| {cell} | {c['summary']} | {c['leakage_nw']['!A']:.4g} | "
+                     f"{c['leakage_nw']['A']:.4g} |")
+    lines += ["", "Netlists: ours `build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice`; hs extracted "
+              "from `$FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds`; hd from "
+              "`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` (run folder "
+              "`build/ondivra__inv_1/bench/compare/`). Models: the kit's "
+              "`libs.tech/combined/sky130.lib.spice` tt, cut to the devices each netlist uses "
+              "(`ondivra/models.py`).", "",
               "| cell | width x height (um) | area (um^2) | source |", "|---|---|---|---|"]
     for cell, src in ((OURS, "build/lib/ondivra.lef"), (HD, "kit LEF sky130_fd_sc_hd.lef"),
                       (HS, "sky130hs platform LEF")):

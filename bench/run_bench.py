@@ -25,6 +25,7 @@ import json
 import os
 import re
 import string
+import tempfile
 
 from ondivra import common
 
@@ -127,7 +128,7 @@ def measure_arcs(corner, points, netlist, subckt, run_dir, tag="arc", cmd=None):
     tstep = min(1.0e-3, ramp_min / 20)      # ns; ngspice also takes it as the largest step
     cmd = cmd or f"python3 -m bench.run_bench {corner}"
     text = _fill("arc_tran.sp", HEADER=common.header(cmd, "*").rstrip(),
-                 MODELS=common.models_lib(), PROCESS=process,
+                 MODELS=common.models_lib(process, netlist), PROCESS=process,
                  NETLIST=os.path.abspath(netlist), TEMP=temp, VDD=vdd,
                  POINTS="\n".join(blocks), TSTEP=f"{tstep:.6g}n", TSTOP=f"{tstop:.6g}n")
     name = f"{tag}_{corner}"
@@ -164,7 +165,7 @@ def measure_dc(corner, netlist, subckt, run_dir):
     process, vdd, temp = _corner(corner)
     nodes = {p: p.lower() for p in PORTS}
     cmd = f"python3 -m bench.run_bench {corner}"
-    text = _fill("dc.sp", HEADER=common.header(cmd, "*").rstrip(), MODELS=common.models_lib(),
+    text = _fill("dc.sp", HEADER=common.header(cmd, "*").rstrip(), MODELS=common.models_lib(process, netlist),
                  PROCESS=process, NETLIST=os.path.abspath(netlist), TEMP=temp, VDD=vdd,
                  SUBCKT=subckt, PORTS=port_list(netlist, subckt, nodes))
     name = f"dc_{corner}"
@@ -192,7 +193,8 @@ def measure(corner, points, netlist=None, subckt=CELL, run_dir=None):
     """Every measurement of the bench for one corner."""
     netlist = netlist or extracted_netlist(subckt)
     common.need_file(netlist, f"netlist under test (the extraction of {subckt}; make it first)")
-    run_dir = run_dir or os.path.join(common.run_dir(CELL, "bench"), corner)
+    # a folder of its own for each call: parallel test workers never share a deck
+    run_dir = run_dir or tempfile.mkdtemp(prefix=f"{corner}_", dir=common.run_dir(CELL, "bench"))
     process, vdd, temp = _corner(corner)
     arcs = measure_arcs(corner, points, netlist, subckt, run_dir)
     dc = measure_dc(corner, netlist, subckt, run_dir)

@@ -19,7 +19,7 @@ module ondivra__inv_1 (
 `endif
     assign Y = ~A;
     specify
-        (A => Y) = (0.0904946, 0.0601712);  // cell_rise, cell_fall at slew 0.0531329 ns, load 0.01 pF
+        (A => Y) = (0.0892205, 0.0594694);  // cell_rise, cell_fall at slew 0.0531329 ns, load 0.01 pF
     endspecify
 endmodule
 `endcelldefine

@@ -319,7 +319,7 @@ def corner_model(cname):
 
 def deck_head(title, process, vdd, temp, netlist):
     return (f"* {title}\n"
-            f".lib {common.models_lib()} {process}\n"
+            f".lib {common.models_lib(process, netlist)} {process}\n"
             f".include {netlist}\n"
             f".option seed={SEED} {SPICE_OPTIONS}\n"
             f".temp {temp:g}\n"

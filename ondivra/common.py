@@ -51,9 +51,16 @@ def pdk_path(*parts):
     return p
 
 
-def models_lib():
+def kit_models_lib():
     """The kit's combined model library (loads far faster than libs.tech/ngspice's)."""
     return pdk_path("libs.tech", "combined", "sky130.lib.spice")
+
+
+def models_lib(section, *netlists):
+    """The models a deck reads with `.lib <path> <section>`: the kit's section cut to the
+    devices that `netlists` use (ondivra/models.py; a run-time subset of kit_models_lib())."""
+    from ondivra import models
+    return models.subset(section, models.devices_in(*netlists))
 
 
 def magicrc():

@@ -133,7 +133,8 @@ def build(cell, lef):
         out += ["## DC test", ""] + tap_section(cell)
     out += ["Corners: " + "; ".join(f"{k['name']} = {k['process']}, {k['voltage']} V, "
                                      f"{k['temperature']} C" for k in common.corners())
-            + ". Models: the kit's libs.tech/combined/sky130.lib.spice.", ""]
+            + ". Models: the kit's libs.tech/combined/sky130.lib.spice, cut to the devices the "
+            "netlist uses (ondivra/models.py).", ""]
     return "\n".join(out)
 
 

@@ -17,8 +17,10 @@ else) are visible to LVS.
 
 The R+C netlist: `extract all` + `extresist all` (Magic's resistance network of each net,
 contacts and wells included, tolerance 10) + `ext2spice extresist on` with cthresh 0 and
-rthresh 0: every resistor and every capacitance Magic finds is written; two ports on one net
-(the tap's ties) keep the resistance between them (`ext2spice short none`, see extract_rc).
+rthresh 0: every resistor Magic finds is written; two ports on one net (the tap's ties) keep
+the resistance between them (`ext2spice short none`, see extract_rc).  Its capacitors are
+written again from the .ext, each capacitance once (capacitances_once: Magic's extresist
+counts coupling capacitance twice), so each net's total equals a C-only extraction's.
 Its .subckt ports are put in the schematic netlist's order, and ngspice must solve a DC
 operating point on it with the kit's models (tt) before it is kept.
 """
@@ -157,6 +159,130 @@ def extract_rc(gds, top, rundir):
         "ext2spice cthresh 0", "ext2spice rthresh 0", "ext2spice extresist on",
         f"ext2spice -o {{{out}}}"], rundir, "extract_rc")
     _check_subckt(out, top, os.path.join(rundir, "extract_rc.log"))
+    fixed = os.path.join(os.path.abspath(rundir), f"{top}.extresist.capfix.spice")
+    capacitances_once(out, ext, os.path.join(rundir, f"{top}.res.ext"), top, fixed)
+    return fixed
+
+
+def _quoted(ln):
+    return re.findall(r'"([^"]*)"', ln)
+
+
+def read_ext_caps(ext):
+    """(substrate node, {node: cap to substrate (fF)}, {(a, b): coupling cap (fF)}) of a
+    Magic .ext file, with names as in the file (its `equiv` aliases folded in)."""
+    scale, sub, ground, couple = 1.0, None, {}, {}
+    with open(common.need_file(ext, "Magic .ext")) as f:
+        for ln in f:
+            tok = ln.split()
+            if not tok:
+                continue
+            if tok[0] == "scale":
+                scale = float(tok[2])          # rscale cscale lscale: cscale in aF
+            elif tok[0] == "substrate":
+                sub = _quoted(ln)[0]
+            elif tok[0] == "node":
+                name = _quoted(ln)[0]
+                rest = ln.split('"')[2].split()
+                ground[name] = ground.get(name, 0.0) + float(rest[1]) * scale / 1000.0
+            elif tok[0] == "cap":
+                a, b = _quoted(ln)[:2]
+                value = float(ln.split('"')[4].split()[0]) * scale / 1000.0
+                couple[(a, b)] = couple.get((a, b), 0.0) + value
+    if sub is None:
+        common.fail(f"{ext}: no substrate node")
+    return sub, ground, couple
+
+
+def read_res_ext(res_ext):
+    """({rnode: cap (fF)}, [(a, b)] resistors) of Magic's .res.ext (extresist's networks)."""
+    caps, res, scale = {}, [], 1.0
+    if not os.path.exists(res_ext):
+        return caps, res
+    with open(res_ext) as f:
+        for ln in f:
+            tok = ln.split()
+            if tok and tok[0] == "scale":
+                scale = float(tok[2])
+            elif tok and tok[0] == "rnode":
+                name = _quoted(ln)[0]
+                caps[name] = float(ln.split('"')[2].split()[1]) * scale / 1000.0
+            elif tok and tok[0] == "resist":
+                a, b = _quoted(ln)[:2]
+                res.append((a, b))
+    return caps, res
+
+
+def capacitances_once(spice, ext, res_ext, top, out):
+    """Rewrite the capacitors of Magic's R+C netlist so that each capacitance of the .ext is
+    there once.
+
+    Magic 8.3 extresist (ResOpt_Signal) adds every coupling capacitance of a net to that net's
+    substrate capacitance and spreads the sum over the net's resistor-network nodes, while
+    ext2spice still writes the coupling capacitors, and it also keeps the node's own .ext
+    substrate capacitance wherever a network node keeps the net's name: the coupling is
+    counted twice and part of the substrate capacitance too (inv_1's A: 0.538 fF of wiring
+    capacitance against 0.353 fF in a C-only extraction).  Here every capacitor line is
+    dropped and written again from the .ext: each coupling capacitor once, between the nets
+    it names; each net's substrate capacitance spread over its network nodes in the
+    proportions extresist gave them (at the net's own node when it has no network).
+    Resistors and devices stay as Magic wrote them."""
+    sub, ground, couple = read_ext_caps(ext)
+    rcaps, res = read_res_ext(res_ext)
+    # the network nodes of each net: its rnodes joined by resistors
+    parent = {n: n for n in rcaps}
+
+    def find(n):
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+    for a, b in res:
+        if a in parent and b in parent:
+            parent[find(a)] = find(b)
+    groups = {}
+    for n in rcaps:
+        groups.setdefault(find(n), []).append(n)
+    net_nodes = {}
+    for members in groups.values():
+        for n in members:
+            if n in ground:
+                net_nodes[n] = members
+    lines = _joined(spice)
+    names = set()
+    body_start = next((k for k, ln in enumerate(lines) if ln.split()[:2] == [".subckt", top]), None)
+    if body_start is None:
+        common.fail(f"{spice}: no .subckt {top}")
+    kept = []
+    for ln in lines:
+        tok = ln.split()
+        if tok and tok[0][:1].upper() == "C" and not tok[0].startswith("*"):
+            continue
+        kept.append(ln)
+        if tok and not tok[0].startswith("*"):
+            names.update(t.split("=")[0] for t in tok[1:])
+    caps = []
+    for net, c in sorted(ground.items()):
+        if net == sub or c == 0:
+            continue
+        nodes = net_nodes.get(net, [net])
+        weights = [rcaps.get(n, 0.0) for n in nodes]
+        total = sum(weights)
+        if total <= 0:
+            nodes, weights, total = [net], [1.0], 1.0
+        for n, w in zip(nodes, weights):
+            if w > 0:
+                caps.append((n, sub, c * w / total))
+    caps += [(a, b, v) for (a, b), v in sorted(couple.items()) if v != 0]
+    for a, b, _ in caps:
+        for n in (a, b):
+            if n not in names:
+                common.fail(f"{spice}: node {n} of {ext} is not in the netlist")
+    end = max(k for k, ln in enumerate(kept) if ln.split()[:1] == [".ends"])
+    new = [f"C{k} {a} {b} {v:.6g}f" for k, (a, b, v) in enumerate(caps)]
+    kept = kept[:end] + new + kept[end:]
+    with open(out, "w") as f:
+        f.write("\n".join(kept) + "\n")
     return out
 
 
@@ -208,7 +334,7 @@ def dc_op_check(netlist_path, cell, ports, facts, rundir):
     power = facts.get("power") or {}
     pins = facts.get("pins") or {}
     lines = [f"* DC operating point of the extracted {cell} (tt, 1.8 V, inputs at 0 V)",
-             f".lib {common.models_lib()} tt",
+             f".lib {common.models_lib('tt', netlist_path)} tt",
              f".include {netlist_path}",
              f"Xdut {' '.join(ports)} {cell}"]
     for p in ports:

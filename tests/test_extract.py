@@ -3,6 +3,7 @@
 LVS extraction of a hierarchical GDS, and clear errors on bad input."""
 import os
 import re
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -152,13 +153,16 @@ def test_rc_inv_simulates(tmp_path):
     assert v["Y"] > 1.79 and v["A"] == 0
 
 
-def test_dc_check_fails_on_a_broken_netlist(tmp_path):
+@pytest.mark.parametrize("device,match", [
+    ("nosuch_subckt", "no DC operating point"),                 # ngspice stops
+    ("sky130_fd_pr__nosuch_fet", "section tt defines no subcircuit sky130_fd_pr__nosuch_fet"),
+])
+def test_dc_check_fails_on_a_broken_netlist(tmp_path, device, match):
     bad = tmp_path / "bad.spice"
-    bad.write_text(open(rc_path(INV)).read().replace("sky130_fd_pr__nfet_01v8",
-                                                     "sky130_fd_pr__nosuch_fet"))
+    bad.write_text(open(rc_path(INV)).read().replace("sky130_fd_pr__nfet_01v8", device))
     ports = extract.parse_ports(str(bad), INV)
     _, facts = netlist.cell_pins(INV)
-    with pytest.raises(common.SetupError, match="no DC operating point"):
+    with pytest.raises(common.SetupError, match=match):
         extract.dc_op_check(str(bad), INV, ports, facts, str(tmp_path))
 
 
@@ -198,3 +202,103 @@ def test_extract_lvs_hierarchical_gds(tmp_path):
     ports = re.search(rf"^\.subckt {INV} (.*)$", text, re.M).group(1).split()
     on_a = [ln.split()[1 + ports.index("A")] for ln in re.findall(rf"^X\S* .* {INV}$", text, re.M)]
     assert "IN2" in on_a                                       # IN2 is one inverter's A
+
+
+# ------------------------------------------------------------------ capacitance counted once
+def conly_netlist(cell, workdir):
+    """A C-only Magic extraction of the cell's GDS (no extresist), in the test's own script."""
+    os.makedirs(workdir, exist_ok=True)
+    tcl = os.path.join(workdir, "conly.tcl")
+    with open(tcl, "w") as f:
+        f.write(f"gds read {{{os.path.abspath(common.gds_path(cell))}}}\nload {cell}\n"
+                f"extract all\next2spice lvs\next2spice cthresh 0\n"
+                f"ext2spice -o {cell}.conly.spice\nquit -noprompt\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", common.magicrc(), tcl],
+                   cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                   stdin=subprocess.DEVNULL)
+    return common.need_file(os.path.join(workdir, f"{cell}.conly.spice"), "C-only netlist")
+
+
+def net_totals(path, cell):
+    """{net: total capacitance (fF)}: nodes joined by resistors are one net (named by its
+    member without a '.'), each capacitor counted on both of its nets unless inside one."""
+    lines = extract._joined(path)
+    inside, res, caps = False, [], []
+    for ln in lines:
+        tok = ln.split()
+        if tok[:2] == [".subckt", cell]:
+            inside = True
+        elif tok[:1] == [".ends"]:
+            inside = False
+        elif inside and tok and tok[0][0] in "Rr":
+            res.append((tok[1], tok[2]))
+        elif inside and tok and tok[0][0] in "Cc":
+            v = tok[3].lower()
+            caps.append((tok[1], tok[2], float(v[:-1]) if v.endswith("f") else float(v) * 1e15))
+    parent = {}
+
+    def find(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            n = parent[n]
+        return n
+    for a, b in res:
+        parent[find(a)] = find(b)
+    total = {}
+    for a, b, v in caps:
+        ga, gb = find(a), find(b)
+        if ga != gb:
+            total[ga] = total.get(ga, 0.0) + v
+            total[gb] = total.get(gb, 0.0) + v
+    names = {}
+    for n in list(parent) + [n for c in caps for n in c[:2]]:
+        if "." not in n:
+            names.setdefault(find(n), set()).add(n)
+    return {frozenset(names.get(g, {g})): v for g, v in total.items()}
+
+
+def cap_mismatch(rc, conly, cell, tol=0.02):
+    a, b = net_totals(rc, cell), net_totals(conly, cell)
+    bad = []
+    for nets, v in b.items():
+        match = [w for k, w in a.items() if k & nets]
+        if len(match) != 1 or abs(match[0] - v) > tol * v:
+            bad.append((sorted(nets), v, match))
+    return bad
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rc_net_capacitance_equals_c_only(tmp_path, cell):
+    """Each net's total capacitance in the R+C netlist is a C-only extraction's, within 2 %."""
+    conly = conly_netlist(cell, str(tmp_path))
+    assert net_totals(conly, cell)
+    assert cap_mismatch(rc_path(cell), conly, cell) == []
+
+
+def test_magic_extresist_counts_coupling_twice(tmp_path):
+    """What capacitances_once mends: Magic's own R+C netlist of inv_1 (before the rewrite)
+    carries A's and Y's coupling capacitance twice."""
+    raw = os.path.join(common.BUILD, INV, "extract", f"{INV}.extresist.spice")
+    conly = conly_netlist(INV, str(tmp_path))
+    bad = {tuple(n) for n, _, _ in cap_mismatch(raw, conly, INV)}
+    assert ("A",) in bad and ("Y",) in bad
+    a = [w for k, w in net_totals(raw, INV).items() if "A" in k][0]
+    assert a > 1.4 * net_totals(conly, INV)[frozenset({"A"})]
+
+
+@pytest.mark.parametrize("scale,caught", [(1.025, True), (0.975, True), (1.015, False), (0.985, False)])
+def test_net_capacitance_just_past_two_percent(tmp_path, scale, caught):
+    """Every capacitor on net A scaled: 2.5 % off fails, 1.5 % off passes."""
+    text = open(rc_path(INV)).read()
+    out = []
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] == "C" and any(t == "A" or t.startswith("A.") for t in tok[1:3]):
+            tok[3] = f"{float(tok[3][:-1]) * scale:.6g}f"
+            ln = " ".join(tok)
+        out.append(ln)
+    bad_rc = tmp_path / "rc.spice"
+    bad_rc.write_text("\n".join(out) + "\n")
+    conly = conly_netlist(INV, str(tmp_path / "c"))
+    bad = cap_mismatch(str(bad_rc), conly, INV)
+    assert bool(bad) is caught and all(("A" in n) for n, _, _ in bad)

@@ -207,7 +207,7 @@ def resim(cell, corner, i, j, workdir):
     in_fall_out = "rise" if in_rise_out == "fall" else "fall"
     title = f"resimulation of {cell} {arc['input']}->{arc['output']} at {corner}"
     deck = f"""* {title}, slew {slew} ns, load {load} pF
-.lib {common.models_lib()} {c['process']}
+.lib {common.models_lib(c['process'], net)} {c['process']}
 .include {net}
 .temp {c['temperature']}
 .option seed=7

@@ -265,3 +265,25 @@ def test_netgen_parse_reads_past_the_first_verdict():
     r = lvs.parse_netgen(text)
     assert r["final"] == "Circuits match uniquely."
     assert "Property errors were found" in r["failure_lines"]
+
+
+def device_models(cell):
+    _, body = netlist.parse_subckt(os.path.join(common.BUILD, cell, "netlist", f"{cell}.spice"), cell)
+    return {t for ln in body for t in ln.split() if t.startswith("sky130_fd_pr__")}
+
+
+def devices_agree(cell, facts):
+    """cell.yaml's `devices` are the kit devices its schematic uses (none for a cell without)."""
+    return set((facts.get("devices") or {}).values()) == device_models(cell)
+
+
+@pytest.mark.parametrize("cell", [INV, TAP, FILL])
+def test_cell_yaml_names_the_devices(cell):
+    _, facts = netlist.cell_pins(cell)
+    assert devices_agree(cell, facts)
+
+
+def test_cell_yaml_with_another_device_fails():
+    _, facts = netlist.cell_pins(INV)
+    bad = dict(facts, devices=dict(facts["devices"], nfet="sky130_fd_pr__nfet_01v8_lvt"))
+    assert not devices_agree(INV, bad)

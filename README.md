@@ -42,11 +42,12 @@ After a change that moves a figure, `make update-lib` copies the regenerated vie
 | `docs/conventions.md` | rails, tracks, pins, wells, implants, tap policy |
 | `docs/signoff.yaml`, `docs/brief.yaml` | byte-equal copies of the sign-off spec and of the brief (every deliverable by id) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` files taken from elsewhere |
-| `UNMET.md` | what is not done: figures not met |
+| `UNMET.md` | what is not done: every figure not met and every id of `docs/brief.yaml` not yet built and proven (`docs/proofs.yaml` names the tests that prove the built ones; `tests/test_unmet.py` holds the three together) |
 
 ## What CI checks
 
-`.ci/run` (with `CI=true`, any HOME) runs `make deps`, then `make -j"$(nproc)" test`: every cell
+`.ci/run` (with `CI=true`, any HOME) runs `make deps`, then `make -j"$(nproc)" test` (pytest
+spread over the cores with pytest-xdist, each test in its own run folder): every cell
 rebuilt from source; DRC (Magic drc(full) between two taps, KLayout `sky130A_mr.drc` with
 feol/beol/offgrid and all its rules counted, the kit's pin-purpose deck); the abutment arrays
 (3 rows, flipped, every ordered pair in every orientation: our cells, and our cells mixed with
@@ -90,6 +91,15 @@ that must fail. It prints `UNMET.md` and ends with pytest's summary line.
 * Tap and fill cells are physical-only in Liberty (`is_tap_cell`, `is_filler_cell`).
 
 ## Tools used, and substitutes
+
+* ngspice reads the kit's models cut to the devices a deck uses (`ondivra/models.py`: the
+  kit's `libs.tech/combined/sky130.lib.spice` section with its includes expanded and the other
+  `sky130_fd_pr__*` subcircuits left out, built at run time into `build/models/`): about 0.3 s
+  a run instead of 4 s, with the same figures (`tests/test_models.py`, to 1e-6).
+* Magic's R+C extraction (`extresist`) counts each coupling capacitance twice (as coupling and
+  again as substrate capacitance of both nets); `ondivra/extract.py` writes the capacitors again
+  from the `.ext`, each once, so each net's total equals a C-only extraction's
+  (`tests/test_extract.py`, within 2 %).
 
 * The characterizer is our own (`ondivra/characterize.py`, ngspice driven from Python): the
   registry refused `lctime`, and CharLib simulates the wrong slew and writes no power.

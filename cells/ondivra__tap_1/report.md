@@ -32,4 +32,4 @@ tt DC, 1 mV forced: VPB-VPWR = 320.558 ohm (limit 1500 ohm)
 tt DC, 1 mV forced: VNB-VGND = 1010.710 ohm (limit 1500 ohm)
 ```
 
-Corners: tt_025C_1v80 = tt, 1.8 V, 25 C; ss_100C_1v60 = ss, 1.6 V, 100 C; ff_n40C_1v95 = ff, 1.95 V, -40 C. Models: the kit's libs.tech/combined/sky130.lib.spice.
+Corners: tt_025C_1v80 = tt, 1.8 V, 25 C; ss_100C_1v60 = ss, 1.6 V, 100 C; ff_n40C_1v95 = ff, 1.95 V, -40 C. Models: the kit's libs.tech/combined/sky130.lib.spice, cut to the devices the netlist uses (ondivra/models.py).
