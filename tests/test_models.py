@@ -104,3 +104,12 @@ def test_devices_read_from_netlists(tmp_path):
                  "X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nXm1 a b c d\n"
                  "+ sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35\n")
     assert models.devices_in(str(p)) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"]
+
+
+@pytest.mark.parametrize("off,caught", [(1.2e-6, True), (-1.2e-6, True), (0.8e-6, False), (-0.8e-6, False)])
+def test_tolerance_just_past(off, caught):
+    """The 1e-6 gate itself: a figure 1.2e-6 off either way fails, 0.8e-6 off passes."""
+    ref = {"tf": 5.165e-11, "tr": 8.174e-11, "idd": 2.9e-10}
+    for key in ref:
+        got = dict(ref, **{key: ref[key] * (1 + off)})
+        assert (rel(got, ref) > 1e-6) is caught
