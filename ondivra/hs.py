@@ -51,17 +51,13 @@ def _macros(text, path):
 
 def sizes(cells):
     """{cell: (width, height)} in nm from the platform's LEF SIZE."""
+    from ondivra.block.gds import lef_sizes
     path = platform_file(LEF, "sky130hs cell LEF")
-    macros = _macros(open(path).read(), path)
-    out = {}
+    um = lef_sizes(path)
     for c in cells:
-        if c not in macros:
+        if c not in um:
             common.fail(f"{path}: no MACRO {c}")
-        s = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macros[c], re.M)
-        if not s:
-            common.fail(f"{path}: MACRO {c} has no SIZE")
-        out[c] = (int(round(float(s.group(1)) * 1000)), int(round(float(s.group(2)) * 1000)))
-    return out
+    return {c: (int(round(um[c][0] * 1000)), int(round(um[c][1] * 1000))) for c in cells}
 
 
 def gds(cells, out):

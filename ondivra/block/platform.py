@@ -106,24 +106,20 @@ def add_kit_cells(out, cells, corners):
     from ondivra.lef import SITE_NAME
     lef = hs.lef(cells, os.path.join(out, "lef", HS_LEF), SITE_NAME)
     gds = hs.gds(cells, os.path.join(out, "gds", HS_GDS))[cells[0]]
-    libs = []
     for c in corners:
         shutil.copy(hs.liberty(c), kit_liberty(out, c))
-        libs.append(kit_liberty(out, c))
     return ("# sky130_fd_sc_hs cells of this block (ondivra.hs): LEF re-sited to ondivra_site,\n"
             "# GDS with a prBoundary of the LEF SIZE, Liberty of the sign-off corners\n"
             f"export ADDITIONAL_LEFS = {lef}\n"
             f"export ADDITIONAL_LIBS = {kit_liberty(out, TT)}\n"
-            f"export ADDITIONAL_GDS = {gds}\n"
-            f"export ONDIVRA_KIT_CELLS = {' '.join(cells)}\n"
-            f"export ONDIVRA_KIT_LIBS = {' '.join(libs)}\n\n")
+            f"export ADDITIONAL_GDS = {gds}\n\n")
 
 
 def build(out=None, views_folder=None, name="spine"):
     fh = common.flow_home()
-    hs = os.path.join(fh, "platforms", "sky130hs")
+    hs_dir = os.path.join(fh, "platforms", "sky130hs")
     hd = os.path.join(fh, "platforms", "sky130hd")
-    for d in (hs, hd):
+    for d in (hs_dir, hd):
         if not os.path.isdir(d):
             common.fail(f"OpenROAD-flow-scripts platform missing: {d}")
     out = out or block_paths.platform_dir(name)
@@ -137,7 +133,7 @@ def build(out=None, views_folder=None, name="spine"):
         os.makedirs(os.path.join(out, sub))
 
     for f in FROM_HS:
-        shutil.copy(common.need_file(os.path.join(hs, f), "sky130hs platform file"), out)
+        shutil.copy(common.need_file(os.path.join(hs_dir, f), "sky130hs platform file"), out)
     for src, dst in FROM_FLOW.items():
         shutil.copy(common.need_file(os.path.join(block_paths.FLOW_DIR, src), "flow file"),
                     os.path.join(out, dst))

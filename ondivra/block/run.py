@@ -2,16 +2,17 @@
 flow/spine.yaml) and build/block_mixed/signoff.ok (the mixed block, flow/mixed.yaml: our
 cells with sky130_fd_sc_hs cells, signed off at the corners both libraries have).
 
-Steps (each a module of its own; every step fails with a clear error):
-  1. block_platform  the OpenROAD-flow-scripts platform `ondivra`, built outside the repo
-  2. block_netlist   the pre-mapped netlist (flow/spine.yaml)
-  3. block_gds       GDS inputs of the merge: no cell name twice, LEF SIZE = prBoundary
-  4. block_flow      place and route, run once to the end
-  5. block_netcheck  final netlist = input netlist; every power pin connected; DEF = netlist
-  6. block_gds       merged GDS: each cell equals its own GDS, placed as in the DEF
-  7. block_drc       layers are the kit's; pins 16 -> 20; sky130A_mr.drc; Magic drc(full)
-  8. block_lvs       flat Magic extraction + netgen against the power-pin netlist
-  9. block_sta       OpenRCX + OpenSTA at every corner-RC pair; the clock-period edge
+Steps (each a module of this package; every step fails with a clear error):
+  1. platform  the OpenROAD-flow-scripts platform `ondivra`, built outside the repo
+  2. netlist   the pre-mapped netlist (flow/<block>.yaml)
+  3. gds       GDS inputs of the merge: no cell name twice, LEF SIZE = prBoundary
+  4. flow      place and route, run once to the end
+  5. netcheck  final netlist = input netlist; every power pin connected; DEF = netlist
+  6. gds       merged GDS: each cell equals its own GDS, placed as in the DEF
+  7. drc       layers are the kit's; pins 16 -> 20; sky130A_mr.drc; Magic drc(full)
+  8. lvs       flat Magic extraction + netgen against the power-pin netlist (a kit cell's
+               reference: Magic's extraction of the kit's GDS)
+  9. sta       OpenRCX + OpenSTA at each of the block's corner-RC pairs; the clock-period edge
 Writes <block dir>/summary.json and summary.md always, signoff.ok only when all pass.
 
 Run: python3 -m ondivra.block [--views DIR] [--block spine|mixed]
