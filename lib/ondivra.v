@@ -3,6 +3,56 @@
 `timescale 1ns / 1ps
 
 `celldefine
+module ondivra__tff_1 (
+    Q, CLK
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input CLK;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    // No reset: the state powers up unknown (cells/ondivra__tff_1/cell.yaml power_up).
+    // No specify block yet: the timing views of sequential cells come in a later issue.
+    reg S3;
+    always @(posedge CLK) S3 <= ~S3;
+    assign Q = CLK & ~S3;
+endmodule
+`endcelldefine
+
+`celldefine
+module ondivra__div23_1 (
+    Q, CLK, MC
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input CLK;
+    input MC;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    // No reset: the state powers up unknown (cells/ondivra__div23_1/cell.yaml power_up).
+    // No specify block yet: the timing views of sequential cells come in a later issue.
+    reg Q1B, Q2B;
+    always @(posedge CLK) begin
+        Q1B <= ~Q2B;
+        Q2B <= ~Q2B | (~MC & Q1B);
+    end
+    assign Q = CLK & ~Q2B;
+endmodule
+`endcelldefine
+
+`celldefine
 module ondivra__inv_1 (
     Y, A
 `ifdef USE_POWER_PINS

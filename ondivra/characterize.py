@@ -89,6 +89,24 @@ def cell_facts(cell):
     return facts
 
 
+# Sequential cells (kind: sequential, the E-TSPC dividers) have no Liberty view yet: their
+# timing arcs (CLK -> Q, MC setup and hold) and power come in a later issue.  Until then the
+# characterizer refuses them, and the Liberty files, the specify blocks and the routed blocks
+# leave them out (ondivra/liberty.py, ondivra/verilog.py, ondivra/block/netlist.py); their
+# functional proof is ondivra/proof on the extracted netlist.
+NO_LIBERTY_KINDS = ("sequential",)
+
+
+def in_liberty(cell):
+    """True when the cell has a Liberty view (and so a characterization): not sequential."""
+    return cell_facts(cell)["kind"] not in NO_LIBERTY_KINDS
+
+
+def liberty_cells():
+    """The cells of common.CELLS that the Liberty files hold, in that order."""
+    return [c for c in common.CELLS if in_liberty(c)]
+
+
 def drive(cell):
     m = re.search(r"_(\d+)$", cell)
     if not m:
@@ -441,6 +459,9 @@ def max_capacitance(loads, tables, limit):
 def characterize(cell, cname, netlist=None, out=None):
     t0 = time.time()
     facts = cell_facts(cell)
+    if not in_liberty(cell):
+        common.fail(f"{cell} is a {facts['kind']} cell: it has no Liberty view yet (its timing "
+                    "arcs come in a later issue), so there is nothing to characterize")
     netlist = os.path.abspath(netlist or netlist_path(cell))
     process, vdd, temp = corner_model(cname)
     spec = common.spec()

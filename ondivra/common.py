@@ -13,8 +13,11 @@ CELLS_DIR = os.path.join(REPO, "cells")
 LIB_DIR = os.path.join(REPO, "lib")
 SPEC_FILE = os.path.join(REPO, "docs", "signoff.yaml")
 
-# Cells in the order CI takes them: central cells first.
-CELLS = ["ondivra__inv_1", "ondivra__tap_1", "ondivra__fill_1"]
+# Cells in the order CI takes them: central cells first (the E-TSPC dividers, the reason the
+# library exists), then the row cells their benches and blocks use.
+CENTRAL_CELLS = ["ondivra__tff_1", "ondivra__div23_1"]
+CELLS = CENTRAL_CELLS + ["ondivra__inv_1", "ondivra__tap_1", "ondivra__fill_1"]
+SEQUENTIAL_CELLS = CENTRAL_CELLS
 LOGIC_CELLS = ["ondivra__inv_1"]
 TAP_CELL = "ondivra__tap_1"
 FILL_CELLS = ["ondivra__fill_1"]

@@ -2,6 +2,9 @@
 
     extract_lvs(gds, top, rundir) -> path of <rundir>/<top>.lvs.spice
     python -m ondivra.extract <cell>  ->  build/<cell>/extract/<cell>.rc.spice
+    python -m ondivra.extract <cell> --gds COPY.gds --run-dir DIR  ->  DIR/<cell>.rc.spice
+        (rc_netlist: the same R+C netlist of another layout of the cell, e.g. the damaged
+        copy of ondivra__div23_1 that the switch proof needs)
 
 Before Magic reads a GDS, klayout.db makes a copy in which every pin-purpose shape
 (L/16) is clipped to the drawn shapes of its layer (L/20) in the same cell and the cells
@@ -24,6 +27,7 @@ counts coupling capacitance twice), so each net's total equals a C-only extracti
 Its .subckt ports are put in the schematic netlist's order, and ngspice must solve a DC
 operating point on it with the kit's models (tt) before it is kept.
 """
+import argparse
 import os
 import re
 
@@ -195,7 +199,8 @@ def read_ext_caps(ext):
 
 
 def read_res_ext(res_ext):
-    """({rnode: cap (fF)}, [(a, b)] resistors) of Magic's .res.ext (extresist's networks)."""
+    """({rnode: cap (fF)}, [(a, b)] resistors) of Magic's .res.ext (extresist's networks).
+    The nets that extresist replaced by a network (`killnode`) are in caps["#killed"]."""
     caps, res, scale = {}, [], 1.0
     if not os.path.exists(res_ext):
         return caps, res
@@ -204,6 +209,8 @@ def read_res_ext(res_ext):
             tok = ln.split()
             if tok and tok[0] == "scale":
                 scale = float(tok[2])
+            elif tok and tok[0] == "killnode":
+                caps.setdefault("#killed", set()).add(_quoted(ln)[0])
             elif tok and tok[0] == "rnode":
                 name = _quoted(ln)[0]
                 caps[name] = float(ln.split('"')[2].split()[1]) * scale / 1000.0
@@ -229,6 +236,7 @@ def capacitances_once(spice, ext, res_ext, top, out):
     Resistors and devices stay as Magic wrote them."""
     sub, ground, couple = read_ext_caps(ext)
     rcaps, res = read_res_ext(res_ext)
+    killed = rcaps.pop("#killed", set())
     # the network nodes of each net: its rnodes joined by resistors
     parent = {n: n for n in rcaps}
 
@@ -248,6 +256,16 @@ def capacitances_once(spice, ext, res_ext, top, out):
         for n in members:
             if n in ground:
                 net_nodes[n] = members
+    # a net that extresist killed (an unnamed inner net, a_X_Y#) lives on as the rnodes
+    # a_X_Y.t0, .n0, ...: its substrate capacitance is spread over them, its coupling sits on
+    # the one with the most capacitance
+    rep = {}
+    for net in killed:
+        base = net[:-1] if net.endswith("#") else net
+        members = [n for n in rcaps if n.startswith(base + ".")]
+        if members:
+            net_nodes[net] = members
+            rep[net] = max(members, key=lambda n: (rcaps[n], n))
     lines = _joined(spice)
     names = set()
     body_start = next((k for k, ln in enumerate(lines) if ln.split()[:2] == [".subckt", top]), None)
@@ -273,7 +291,7 @@ def capacitances_once(spice, ext, res_ext, top, out):
         for n, w in zip(nodes, weights):
             if w > 0:
                 caps.append((n, sub, c * w / total))
-    caps += [(a, b, v) for (a, b), v in sorted(couple.items()) if v != 0]
+    caps += [(rep.get(a, a), rep.get(b, b), v) for (a, b), v in sorted(couple.items()) if v != 0]
     for a, b, _ in caps:
         for n in (a, b):
             if n not in names:
@@ -363,19 +381,29 @@ def dc_op_check(netlist_path, cell, ports, facts, rundir):
 
 
 def rc_cell(cell):
-    rundir = common.run_dir(cell, "extract")
+    """The build's R+C netlist of a cell: build/<cell>/extract/<cell>.rc.spice."""
+    return rc_netlist(cell, common.gds_path(cell), common.run_dir(cell, "extract"),
+                      f"python3 -m ondivra.extract {cell}")
+
+
+def rc_netlist(cell, gds, rundir, cmd=None):
+    """R+C netlist of `cell` from the layout `gds` (any copy of it: a damaged one too), made
+    in `rundir` as <rundir>/<cell>.rc.spice; returns its path.  Same steps as the build's:
+    Magic R+C, capacitances once, ports in the schematic's order, a DC operating point."""
+    rundir = os.path.abspath(rundir)       # the tools run with rundir as their cwd
+    os.makedirs(rundir, exist_ok=True)
     final = os.path.join(rundir, f"{cell}.rc.spice")
     if os.path.exists(final):
         os.remove(final)
-    gds = common.need_file(common.gds_path(cell), f"layout of {cell}")
+    gds = common.need_file(os.path.abspath(gds), f"layout of {cell}")
+    cmd = cmd or f"python3 -m ondivra.extract {cell} --gds {gds} --run-dir {rundir}"
     sch = os.path.join(common.cell_dir(cell), f"{cell}.sch")
     order = netlist.parse_subckt(netlist.xschem_netlist(sch, cell, os.path.join(rundir, "sch")),
                                  cell)
     if order is None:
         common.fail(f"no `.subckt {cell}` in the netlist of {sch}")
     raw = extract_rc(gds, cell, rundir)
-    reorder_ports(raw, cell, order[0], final,
-                  common.header(f"python3 -m ondivra.extract {cell}", "*"))
+    reorder_ports(raw, cell, order[0], final, common.header(cmd, "*"))
     _, facts = netlist.cell_pins(cell)
     try:
         dc_op_check(final, cell, order[0], facts, rundir)
@@ -386,8 +414,30 @@ def rc_cell(cell):
 
 
 def main(argv):
-    common.cell_arg(argv, "extract")
-    print(rc_cell(argv[0]))
+    ap = argparse.ArgumentParser(prog="python3 -m ondivra.extract")
+    ap.add_argument("cell")
+    ap.add_argument("--gds", help="layout to extract instead of build/<cell>/layout/<cell>.gds "
+                                  "(a damaged copy; needs --run-dir)")
+    ap.add_argument("--run-dir", help="folder of the run instead of build/<cell>/extract")
+    a = ap.parse_args(argv)
+    common.cell_arg([a.cell], "extract")
+    if bool(a.gds) != bool(a.run_dir):
+        common.fail("--gds and --run-dir go together: build/<cell>/extract/ is only for the "
+                    "build's own layout")
+    if a.gds:
+        rd = os.path.abspath(a.run_dir)
+        if rd == os.path.abspath(os.path.join(common.BUILD, a.cell, "extract")):
+            common.fail(f"--run-dir {a.run_dir} is the build's own extraction folder")
+        print(rc_netlist(a.cell, a.gds, a.run_dir,
+                         f"python3 -m ondivra.extract {a.cell} --gds {rel(a.gds)} "
+                         f"--run-dir {rel(a.run_dir)}"))
+    else:
+        print(rc_cell(a.cell))
+
+
+def rel(p):
+    r = os.path.relpath(os.path.abspath(p), common.REPO)
+    return p if r.startswith("..") else r
 
 
 if __name__ == "__main__":

@@ -283,6 +283,9 @@ def funcsim(cell, netlist=None, vfile=None, limit=None, rd=None):
         report = check_tap(cell, facts, ports, netlist, rd, limit)
     elif kind == "fill":
         report = check_fill(cell, facts, ports, netlist, rd)
+    elif kind == "sequential":
+        common.fail(f"{cell} is a sequential cell: its function is proven on the extracted "
+                    f"netlist by its proofs (python3 -m ondivra.proof {cell} <proof>), not here")
     else:
         common.fail(f"{cell}: unknown kind '{kind}' in cell.yaml")
     report.insert(0, f"netlist {rel(src)} (sha256 {sha256(netlist)})")

@@ -115,6 +115,16 @@ class Cell:
             # the centre, half a nanometre rounded up as the kit's cells do (3.208, 0.123)
             self.label(layer + ".label", name, (b[0] + b[2] + 1) // 2, (b[1] + b[3] + 1) // 2)
 
+    def logic_frame(self):
+        """What every logic or sequential cell (a cell with a poly contact) starts with:
+        outline, rails, nwell, implants, well pins and the full-width npc band."""
+        self.boundary()
+        self.rails()
+        self.nwell()
+        self.implants()
+        self.well_pins()
+        self.rect("npc", 0, NPC_BAND[0], self.width, NPC_BAND[1])
+
     def implants(self):
         """Logic cells: nsdm below IMPLANT_Y, psdm above, each 0.19 um past the rail edge."""
         self.rect("nsdm", 0, -IMPLANT_OVERHANG, self.width, IMPLANT_Y)

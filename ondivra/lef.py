@@ -26,10 +26,17 @@ LEF_CMD = "python3 -m ondivra.lef lef"
 PLATFORM_TLEF = ("platforms", "sky130hs", "lef", "sky130_fd_sc_hs.tlef")
 SITE_NAME = "ondivra_site"
 FREE_MET1_TRACKS = range(1, 8)          # y = 0.185 + 0.37k, k = 1..7 (k = 0, 8 lie under the rails)
-CLASS_OF_KIND = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS_OF_KIND = {"logic": "CORE", "sequential": "CORE", "tap": "CORE WELLTAP",
+                 "fill": "CORE SPACER"}
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 PIN_LAYERS = ("li1", "met1")            # layers whose pin purpose carries LEF pins
 OBS_LAYERS = ("li1", "mcon", "met1")
+
+
+def signal_use(pin_facts):
+    """LEF USE of a signal pin: CLOCK for a pin cell.yaml marks `clock: true` (as the kit's
+    flip-flops mark CLK), else SIGNAL."""
+    return "CLOCK" if pin_facts.get("clock") else "SIGNAL"
 
 
 def um(v):
@@ -138,8 +145,10 @@ class CellLayout:
             common.fail(f"{gds}: {cell} prBoundary lower-left is "
                         f"({self.outline.left}, {self.outline.bottom}) nm, not the origin")
 
-    def pins(self, layer):
-        """{name: Region} of the pin-purpose shapes of `layer`, named by the label inside."""
+    def pins(self, layer, internal=()):
+        """{name: Region} of the pin-purpose shapes of `layer`, named by the label inside.
+        A label on no pin shape is an error unless its text is one of `internal`, the cell's
+        inner node names (cell.yaml `nodes`): those name nets for extraction, not pins."""
         pins = {}
         pin_r = self.region[layer + ".pin"].merged()
         labels = self.labels[layer + ".label"]
@@ -156,9 +165,9 @@ class CellLayout:
             used.add(name)
             pins.setdefault(name, db.Region()).insert(poly)
         for (t, x, y) in labels:
-            if t not in used:
+            if t not in used and t not in internal:
                 common.fail(f"{self.gds}: {self.name} label {t} at ({x}, {y}) on {layer} lies "
-                            "on no pin shape")
+                            "on no pin shape (and names no inner node of the cell)")
         for r in pins.values():
             r.merge()
         return pins
@@ -181,6 +190,13 @@ def rects(region):
         b = poly.bbox()
         out.append((b.left, b.bottom, b.right, b.top))
     return sorted(out)
+
+
+def inner_nodes(facts):
+    """The cell's inner node names (cell.yaml `nodes`), pins left out: labels that may name
+    nets in the layout without being pins."""
+    pins = set(facts.get("pins") or {}) | set(facts.get("power") or {})
+    return {n for n in (facts.get("nodes") or {}) if n not in pins}
 
 
 def cell_facts(cell):
@@ -219,8 +235,10 @@ def antenna_areas(cl, pin_regions):
     diff = cl.region["diff"]
     out = {}
     for pin, region in pin_regions.items():
-        box = next(region.each()).bbox()
-        net = l2n.probe_net(rl["li1"], db.DPoint(box.center().x / 1000, box.center().y / 1000))
+        # probe at the centre of a box inside the pin (an L-shaped pin's bbox centre may lie
+        # off it)
+        x0, y0, x1, y1 = rects(region)[0]
+        net = l2n.probe_net(rl["li1"], db.DPoint((x0 + x1) / 2000, (y0 + y1) / 2000))
         if net is None:
             common.fail(f"{cl.gds}: {cl.name} pin {pin}: no li1 net under its pin shape")
         poly = l2n.shapes_of_net(net, rl["poly"], True)
@@ -245,7 +263,7 @@ def macro(cell, gds=None):
     power = facts.get("power") or {}
     pins = {}                              # name -> {layer: Region}
     for layer in PIN_LAYERS:
-        for name, r in cl.pins(layer).items():
+        for name, r in cl.pins(layer, inner_nodes(facts)).items():
             pins.setdefault(name, {})[layer] = r
     want = set(signal) | {p for p, k in power.items() if k in ("primary_power", "primary_ground")}
     if set(pins) != want:
@@ -278,7 +296,7 @@ def macro(cell, gds=None):
             d = signal[name].get("direction")
             if d not in DIRECTION:
                 common.fail(f"cells/{cell}/cell.yaml: pin {name} direction {d!r} unknown")
-            s += f"    DIRECTION {DIRECTION[d]} ;\n    USE SIGNAL ;\n"
+            s += f"    DIRECTION {DIRECTION[d]} ;\n    USE {signal_use(signal[name])} ;\n"
             gate, dif = antenna.get(name, (0, 0))
             if d == "input" and gate > 0:
                 s += f"    ANTENNAGATEAREA {gate:.6f} ;\n"
@@ -460,12 +478,16 @@ def _check_macro(m, facts, cl):
     if w % SITE_W or h != ROW_H:
         errs.append(f"prBoundary {um(w)} x {um(h)} is not whole sites of "
                     f"{um(SITE_W)} x {um(ROW_H)}")
+    elif w != facts.get("sites", 0) * SITE_W:
+        # cell.yaml's sites gives the Liberty area and the datasheet's: it must be the layout's
+        errs.append(f"prBoundary width {um(w)} is {w // SITE_W} sites, cell.yaml says "
+                    f"sites: {facts.get('sites')}")
 
     signal = facts.get("pins") or {}
     power = facts.get("power") or {}
     layout_pins = {}
     for layer in PIN_LAYERS:
-        for name, r in cl.pins(layer).items():
+        for name, r in cl.pins(layer, inner_nodes(facts)).items():
             layout_pins.setdefault(name, {})[layer] = r
     nwell = cl.region["nwell"].merged()
     pwell = db.Region(cl.outline) - nwell
@@ -476,9 +498,10 @@ def _check_macro(m, facts, cl):
         props = pin["props"]
         if name in signal:
             d = DIRECTION.get(signal[name].get("direction"))
-            if props.get("DIRECTION") != d or props.get("USE") != "SIGNAL":
+            use = signal_use(signal[name])
+            if props.get("DIRECTION") != d or props.get("USE") != use:
                 errs.append(f"pin {name}: DIRECTION {props.get('DIRECTION')} USE "
-                            f"{props.get('USE')}, expected {d} SIGNAL")
+                            f"{props.get('USE')}, expected {d} {use}")
         elif name in power:
             kind = power[name]
             use = "POWER" if kind in ("primary_power", "nwell") else "GROUND"

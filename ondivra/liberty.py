@@ -6,8 +6,10 @@ writes the library `ondivra__<corner>`: units, thresholds, slew derate and defau
 from docs/signoff.yaml, nominal and operating conditions of the corner, one lu_table_template and
 one power_lut_template per load index, voltage_map for VPWR/VGND/VPB/VNB, and per cell its area
 (LEF SIZE: sites x site width x row height), pg_pins, leakage, pins, timing and internal power.
-Tap and fill cells are physical-only: area, pg_pins, zero leakage, dont_touch and dont_use, and
-is_tap_cell / is_filler_cell (OpenROAD's Liberty reader knows both; OpenSTA ignores them).
+Sequential cells (kind: sequential) are not in the Liberty yet: their arcs come in a later
+issue (ondivra.characterize.in_liberty).  Tap and fill cells are physical-only: area, pg_pins,
+zero leakage, dont_touch and dont_use, and is_tap_cell / is_filler_cell (OpenROAD's Liberty
+reader knows both; OpenSTA ignores them).
 
 Also a small Liberty reader (read_liberty) for the tests and the Verilog writer.
 """
@@ -18,7 +20,7 @@ import re
 from decimal import Decimal
 
 from ondivra import common
-from ondivra.characterize import cell_facts
+from ondivra.characterize import cell_facts, liberty_cells
 
 PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
 
@@ -177,8 +179,10 @@ def build(corner, out, char_root=None, cmd=None):
     c = common.corner(corner)
     lib = spec["library"]
     char_root = char_root or common.BUILD
-    results = {cell: load_char(char_root, cell, corner) for cell in common.CELLS}
-    facts = {cell: cell_facts(cell) for cell in common.CELLS}
+    # sequential cells are left out until their Liberty arcs come (a later issue)
+    cells = liberty_cells()
+    results = {cell: load_char(char_root, cell, corner) for cell in cells}
+    facts = {cell: cell_facts(cell) for cell in cells}
     vdd = float(c["voltage"])
     for cell, r in results.items():
         if abs(r["voltage"] - vdd) > 1e-9 or abs(r["temperature"] - c["temperature"]) > 1e-9 \
@@ -233,13 +237,13 @@ def build(corner, out, char_root=None, cmd=None):
     w(f'default_operating_conditions : "{corner}";')
     volts = {"primary_power": vdd, "nwell": vdd, "primary_ground": 0.0, "pwell": 0.0}
     vmap = {}
-    for cell in common.CELLS:
+    for cell in cells:
         for p, t in facts[cell]["power"].items():
             vmap.setdefault(p, volts[t])
     for p, v in vmap.items():
         w(f'voltage_map ("{p}", {num(v)});')
     done = set()
-    for cell in common.CELLS:
+    for cell in cells:
         r = results[cell]
         if r["kind"] != "logic":
             continue
@@ -259,7 +263,7 @@ def build(corner, out, char_root=None, cmd=None):
         w(f'index_1 ("{row(r["index_1_slew_ns"])}");')
         w(f'index_2 ("{row(r["index_2_load_pf"])}");')
         w.close()
-    for cell in common.CELLS:
+    for cell in cells:
         write_cell(w, facts[cell], results[cell], spec)
     w.close()
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)

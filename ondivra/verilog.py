@@ -5,6 +5,14 @@ One module per cell of common.CELLS: ports outputs, inputs (cell.yaml order), th
 pins under `ifdef USE_POWER_PINS`; the function from cell.yaml as a continuous assignment;
 a specify block with one path per Liberty timing arc, `(IN => OUT) = (rise, fall);`.
 
+Sequential cells (kind: sequential) are written from their cell.yaml `behaviour` block, with
+no Liberty: one reg per key of `next_state` (named after the cell's node, e.g. S3, or Q1B and
+Q2B: the proof bench deposits initial states into these regs by name), all updated with
+non-blocking assignments at `always @(posedge <clocked_on>)`, and each output assigned from
+`outputs` (a function of the state, the data inputs and the clock level).  No reset (the cells have none: the state powers up unknown), and no specify block
+yet: the timing views of sequential cells (Liberty arcs, then specify paths) come in a later
+issue.
+
 Delay point: each path's rise/fall delays are the Liberty's cell_rise/cell_fall values AT a
 table point (no interpolation): the input slew index point nearest 0.05 ns and the load index
 point nearest FO4, 4 x the input capacitance of ondivra__inv_1 in the same Liberty.
@@ -14,7 +22,8 @@ import argparse
 import os
 
 from ondivra import common
-from ondivra.characterize import cell_facts, fn_verilog, inputs_of, outputs_of, parse_function
+from ondivra.characterize import (cell_facts, fn_vars, fn_verilog, in_liberty, inputs_of,
+                                  outputs_of, parse_function)
 from ondivra.liberty import num, read_liberty, table_values
 
 TARGET_SLEW_NS = 0.05
@@ -53,6 +62,68 @@ def specify_delays(lib, cell):
     return out
 
 
+def expr(text):
+    """A Liberty-syntax function as a Verilog expression, without outer parentheses."""
+    ast = parse_function(text)
+    s = fn_verilog(ast)
+    return s[1:-1] if ast[0] in ("and", "or", "xor") else s
+
+
+def behaviour(facts):
+    """(clock pin, {reg: next-state function}, {output: function}) of a sequential cell,
+    checked against its pins and nodes (cell.yaml)."""
+    where = f"cells/{facts['name']}/cell.yaml"
+    b = facts.get("behaviour")
+    if not isinstance(b, dict):
+        common.fail(f"{where}: a sequential cell needs a `behaviour` block "
+                    "(clocked_on, next_state, outputs)")
+    for key in ("clocked_on", "next_state", "outputs"):
+        if not b.get(key):
+            common.fail(f"{where}: behaviour has no `{key}`")
+    clk, state, outs = b["clocked_on"], dict(b["next_state"]), dict(b["outputs"])
+    pins = facts["pins"]
+    if pins.get(clk, {}).get("direction") != "input" or not pins[clk].get("clock"):
+        common.fail(f"{where}: behaviour.clocked_on {clk} is not an input pin with clock: true")
+    nodes = facts.get("nodes") or {}
+    for reg in state:
+        if reg not in nodes:
+            common.fail(f"{where}: state reg {reg} is not one of the cell's nodes "
+                        f"{sorted(nodes)}")
+        if reg in pins:
+            common.fail(f"{where}: state reg {reg} has the name of a pin")
+    if sorted(outs) != sorted(outputs_of(facts)):
+        common.fail(f"{where}: behaviour.outputs {sorted(outs)} differ from the output pins "
+                    f"{sorted(outputs_of(facts))}")
+    data_ins = [p for p in inputs_of(facts) if p != clk]
+    # a next state is a function of the state and the data inputs; an output may also follow
+    # the clock level (an E-TSPC stage-3 node holds the state only while CLK is high)
+    for what, fns, allowed in (("next_state", state, list(state) + data_ins),
+                               ("outputs", outs, list(state) + data_ins + [clk])):
+        for name, fn in fns.items():
+            for v in fn_vars(parse_function(str(fn))):
+                if v not in allowed:
+                    common.fail(f"{where}: behaviour.{what} {name} = {fn!r} uses {v}, which "
+                                f"is not one of {allowed}")
+    return clk, {r: str(f) for r, f in state.items()}, {o: str(f) for o, f in outs.items()}
+
+
+def sequential_body(facts):
+    clk, state, outs = behaviour(facts)
+    L = [f"    // No reset: the state powers up unknown (cells/{facts['name']}/cell.yaml power_up).",
+         "    // No specify block yet: the timing views of sequential cells come in a later issue."]
+    L.append(f"    reg {', '.join(state)};")
+    assigns = [f"{r} <= {expr(f)};" for r, f in state.items()]
+    if len(assigns) == 1:
+        L.append(f"    always @(posedge {clk}) {assigns[0]}")
+    else:
+        L.append(f"    always @(posedge {clk}) begin")
+        L += [f"        {a}" for a in assigns]
+        L.append("    end")
+    for o, f in outs.items():
+        L.append(f"    assign {o} = {expr(f)};")
+    return L
+
+
 def module(facts, delays):
     name = facts["name"]
     outs, ins = outputs_of(facts), inputs_of(facts)
@@ -76,8 +147,11 @@ def module(facts, delays):
     for p in pwr:
         L.append(f"    inout {p};")
     L.append("`endif")
-    for p in outs:
-        L.append(f"    assign {p} = {fn_verilog(parse_function(facts['pins'][p]['function']))};")
+    if facts["kind"] == "sequential":
+        L += sequential_body(facts)
+    else:
+        for p in outs:
+            L.append(f"    assign {p} = {expr(facts['pins'][p]['function'])};")
     if delays:
         L.append("    specify")
         for rel, o, r, f, s, c in delays:
@@ -99,6 +173,12 @@ def build(lib_path, out, cmd=None):
             "`timescale 1ns / 1ps\n"]
     for cell in common.CELLS:
         facts = cell_facts(cell)
+        if not in_liberty(cell):            # sequential: no Liberty view yet (a later issue)
+            if lib.find("cell", cell):
+                common.fail(f"{lib_path}: sequential cell {cell} is in the Liberty, which "
+                            "holds no sequential cell yet (ondivra.characterize.in_liberty)")
+            text.append("\n`celldefine\n" + module(facts, []) + "`endcelldefine\n")
+            continue
         g = lib.one("cell", cell)
         for p in outputs_of(facts):
             fn = g.one("pin", p).attrs.get("function")

@@ -456,3 +456,28 @@ def test_summaries_written(s):
         assert f"| {c['name']} | {c['rc']} |" in md
     for k in ("flow", "drc", "lvs", "sta", "total"):
         assert k in s["seconds"]
+
+
+# ------------------------------------------------------------------ cells a block may use
+def test_block_refuses_a_sequential_cell():
+    """Sequential cells have no Liberty yet (a later issue): no routed block may use them;
+    the same chain of inv_1 passes."""
+    from ondivra.block import netlist as block_netlist
+    ok = {"design": "x", "chains": 1, "cell": INV, "length": 2}
+    assert f"{INV} c0_u1" in block_netlist.netlist_text(ok)
+    for c in common.SEQUENTIAL_CELLS:
+        with pytest.raises(common.SetupError, match=f"{c} is a sequential cell without a Liberty"):
+            block_netlist.netlist_text(dict(ok, cell=c))
+    mixed = {"design": "x", "chains": 1, "chain": [[INV, 1], [common.SEQUENTIAL_CELLS[0], 1]],
+             "pins": {INV: ["A", "Y"], common.SEQUENTIAL_CELLS[0]: ["CLK", "Q"]}}
+    with pytest.raises(common.SetupError, match="without a Liberty"):
+        block_netlist.netlist_text(mixed)
+
+
+@pytest.mark.parametrize("name", block_paths.BLOCKS)
+def test_block_yamls_use_cells_with_liberty(name):
+    from ondivra.block import netlist as block_netlist
+    from ondivra.characterize import liberty_cells
+    f = block_paths.facts(name)
+    ours = {m for m, _, _ in block_netlist.chain_of(f)} & set(common.CELLS)
+    assert ours and ours <= set(liberty_cells())

@@ -42,7 +42,8 @@ def body_map(text, fn):
 
 
 # ------------------------------------------------------------------ the build's results
-@pytest.mark.parametrize("cell", common.CELLS)
+# Sequential cells are checked by their proofs (ondivra/proof), not by funcsim.
+@pytest.mark.parametrize("cell", [c for c in common.CELLS if c not in common.SEQUENTIAL_CELLS])
 def test_build_funcsim_ok(cell):
     ok = os.path.join(common.BUILD, cell, "funcsim", "funcsim.ok")
     text = open(common.need_file(ok, f"funcsim result of {cell} (make {ok})")).read()
@@ -174,3 +175,9 @@ def test_fill_with_a_short_fails(tmp_path, a, b):
     text = netlist(FILL).replace("\n.ends", f"\nRshort {a} {b} 1e6\n.ends")
     with pytest.raises(common.SetupError, match="shorted"):
         funcsim.funcsim(FILL, netlist=write(tmp_path, "fill.spice", text), rd=str(tmp_path / "run"))
+
+
+def test_funcsim_sends_a_sequential_cell_to_its_proofs(tmp_path):
+    cell = common.SEQUENTIAL_CELLS[0]
+    with pytest.raises(common.SetupError, match="ondivra.proof"):
+        funcsim.funcsim(cell, rd=str(tmp_path))

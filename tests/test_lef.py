@@ -158,9 +158,47 @@ def test_class_of_each_kind():
     macros = lef.parse_lef(built("lef"))
     for cell in common.CELLS:
         kind = lef.cell_facts(cell)["kind"]
-        assert macros[cell]["CLASS"] == {"logic": "CORE", "tap": "CORE WELLTAP",
-                                         "fill": "CORE SPACER"}[kind]
+        assert macros[cell]["CLASS"] == {"logic": "CORE", "sequential": "CORE",
+                                         "tap": "CORE WELLTAP", "fill": "CORE SPACER"}[kind]
         assert macros[cell]["SITE"] == "ondivra_site" and macros[cell]["SYMMETRY"] == "X Y"
+
+
+SIGNAL_PINS = [(c, p) for c in common.CELLS for p in lef.cell_facts(c).get("pins") or {}]
+
+
+@pytest.mark.parametrize("cell,pin", SIGNAL_PINS)
+def test_signal_pins_direction_use_antenna(cell, pin):
+    """Every signal pin of every cell (the sequential cells' CLK, MC and Q too): DIRECTION from
+    cell.yaml, USE CLOCK for a clock pin (as the kit's flip-flops) else SIGNAL, a gate area on
+    each input and a diffusion area on each output."""
+    d = lef.cell_facts(cell)["pins"][pin]
+    props = lef.parse_lef(built("lef"))[cell]["pins"][pin]["props"]
+    assert props["DIRECTION"] == {"input": "INPUT", "output": "OUTPUT"}[d["direction"]]
+    assert props["USE"] == ("CLOCK" if d.get("clock") else "SIGNAL")
+    if d["direction"] == "input":
+        assert float(props["ANTENNAGATEAREA"]) > 0 and "ANTENNADIFFAREA" not in props
+    else:
+        assert float(props["ANTENNADIFFAREA"]) > 0 and "ANTENNAGATEAREA" not in props
+
+
+@pytest.mark.parametrize("cell,pin", SIGNAL_PINS)
+def test_every_signal_pin_one_grid_off_fails(tmp_path, cell, pin):
+    bad = write(tmp_path, "bad.lef", shift_pin(open(built("lef")).read(), cell, pin, 5, 0))
+    errs = lef.check_lef(bad)
+    assert any(e.startswith(f"{cell}: pin {pin} on li1") and "differ" in e for e in errs), errs
+
+
+@pytest.mark.parametrize("old,new", [("USE CLOCK", "USE SIGNAL")])
+def test_clock_pin_use_damaged_fails(tmp_path, old, new):
+    cell, pin = next((c, p) for c, p in SIGNAL_PINS if lef.cell_facts(c)["pins"][p].get("clock"))
+
+    def fn(mt):
+        p = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", mt, re.M | re.S)
+        assert old in p.group(0)
+        return mt[:p.start()] + p.group(0).replace(old, new) + mt[p.end():]
+    bad = write(tmp_path, "bad.lef", edit_macro(open(built("lef")).read(), cell, fn))
+    assert any(f"pin {pin}: DIRECTION INPUT USE SIGNAL, expected INPUT CLOCK" in e
+               for e in lef.check_lef(bad))
 
 
 def test_antenna_areas_from_layout():
@@ -229,7 +267,7 @@ def test_pin_off_every_track_crossing_fails(tmp_path, dx, ok):
     move_pin_in_gds(common.gds_path(INV), gds, INV, "A",
                     db.Box(155 + dx, 1580, 325 + dx, 1750))
     bad = write(tmp_path, "moved.lef", lef.make_lef({INV: gds}))
-    errs = lef.check_lef(bad, {INV: gds})
+    errs = [e for e in lef.check_lef(bad, {INV: gds}) if e.startswith(f"{INV}: ")]
     if ok:
         assert errs == []
     else:
@@ -300,3 +338,49 @@ def test_openroad_catches_a_broken_lef(tmp_path):
     text = open(built("lef")).read().replace("SITE ondivra_site ;", "SITE nosite ;", 1)
     rc, out = read_in_openroad(tmp_path, built("tlef"), write(tmp_path, "bad.lef", text))
     assert re.search(r"WARNING.*unknown site", out), out
+
+
+# ---------------------------------------------------------------- inner node labels, sites
+def cell_with_inner_labels():
+    """A cell whose layout labels inner nodes on li1 (cell.yaml `nodes`, not pins)."""
+    for c in common.CELLS:
+        inner = lef.inner_nodes(lef.cell_facts(c))
+        if inner:
+            cl = lef.CellLayout(common.gds_path(c), c)
+            if any(t in inner for t, _, _ in cl.labels["li1.label"]):
+                return c, inner
+    pytest.fail("no cell labels an inner node on li1")
+
+
+def add_label(tmp_path, cell, text):
+    ly = db.Layout()
+    ly.read(common.gds_path(cell))
+    c = ly.cell(cell)
+    # on the VGND li1 rail: drawn li1, no pin shape under it
+    c.shapes(ly.layer(*L["li1.label"])).insert(db.Text(text, db.Trans(240, 0)))
+    gds = str(tmp_path / f"{cell}.gds")
+    ly.write(gds)
+    return gds
+
+
+def test_inner_node_labels_are_not_pins(tmp_path):
+    """Inner node labels name nets only; another label off every pin shape is an error."""
+    cell, inner = cell_with_inner_labels()
+    node = sorted(inner)[0]
+    ok = add_label(tmp_path, cell, node)
+    lef.macro(cell, ok)                                   # no error
+    with pytest.raises(common.SetupError, match="names no inner node"):
+        lef.macro(cell, add_label(tmp_path, cell, node + "X"))
+
+
+@pytest.mark.parametrize("d", [1, -1])
+def test_sites_of_cell_yaml_must_be_the_layouts(monkeypatch, d):
+    real = lef.cell_facts
+
+    def facts(cell):
+        f = real(cell)
+        return dict(f, sites=f["sites"] + d) if cell == INV else f
+    monkeypatch.setattr(lef, "cell_facts", facts)
+    errs = lef.check_lef(built("lef"))
+    assert any(e.startswith(f"{INV}: prBoundary width 0.960 is 2 sites, cell.yaml says sites: "
+                            f"{2 + d}") for e in errs), errs

@@ -79,7 +79,7 @@ def test_committed_equals_regenerated(corner):
 def test_regenerated_lists_every_cell(corner):
     lib = liberty.read_liberty(built(corner))
     assert lib.args == [f"ondivra__{corner}"]
-    assert [g.args[0] for g in lib.find("cell")] == common.CELLS
+    assert [g.args[0] for g in lib.find("cell")] == characterize.liberty_cells()
 
 
 def a_big_and_a_small_delay(corner):
@@ -293,7 +293,7 @@ def test_characterize_refuses_ports_that_are_not_the_cells(tmp_path):
 
 def test_liberty_without_characterization_fails_clearly(tmp_path):
     root = tmp_path / "root"
-    for cell in common.CELLS[1:]:
+    for cell in [c for c in characterize.liberty_cells() if c != "ondivra__inv_1"]:
         src = os.path.join(common.BUILD, cell, "char", f"{TT}.json")
         (root / cell / "char").mkdir(parents=True)
         shutil.copy(src, root / cell / "char")
@@ -303,7 +303,7 @@ def test_liberty_without_characterization_fails_clearly(tmp_path):
 
 def test_liberty_refuses_a_characterization_of_another_corner(tmp_path):
     root = tmp_path / "root"
-    for cell in common.CELLS:
+    for cell in characterize.liberty_cells():
         (root / cell / "char").mkdir(parents=True)
         with open(os.path.join(common.BUILD, cell, "char", "ss_100C_1v60.json")) as f:
             r = json.load(f)
@@ -332,3 +332,36 @@ def test_function_parser():
     assert characterize.fn_verilog(f("!A")) == "~A"
     with pytest.raises(common.SetupError):
         f("A &")
+
+
+# ------------------------------------------------------------------ sequential cells: no Liberty yet
+def test_liberty_cells_are_every_cell_but_the_sequential_ones():
+    """The rule (ondivra.characterize.in_liberty): every cell whose cell.yaml kind is not
+    sequential, in common.CELLS order; the sequential ones get their arcs in a later issue."""
+    kinds = {c: characterize.cell_facts(c)["kind"] for c in common.CELLS}
+    assert characterize.liberty_cells() == [c for c in common.CELLS if kinds[c] != "sequential"]
+    assert [c for c in common.CELLS if kinds[c] == "sequential"] == common.SEQUENTIAL_CELLS
+    assert common.SEQUENTIAL_CELLS and characterize.liberty_cells()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_sequential_cell_in_the_liberty(corner):
+    names = [g.args[0] for g in liberty.read_liberty(built(corner)).find("cell")]
+    assert not set(names) & set(common.SEQUENTIAL_CELLS)
+
+
+def test_characterize_refuses_a_sequential_cell(tmp_path):
+    with pytest.raises(common.SetupError, match="no Liberty view yet"):
+        characterize.characterize("ondivra__tff_1", TT, netlist=str(tmp_path / "none.spice"),
+                                  out=str(tmp_path / "x.json"))
+
+
+def test_a_cell_of_another_kind_would_be_in_the_liberty(monkeypatch):
+    """The rule can fail: were tff_1 not sequential, the Liberty would have to list it."""
+    real = characterize.cell_facts
+
+    def facts(cell):
+        f = real(cell)
+        return dict(f, kind="logic") if cell == "ondivra__tff_1" else f
+    monkeypatch.setattr(characterize, "cell_facts", facts)
+    assert "ondivra__tff_1" in characterize.liberty_cells()

@@ -151,7 +151,7 @@ def test_a_mapped_id_in_unmet_fails(inputs):
 def test_a_cell_in_lib_without_a_per_cell_proof_fails(inputs):
     """A new cell in lib/ that a per-cell id is not proven for: its UNMET row must name it."""
     ids, proofs, rows, cells = inputs
-    new = "ondivra__tff_1"
+    new = "ondivra__newcell_1"
     bad = mismatches(ids, proofs, rows, cells + [new])
     per_cell = sorted(i for i, g in ids.items() if g in PER_CELL)
     assert len(bad) == len(per_cell) and all(new in b for b in bad)

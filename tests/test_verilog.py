@@ -200,3 +200,196 @@ def test_verilog_refuses_a_function_that_differs_from_cell_yaml(tmp_path):
     bad.write_text(open(need(BUILT_LIB)).read().replace('function : "!A"', 'function : "A"'))
     with pytest.raises(common.SetupError, match="differs from cell.yaml"):
         verilog.build(str(bad), str(tmp_path / "x.v"))
+
+
+# ------------------------------------------------------------------ sequential cells
+# Behavioural models of kind: sequential (cell.yaml `behaviour`), no Liberty, no specify yet.
+SEQ = [c for c in common.CELLS if characterize.cell_facts(c)["kind"] == "sequential"]
+
+
+def test_sequential_cells_are_common_sequential_cells():
+    assert SEQ == common.SEQUENTIAL_CELLS and SEQ
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_sequential_module_is_cell_yaml_behaviour(cell):
+    """The built module is what cell.yaml's behaviour block gives, with the regs named after
+    the cell's nodes, no reset and no specify block."""
+    text = open(need(BUILT_V)).read()
+    facts = characterize.cell_facts(cell)
+    body = module_text(text, cell)
+    assert body == verilog.module(facts, []).rstrip("\n")
+    clk, state, outs = verilog.behaviour(facts)
+    assert f"reg {', '.join(state)};" in body and f"always @(posedge {clk})" in body
+    code = re.sub(r"//.*", "", body)
+    assert "specify" not in code and "reset" not in code.lower()
+    assert set(state) <= set(facts["nodes"])
+
+
+def test_sequential_modules_as_the_issue_states():
+    text = open(need(BUILT_V)).read()
+    tff = module_text(text, "ondivra__tff_1")
+    assert "reg S3;" in tff and "always @(posedge CLK) S3 <= ~S3;" in tff
+    # Q low while CLK is low: a stage-3 node holds the state only while CLK is high
+    assert "assign Q = CLK & ~S3;" in tff
+    div = module_text(text, "ondivra__div23_1")
+    assert "reg Q1B, Q2B;" in div and "Q1B <= ~Q2B;" in div
+    assert "Q2B <= ~Q2B | (~MC & Q1B);" in div and "assign Q = CLK & ~Q2B;" in div
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_model_q_is_low_while_clk_is_low(tmp_path, cell):
+    """Sampled in the CLK-low half the model's Q is 0 from every state; a model whose Q holds
+    ~S3 through CLK low (damaged here) is not."""
+    facts = characterize.cell_facts(cell)
+    clk, state, outs = verilog.behaviour(facts)
+    for vtext, low in ((open(need(BUILT_V)).read(), True),
+                       ("`timescale 1ns / 1ps\n" + verilog.module(dict(facts, behaviour=dict(
+                           facts["behaviour"], outputs={o: f.replace(f"{clk} & ", "")
+                                                        for o, f in outs.items()})), []), False)):
+        seen = set()
+        for levels, _ in modes(cell):
+            for init in all_states(cell):
+                rows = model_trace(vtext, cell, init, levels, 6, tmp_path, sample_low=True)
+                seen |= {r["Q"] for r in rows}
+        assert (seen == {"0"}) is low, seen
+
+
+def model_trace(vtext, cell, init, levels, edges, tmp_path, sample_low=False):
+    """iverilog on a model text: deposit `init` into the state regs, hold the data inputs at
+    `levels`, give `edges` rising CLK edges; return [{Q.., reg..}] sampled 1 ns after each
+    edge (CLK high), or with sample_low 1 ns after the falling edge that follows it."""
+    facts = characterize.cell_facts(cell)
+    clk, state, outs = verilog.behaviour(facts)
+    ins = [p for p in characterize.inputs_of(facts) if p != clk]
+    names = list(outs) + list(state)
+    conn = ", ".join(f".{p}({p})" for p in [clk] + ins + list(outs))
+    tb = tmp_path / "tb.v"
+    tb.write_text("`timescale 1ns / 1ps\nmodule tb;\n"
+                  f"  reg {clk};\n" + "".join(f"  reg {p};\n" for p in ins)
+                  + "".join(f"  wire {o};\n" for o in outs) + "  integer k;\n"
+                  f"  {cell} dut ({conn});\n"
+                  "  initial begin\n"
+                  f"    {clk} = 0;\n" + "".join(f"    {p} = {levels[p]};\n" for p in ins)
+                  + "".join(f"    dut.{r} = {init[r]};\n" for r in state)
+                  + f"    #1;\n    for (k = 0; k < {edges}; k = k + 1) begin\n"
+                  + (f"      #4 {clk} = 1; #5 {clk} = 0; #1 $display(\"EDGE" if sample_low else
+                     f"      #4 {clk} = 1; #1 $display(\"EDGE")
+                  + "".join(f" {n}=%b" for n in names) + "\", "
+                  + ", ".join(n if n in outs else f"dut.{n}" for n in names)
+                  + (");\n" if sample_low else f"); #5 {clk} = 0;\n")
+                  + "    end\n    $finish;\n  end\nendmodule\n")
+    model = tmp_path / "model.v"
+    model.write_text(vtext)
+    p = run([common.tool("iverilog"), "-o", "tb.vvp", str(tb), str(model)], str(tmp_path))
+    assert p.returncode == 0, p.stdout + p.stderr
+    out = run([common.tool("vvp"), "-n", "tb.vvp"], str(tmp_path)).stdout
+    rows = [dict(kv.split("=") for kv in ln.split()[1:]) for ln in out.splitlines()
+            if ln.startswith("EDGE")]
+    assert len(rows) == edges, out
+    return rows
+
+
+def divide_faults(rows, ratio, out="Q"):
+    """What is wrong with `out` as CLK / ratio after the first edge: its rising steps must
+    come every `ratio` edges (at least three of them)."""
+    q = [r[out] for r in rows[1:]]
+    if any(v not in "01" for v in q):
+        return [f"{out} unknown: {''.join(q)}"]
+    rises = [k for k in range(1, len(q)) if q[k - 1] == "0" and q[k] == "1"]
+    gaps = [b - a for a, b in zip(rises, rises[1:])]
+    if len(gaps) < 2 or set(gaps) != {ratio}:
+        return [f"{out} {''.join(q)}: rises {gaps} edges apart, not every {ratio}"]
+    return []
+
+
+def modes(cell):
+    """[(levels of the data inputs, ratio)] from cell.yaml's divide facts."""
+    d = characterize.cell_facts(cell)["divide"]
+    if "ratio" in d:
+        return [({}, d["ratio"])]
+    return [({"MC": 1}, d["ratio_mc_high"]), ({"MC": 0}, d["ratio_mc_low"])]
+
+
+def model_text(cell, next_state=None):
+    facts = characterize.cell_facts(cell)
+    if next_state:
+        facts["behaviour"] = dict(facts["behaviour"],
+                                  next_state=dict(facts["behaviour"]["next_state"], **next_state))
+    return "`timescale 1ns / 1ps\n" + verilog.module(facts, [])
+
+
+def all_states(cell):
+    state = list(verilog.behaviour(characterize.cell_facts(cell))[1])
+    return [dict(zip(state, bits)) for bits in
+            __import__("itertools").product((0, 1), repeat=len(state))]
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_built_model_divides_from_every_state(tmp_path, cell):
+    """tff_1 by 2; div23_1 by 2 with MC high and by 3 with MC low; from every initial state."""
+    vtext = open(need(BUILT_V)).read()
+    bad = []
+    for levels, ratio in modes(cell):
+        for init in all_states(cell):
+            rows = model_trace(vtext, cell, init, levels, 16, tmp_path)
+            bad += [f"{levels} from {init}: {e}" for e in divide_faults(rows, ratio)]
+    assert bad == []
+
+
+def test_div23_forbidden_state_goes_to_11(tmp_path):
+    rows = model_trace(open(need(BUILT_V)).read(), "ondivra__div23_1", {"Q1B": 1, "Q2B": 0},
+                       {"MC": 0}, 3, tmp_path)
+    assert (rows[0]["Q1B"], rows[0]["Q2B"]) == ("1", "1")
+
+
+@pytest.mark.parametrize("cell,damage,levels,ratio", [
+    ("ondivra__tff_1", {"S3": "S3"}, {}, 2),                       # holds instead of toggling
+    ("ondivra__div23_1", {"Q2B": "!Q2B"}, {"MC": 0}, 3),           # the switch term dropped
+    ("ondivra__div23_1", {"Q2B": "!Q2B | (MC & Q1B)"}, {"MC": 1}, 2),  # MC's sense swapped
+    ("ondivra__div23_1", {"Q1B": "Q2B"}, {"MC": 0}, 3),            # FF1 takes the wrong D
+])
+def test_damaged_model_does_not_divide(tmp_path, cell, damage, levels, ratio):
+    good, bad = model_text(cell), model_text(cell, damage)
+    assert good != bad
+    init = all_states(cell)[0]
+    assert divide_faults(model_trace(good, cell, init, levels, 16, tmp_path), ratio) == []
+    assert divide_faults(model_trace(bad, cell, init, levels, 16, tmp_path), ratio) != []
+
+
+def test_damaged_model_misses_the_forbidden_state(tmp_path):
+    bad = model_text("ondivra__div23_1", {"Q1B": "Q2B"})
+    rows = model_trace(bad, "ondivra__div23_1", {"Q1B": 1, "Q2B": 0}, {"MC": 0}, 3, tmp_path)
+    assert (rows[0]["Q1B"], rows[0]["Q2B"]) != ("1", "1")
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda b: b.update(clocked_on="MC"), "not an input pin with clock: true"),
+    (lambda b: b.update(next_state={"X9": "!X9", "Q2B": "!Q2B"}), "not one of the cell's nodes"),
+    (lambda b: b.update(outputs={}), "no `outputs`"),
+    (lambda b: b.update(outputs={"Q": "!Q2B", "Z": "Q1B"}), "differ from the output pins"),
+    (lambda b: b.update(next_state={"Q1B": "!Q2B", "Q2B": "!Q2B | CLK"}), "uses CLK"),
+    (lambda b: b.update(outputs={"Q": "CLK & !A1"}), "uses A1"),
+])
+def test_behaviour_block_refused(edit, match):
+    facts = characterize.cell_facts("ondivra__div23_1")
+    facts["behaviour"] = dict(facts["behaviour"])
+    edit(facts["behaviour"])
+    with pytest.raises(common.SetupError, match=match):
+        verilog.module(facts, [])
+
+
+def test_sequential_module_needs_a_behaviour_block():
+    facts = characterize.cell_facts("ondivra__tff_1")
+    del facts["behaviour"]
+    with pytest.raises(common.SetupError, match="needs a `behaviour` block"):
+        verilog.module(facts, [])
+
+
+def test_verilog_refuses_a_liberty_holding_a_sequential_cell(tmp_path):
+    text = open(need(BUILT_LIB)).read().rstrip()
+    assert text.endswith("}")
+    bad = tmp_path / "ondivra__tt_025C_1v80.lib"
+    bad.write_text(text[:-1] + '  cell ("ondivra__tff_1") {\n    area : 12.7872;\n  }\n}\n')
+    with pytest.raises(common.SetupError, match="sequential cell ondivra__tff_1 is in the Liberty"):
+        verilog.build(str(bad), str(tmp_path / "x.v"))

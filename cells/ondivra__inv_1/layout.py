@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-from ondivra.layout import NPC_BAND, Cell, main  # noqa: E402
+from ondivra.layout import Cell, main  # noqa: E402
 
 # device geometry (nm); checked against the schematic by LVS (W, L properties)
 DIFF_X = (140, 820)
@@ -18,12 +18,7 @@ P_CONTACTS_Y = (2035, 2375, 2715)
 
 def build():
     c = Cell("ondivra__inv_1", sites=2)
-    c.boundary()
-    c.rails()
-    c.nwell()
-    c.implants()
-    c.well_pins()
-    c.rect("npc", 0, NPC_BAND[0], c.width, NPC_BAND[1])
+    c.logic_frame()
     # diffusion
     c.rect("diff", DIFF_X[0], NDIFF_Y[0], DIFF_X[1], NDIFF_Y[1])
     c.rect("diff", DIFF_X[0], PDIFF_Y[0], DIFF_X[1], PDIFF_Y[1])

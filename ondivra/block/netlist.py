@@ -20,6 +20,24 @@ from ondivra.block import paths as block_paths
 
 def chain_of(f, where="block yaml"):
     """[(master, input pin, output pin)] of one chain, from port to port."""
+    chain = _chain_of(f, where)
+    for master, _, _ in chain:
+        no_liberty_refused(master, where)
+    return chain
+
+
+def no_liberty_refused(master, where):
+    """A block may use only cells that have Liberty: the routed blocks are timed.  Sequential
+    cells get theirs in a later issue (ondivra.characterize.in_liberty); until then no block
+    uses them."""
+    from ondivra.characterize import cell_facts, in_liberty
+    if master in common.CELLS and not in_liberty(master):
+        common.fail(f"{where}: {master} is a {cell_facts(master)['kind']} cell without a "
+                    "Liberty view yet (its timing arcs come in a later issue); no routed "
+                    "block may use it")
+
+
+def _chain_of(f, where):
     if "chain" in f:
         pins = f.get("pins") or {}
         out = []

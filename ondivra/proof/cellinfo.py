@@ -1,0 +1,47 @@
+"""What the proofs need to know of a divider cell, read from its cell.yaml: its modes (the
+level of MC and the ratio N each gives, from `divide`) and its state nodes (the keys of
+`behaviour.next_state`: the stage-3 node of each flip-flop, which the library Verilog names its
+state regs after)."""
+from ondivra import common
+from ondivra.characterize import cell_facts
+
+DIVIDERS = ("ondivra__tff_1", "ondivra__div23_1")
+
+
+def facts(cell):
+    if cell not in DIVIDERS:
+        common.fail(f"{cell}: the proof bench knows the divider cells {', '.join(DIVIDERS)} only")
+    f = cell_facts(cell)
+    where = f"cells/{cell}/cell.yaml"
+    if "divide" not in f:
+        common.fail(f"{where}: no 'divide' entry")
+    nxt = (f.get("behaviour") or {}).get("next_state")
+    if not nxt:
+        common.fail(f"{where}: no behaviour.next_state (the state nodes)")
+    missing = [n for n in nxt if n not in (f.get("nodes") or {})]
+    if missing:
+        common.fail(f"{where}: state nodes {', '.join(missing)} not listed under nodes")
+    return f
+
+
+def modes(cell):
+    """[{'name', 'mc' (None, 0 or 1), 'ratio'}] from cell.yaml's divide entry."""
+    d = facts(cell)["divide"]
+    if "ratio" in d:
+        return [{"name": f"div{d['ratio']}", "mc": None, "ratio": int(d["ratio"])}]
+    if "ratio_mc_high" in d and "ratio_mc_low" in d:
+        return [{"name": f"mc1_div{d['ratio_mc_high']}", "mc": 1, "ratio": int(d["ratio_mc_high"])},
+                {"name": f"mc0_div{d['ratio_mc_low']}", "mc": 0, "ratio": int(d["ratio_mc_low"])}]
+    common.fail(f"cells/{cell}/cell.yaml: divide needs 'ratio' or 'ratio_mc_high' and "
+                f"'ratio_mc_low'")
+
+
+def mode(cell, mc):
+    m = [x for x in modes(cell) if x["mc"] == mc]
+    if not m:
+        common.fail(f"{cell}: no mode with MC={mc}")
+    return m[0]
+
+
+def state_nodes(cell):
+    return list(facts(cell)["behaviour"]["next_state"])

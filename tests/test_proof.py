@@ -1,0 +1,401 @@
+"""The proof bench of the E-TSPC dividers (ondivra/proof): every proof on the real cells'
+extracted netlists, and cases just past each limit that must fail.
+
+Reads (make all): build/<cell>/extract/<cell>.rc.spice, build/ondivra__inv_1/extract/
+ondivra__inv_1.rc.spice, build/lib/ondivra.v and the layout's damaged div23_1
+build/ondivra__div23_1/switch/ondivra__div23_1.rc.spice.  tests/cases/proof_dividers.v is a
+hand-written model whose Q is low while CLK is low, as the cells' is; tests/cases/
+proof_tff_div3.v a wrong one.  Runs go to tmp_path; each proof runs 2 ngspice at a time."""
+import os
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import REPO, run
+from ondivra import common
+from ondivra.characterize import netlist_path
+from ondivra.proof import (bench, cellinfo, corners, damage, forbidden, judge, report, speed,
+                           switch, waves)
+from ondivra.proof.run import damaged_path, prove
+
+TFF, DIV = "ondivra__tff_1", "ondivra__div23_1"
+CASES = os.path.join(REPO, "tests", "cases")
+HAND_V = os.path.join(CASES, "proof_dividers.v")
+DIV3_V = os.path.join(CASES, "proof_tff_div3.v")
+LIB_V = os.path.join(common.BUILD, "lib", "ondivra.v")
+MARGIN = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "sf_025C_1v80", "fs_025C_1v80"]
+
+
+def extracted(cell):
+    return common.need_file(netlist_path(cell), f"extracted netlist of {cell} (make all)")
+
+
+def write(tmp_path, name, text):
+    p = tmp_path / name
+    p.write_text(text)
+    return str(p)
+
+
+def edit_devices(path, cell, fn):
+    """The netlist's text with fn(tokens) applied to every device line inside .subckt cell."""
+    out, inside = [], False
+    for ln in open(path).read().splitlines():
+        w = ln.split()
+        if w and w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
+            inside = True
+        elif w and w[0].lower() == ".ends":
+            inside = False
+        elif inside and w and w[0][:1] in "Xx" and len(w) > 5:
+            ln = " ".join(fn(w))
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def cut_gate(node):
+    """Every gate on `node` cut from it and held at VGND (a floating gate leaves ngspice no DC
+    operating point): the gates `node` drives see a stuck 0."""
+    def fn(w):
+        if damage.net(w[2]) == node:
+            w[2] = "VGND"
+        return w
+    return fn
+
+
+def cut_pfet_ends(node):
+    """Every pfet's drain or source on `node` moved to a floating node."""
+    def fn(w):
+        if "pfet" in w[5]:
+            for i in (1, 3):
+                if damage.net(w[i]) == node:
+                    w[i] = f"{node}_CUT"
+        return w
+    return fn
+
+
+_done = {}
+
+
+def proven(tmp_path_factory, cell, proof, vfile=None):
+    """Each proof runs once per test session (per xdist worker) on the real cell."""
+    key = (cell, proof, vfile)
+    if key not in _done:
+        out = str(tmp_path_factory.mktemp(f"{cell}_{proof}"))
+        damaged = (common.need_file(damaged_path(cell), f"damaged {cell} (make "
+                                    f"{damaged_path(cell)})") if proof == "switch" else None)
+        ok, path, res = prove(cell, proof, netlist=extracted(cell), vfile=vfile,
+                              damaged=damaged, out=out)
+        _done[key] = (ok, res, out)
+    return _done[key]
+
+
+# ------------------------------------------------------------------ the real cells
+@pytest.mark.parametrize("cell", [TFF, DIV])
+def test_waves_real_cell_library_verilog(tmp_path_factory, cell):
+    """The proof as the build runs it: extracted netlist, the library Verilog."""
+    ok, res, out = proven(tmp_path_factory, cell, "waves",
+                          common.need_file(LIB_V, "library Verilog (make build/lib/ondivra.v)"))
+    assert ok, res["failures"]
+
+
+@pytest.mark.parametrize("cell", [TFF, DIV])
+def test_waves_real_cell(tmp_path_factory, cell):
+    """Every margin corner and mode divides, against a model that matches (the hand copy)."""
+    ok, res, out = proven(tmp_path_factory, cell, "waves", HAND_V)
+    assert ok, res["failures"]
+    assert res["netlist"] == os.path.relpath(netlist_path(cell), REPO)
+    modes = cellinfo.modes(cell)
+    assert [(r["corner"], r["mode"]) for r in res["runs"]] == \
+        [(c, m["name"]) for c in MARGIN for m in modes]
+    for r in res["runs"]:
+        d = r["divides"]
+        assert d["ok"] and len(d["intervals_periods"]) == judge.OUTPUT_CYCLES
+        assert all(abs(x - r["ratio"]) <= judge.TOL * r["ratio"] for x in d["intervals_periods"])
+        assert min(d["cycle_max_pct_vdd"]) >= 90 and max(d["cycle_min_pct_vdd"]) <= 10
+        assert r["verilog"]["samples_compared"] >= 2 * judge.OUTPUT_CYCLES * r["ratio"]
+        assert r["verilog"]["mismatches"] == []
+        assert r["energy_per_clock_fj"] > 0 and r["freq_ghz"] == 1
+    assert os.path.exists(os.path.join(out, "waves.ok"))
+    assert open(os.path.join(out, "waves.ok")).read().startswith(
+        f"# Generated by `python3 -m ondivra.proof {cell} waves`")
+
+
+def test_forbidden_real_cell(tmp_path_factory):
+    ok, res, out = proven(tmp_path_factory, DIV, "forbidden")
+    assert ok, res["failures"]
+    assert [r["corner"] for r in res["runs"]] == MARGIN[:2]
+    for r in res["runs"]:
+        assert [s["state"] for s in r["states"]][:2] == ["10", "11"]
+
+
+def test_switch_real_cell(tmp_path_factory):
+    ok, res, out = proven(tmp_path_factory, DIV, "switch")
+    assert ok, res["failures"]
+    assert res["damaged_netlist"] == os.path.relpath(damaged_path(DIV), REPO)
+    got = {(r["corner"], r["mc"]): r["divides"]["ok"] for r in res["runs"]}
+    assert got == {(c, mc): mc == 1 for c in MARGIN[:2] for mc in (1, 0)}
+
+
+@pytest.mark.parametrize("cell", [TFF, DIV])
+def test_speed_real_cell(tmp_path_factory, cell):
+    ok, res, out = proven(tmp_path_factory, cell, "speed")
+    assert ok, res["failures"]
+    assert res["grid_ghz"] == [1.0 + 0.5 * k for k in range(11)]
+    assert len(res["table"]) == 2 * len(cellinfo.modes(cell))
+    for t in res["table"]:
+        assert t["speed_ghz"] == speed.figure(t["grid_ghz"], t["passes"]) is not None
+    assert res["speed_ghz"] == min(t["speed_ghz"] for t in res["table"])
+
+
+@pytest.mark.parametrize("cell", [TFF, DIV])
+def test_report_section(tmp_path_factory, cell):
+    outs = {p: proven(tmp_path_factory, cell, p, HAND_V if p == "waves" else None)[2]
+            for p in report.proofs_of(cell)}
+    d = tmp_path_factory.mktemp(f"{cell}_report")
+    for p, o in outs.items():
+        shutil.copy(os.path.join(o, f"{p}.json"), os.path.join(d, f"{p}.json"))
+    text = report.section(cell, str(d))
+    assert "4 x ondivra__inv_1" in text and "50 ps 20-80 %" in text
+    assert f"build/{cell}/extract/{cell}.rc.spice" in text
+    for c in MARGIN:
+        assert f"| {c} |" in text
+    assert re.search(r"Speed figure of the cell \(lowest of the rows\): \d", text)
+    assert "**FAIL**" not in text
+
+
+def test_report_without_json_fails(tmp_path):
+    with pytest.raises(common.SetupError, match="waves proof of ondivra__tff_1"):
+        report.section(TFF, str(tmp_path))
+
+
+# ------------------------------------------------------------------ the division judgement
+T = 1e-9
+
+
+def q_wave(ratio, n=9, vdd=1.8, shift=None, high=None, low=None):
+    """Q rising through about 50 % at (k + 1) * ratio * T for k = 0 .. n (40 ps edges), high for
+    half an output cycle; output cycle k runs from rise k to rise k + 1.  shift {k: fraction of
+    ratio * T} moves rise k; high {k: fraction of VDD} is cycle k's top, low {k: ...} the level
+    it falls to before rise k + 1."""
+    shift, high, low = shift or {}, high or {}, low or {}
+    e = 40e-12
+    t, v, prev_low = [0.0], [0.0], 0.0
+    for k in range(n + 1):
+        c = (k + 1 + shift.get(k, 0)) * ratio * T
+        hi, lo = high.get(k, 1.0) * vdd, low.get(k, 0.0) * vdd
+        t += [c - e / 2, c + e / 2, c + ratio * T / 2 - e / 2, c + ratio * T / 2 + e / 2]
+        v += [prev_low, hi, hi, lo]
+        prev_low = lo
+    return np.array(t), np.array(v)
+
+
+def divides(t, v, ratio, vdd=1.8):
+    return judge.divides(t, v, vdd, T, ratio, 0.5 * T)
+
+
+@pytest.mark.parametrize("ratio", [2, 3])
+def test_judge_clean_wave_divides(ratio):
+    r = divides(*q_wave(ratio), ratio)
+    assert r["ok"], r["reasons"]
+    assert r["intervals_periods"] == pytest.approx([ratio] * 8)
+    assert not divides(*q_wave(ratio), ratio + 1)["ok"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("off,ok", [(0.055, False), (0.045, True)])
+def test_judge_spacing_limit(sign, off, ok):
+    r = divides(*q_wave(2, shift={4: sign * off}), 2)
+    assert r["ok"] is ok, r["reasons"]
+    if not ok:
+        assert any("not 2 within 5 %" in x for x in r["reasons"])
+
+
+@pytest.mark.parametrize("level,ok", [(0.89, False), (0.91, True)])
+def test_judge_high_level_limit(level, ok):
+    r = divides(*q_wave(2, high={3: level}), 2)
+    assert r["ok"] is ok, r["reasons"]
+    assert min(r["cycle_max_pct_vdd"]) == pytest.approx(100 * level)
+
+
+@pytest.mark.parametrize("level,ok", [(0.11, False), (0.09, True)])
+def test_judge_low_level_limit(level, ok):
+    r = divides(*q_wave(2, low={3: level}), 2)
+    assert r["ok"] is ok, r["reasons"]
+    assert max(r["cycle_min_pct_vdd"]) == pytest.approx(100 * level)
+
+
+def test_judge_too_few_output_cycles_fails():
+    r = divides(*q_wave(2, n=7), 2)
+    assert not r["ok"] and "need 9 for 8 output cycles" in r["reasons"][0]
+
+
+def test_judge_flat_q_fails():
+    r = divides(np.array([0, 30e-9]), np.array([0.0, 0.0]), 2)
+    assert not r["ok"] and r["intervals_periods"] == []
+
+
+def test_state_level_and_logic():
+    assert judge.state_level(0.51 * 1.8, 1.8) == 1 and judge.state_level(0.49 * 1.8, 1.8) == 0
+    assert judge.logic(0.91 * 1.8, 1.8) == 1 and judge.logic(0.89 * 1.8, 1.8) == "X"
+    assert judge.logic(0.09 * 1.8, 1.8) == 0 and judge.logic(0.11 * 1.8, 1.8) == "X"
+
+
+def test_pin_edges_clock_that_does_not_arrive_fails():
+    t = np.array([0, 0.5e-9, 0.9e-9, 1.0e-9, 2e-9])       # first rise 0.4 T after the source's
+    v = np.array([0, 0, 0, 1.8, 1.8])
+    with pytest.raises(common.SetupError, match="does not|not within"):
+        judge.pin_edges(t, v, 1.8, T, 0.5e-9)
+
+
+# ------------------------------------------------------------------ the speed figure
+def test_speed_figure_non_monotonic():
+    assert speed.figure([1.0, 1.5, 2.0, 2.5], [True, True, False, True]) == 1.5
+    assert speed.figure([2.5, 1.0, 2.0, 1.5], [True, True, False, True]) == 1.5
+    assert speed.figure([1.0, 1.5], [False, True]) is None
+    assert speed.figure([1.0, 1.5, 2.0], [True, True, True]) == 2.0
+
+
+def test_speed_fails_when_the_first_point_does_not_divide(tmp_path):
+    bad = write(tmp_path, "cut.spice", edit_devices(extracted(TFF), TFF, cut_gate("S1")))
+    res = speed.prove(TFF, bad, str(tmp_path), processes=("tt",), grid=[1.0])
+    assert not res["ok"] and res["speed_ghz"] is None
+    assert res["failures"] == ["tt_025C_1v80 div2: does not divide at 1 GHz"]
+
+
+# ------------------------------------------------------------------ waves: must fail
+def test_waves_cell_that_does_not_divide_fails(tmp_path):
+    bad = write(tmp_path, "cut.spice", edit_devices(extracted(TFF), TFF, cut_gate("S1")))
+    res = waves.prove(TFF, bad, HAND_V, str(tmp_path), processes=("tt",))
+    assert not res["ok"]
+    assert any("not 2 within 5 %" in f or "rising 50 % crossings" in f for f in res["failures"])
+
+
+def test_waves_model_dividing_by_3_fails(tmp_path):
+    res = waves.prove(TFF, extracted(TFF), DIV3_V, str(tmp_path), processes=("tt",))
+    assert not res["ok"] and res["runs"][0]["divides"]["ok"]
+    assert "differs from the Verilog model" in res["failures"][0]
+
+
+def test_waves_model_with_q_held_through_clk_low_fails(tmp_path):
+    """Q = !S3 held while CLK is low (the cell's Q falls with CLK): disagrees before rising
+    edges."""
+    text = open(HAND_V).read().replace("assign Q = CLK & ~S3;", "assign Q = ~S3;")
+    v = write(tmp_path, "held.v", text)
+    res = waves.prove(TFF, extracted(TFF), v, str(tmp_path), processes=("tt",))
+    assert not res["ok"]
+    mism = res["runs"][0]["verilog"]["mismatches"]
+    assert mism and all(m["sample"][0] == "r" and m["model"] == 1 and m["analog"] == 0
+                        for m in mism)
+
+
+def test_waves_model_with_mc_sense_swapped_fails(tmp_path):
+    text = open(HAND_V).read().replace("(~MC & Q1B)", "(MC & Q1B)")
+    v = write(tmp_path, "swapped.v", text)
+    res = waves.prove(DIV, extracted(DIV), v, str(tmp_path), processes=("tt",))
+    assert not res["ok"]
+    assert all(not r["ok"] and r["divides"]["ok"] for r in res["runs"])
+
+
+def test_waves_model_without_state_reg_fails_clearly(tmp_path):
+    v = write(tmp_path, "noreg.v", open(HAND_V).read().replace("S3", "STATE"))
+    with pytest.raises(common.SetupError, match="state regs S3"):
+        waves.prove(TFF, extracted(TFF), v, str(tmp_path), processes=("tt",))
+
+
+def test_waves_netlist_without_state_node_fails_clearly(tmp_path):
+    text = re.sub(r"\bS3\b", "NODE3", open(extracted(TFF)).read())
+    bad = write(tmp_path, "renamed.spice", text)
+    with pytest.raises(common.SetupError, match="no net S3"):
+        waves.prove(TFF, bad, HAND_V, str(tmp_path), processes=("tt",))
+
+
+# ------------------------------------------------------------------ forbidden / switch: must fail
+def test_forbidden_without_b1_pullup_fails(tmp_path):
+    """B1 cut from FF2's stage-1 pfet and the switch: 10 stays 10."""
+    bad = write(tmp_path, "cut.spice", edit_devices(extracted(DIV), DIV, cut_pfet_ends("B1")))
+    res = forbidden.prove(DIV, bad, str(tmp_path), processes=("tt",))
+    assert not res["ok"]
+    assert res["runs"][0]["states"][0]["state"] == "10"
+    assert "by the end of the first clock cycle the state is 10" in res["failures"][0]
+
+
+def test_forbidden_is_for_div23_only(tmp_path):
+    with pytest.raises(common.SetupError, match="divide-by-2/3"):
+        forbidden.prove(TFF, extracted(TFF), str(tmp_path))
+
+
+def test_switch_intact_netlist_fails(tmp_path):
+    res = switch.prove(DIV, extracted(DIV), str(tmp_path), processes=("tt",))
+    assert not res["ok"]
+    assert res["failures"] == ["tt_025C_1v80 mc0_div3: the damaged cell still divides by 3 "
+                               "with MC low"]
+
+
+def test_switch_damage_that_also_breaks_div2_fails(tmp_path):
+    bad = edit_devices(extracted(DIV), DIV, cut_gate("B1"))
+    res = switch.prove(DIV, write(tmp_path, "cut.spice", bad), str(tmp_path), processes=("tt",))
+    assert not res["ok"]
+    assert any("does not divide by 2 with MC high" in f for f in res["failures"])
+
+
+def test_switch_netlist_damage_opens_the_drain(tmp_path):
+    out = damage.open_switch_drain(extracted(DIV), DIV, str(tmp_path / "d.spice"))
+    text = open(out).read()
+    assert text.startswith("* Generated by `python3 -m ondivra.proof.damage")
+    sw = [ln for ln in text.splitlines() if re.match(r"X\S+ \S+ MC\b", ln)]
+    assert len(sw) == 1 and damage.OPEN_NODE in sw[0].split()[1:4:2]
+    assert text.count(damage.OPEN_NODE) == 1
+    res = switch.prove(DIV, out, str(tmp_path), processes=("tt",))
+    assert res["ok"], res["failures"]
+
+
+def test_switch_damage_needs_one_switch(tmp_path):
+    with pytest.raises(common.SetupError, match="not exactly one switch"):
+        damage.open_switch_drain(extracted(TFF), TFF, str(tmp_path / "d.spice"))
+
+
+# ------------------------------------------------------------------ corners, bench, CLI
+def test_margin_corner_names_match_the_liberty_corners():
+    names = [c["name"] for c in corners.margin_corners()]
+    assert names == MARGIN
+    assert set(c["name"] for c in common.corners()) <= set(names)
+
+
+def test_bench_deck_rules(tmp_path):
+    """One thread, seed 1, the clock's 50 ps edges, 4 loads, the cell on its own supply."""
+    c = corners.by_process(["tt"])[0]
+    w = bench.run(TFF, extracted(TFF), c, T, rundir=str(tmp_path), tstop=3e-9)
+    deck = open(tmp_path / "bench.sp").read()
+    assert "set num_threads=1" in deck and ".option seed=1" in deck
+    assert len(re.findall(r"^XL\d ", deck, re.M)) == 4
+    assert len(re.findall(r"^XCK\d ", deck, re.M)) == 2
+    assert re.search(r"^XDUT clk q vdut 0 vdutb 0 ondivra__tff_1$", deck, re.M)
+    pts = [float(x) for x in re.search(r"PWL\(([^)]*)\)", deck).group(1).split()]
+    t, v = pts[0::2], pts[1::2]
+    assert t[1:3] == pytest.approx([0.5e-9, 0.5e-9 + 50e-12 / 0.6])    # 20-80 % in 50 ps
+    assert v[1:3] == [0, 1.8]
+    assert w["t"][-1] == pytest.approx(3e-9)
+
+
+def test_cli_needs_run_dir_with_a_netlist():
+    p = run(["python3", "-m", "ondivra.proof", TFF, "waves", "--netlist", "x.spice"])
+    assert p.returncode == 2 and "need --run-dir" in p.stdout
+
+
+def test_cli_wrong_kit_fails_clearly():
+    p = run(["python3", "-m", "ondivra.proof", TFF, "waves"], env={"PDK": "nokit"})
+    assert p.returncode == 2 and "no kit named 'nokit'" in p.stdout
+
+
+def test_cli_not_a_divider_fails_clearly(tmp_path):
+    p = run(["python3", "-m", "ondivra.proof", "ondivra__inv_1", "speed"])
+    assert p.returncode == 2 and "divider cells" in p.stdout
+
+
+def test_cli_failed_proof_exits_1_and_keeps_json(tmp_path):
+    bad = write(tmp_path, "cut.spice", edit_devices(extracted(DIV), DIV, cut_pfet_ends("B1")))
+    p = run(["python3", "-m", "ondivra.proof", DIV, "forbidden", "--netlist", bad,
+             "--run-dir", str(tmp_path)])
+    assert p.returncode == 1 and "FAILED: ondivra__div23_1 forbidden" in p.stdout
+    assert (tmp_path / "forbidden.json").exists() and not (tmp_path / "forbidden.ok").exists()

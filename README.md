@@ -9,7 +9,11 @@ layout generator, checked in DRC (Magic drc(full) and the kit's KLayout decks) a
 characterized with ngspice at three corners, and placed and routed in a real block with
 OpenROAD-flow-scripts.
 
-Cells today: `ondivra__inv_1`, `ondivra__tap_1`, `ondivra__fill_1`.
+Cells today: the central cells `ondivra__tff_1` (E-TSPC toggle flip-flop, CLK / 2) and
+`ondivra__div23_1` (E-TSPC divide-by-2/3, mode input MC), then `ondivra__inv_1`,
+`ondivra__tap_1`, `ondivra__fill_1`. The two sequential cells have every view but Liberty
+(and so no specify block and no place in the routed blocks) until their timing views come in
+a later issue; their function is proven on the extracted netlist (`ondivra/proof`).
 
 ## Two commands on a fresh machine
 
@@ -17,7 +21,9 @@ Build the library (every cell, every view, every report, and the routed block) i
 
     make deps && make -j"$(nproc)" all
 
-Run the tests (builds first if needed, then pytest; this is what `.ci/run` calls):
+Run the tests (this is what `.ci/run` calls): first the central cells' steps (layout, DRC,
+boundary, LVS, extraction, proofs, with what they need of the other cells) and their tests,
+then everything else and the remaining tests (`tests/test_ci_order.py` holds the order):
 
     make deps && make -j"$(nproc)" test
 
@@ -36,7 +42,7 @@ After a change that moves a figure, `make update-lib` copies the regenerated vie
 |---|---|
 | `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem), `layout.py` (KLayout Python layout source), `cell.yaml` (function, pins), `report.md` (one-page datasheet, generated) |
 | `lib/` | committed views: `ondivra.tlef` (technology LEF with our SITE), `ondivra.lef`, `ondivra__tt_025C_1v80.lib`, `ondivra__ss_100C_1v60.lib`, `ondivra__ff_n40C_1v95.lib`, `ondivra.v` |
-| `ondivra/` | one Python module per job: `layout`, `netlist`, `drc`, `array`, `hs`, `boundary`, `extract`, `lvs`, `funcsim`, `characterize`, `liberty`, `lef`, `verilog`, `xor`, `datasheet`; the package `block` (the routed test blocks, one module a step) |
+| `ondivra/` | one Python module per job: `layout`, `netlist`, `drc`, `array`, `hs`, `boundary`, `extract`, `lvs`, `funcsim`, `characterize`, `liberty`, `lef`, `verilog`, `xor`, `datasheet`; the package `block` (the routed test blocks, one module a step); the package `proof` (the sequential cells' proofs on their extracted netlists) |
 | `bench/` | the independent ngspice bench (own decks) and the comparison with the kit's inverters |
 | `flow/` | the routed test blocks (OpenROAD-flow-scripts on a platform built at run time from sky130hs with our SITE and LEF): `spine.yaml` (our cells), `mixed.yaml` (our cells with sky130_fd_sc_hs cells) |
 | `docs/conventions.md` | rails, tracks, pins, wells, implants, tap policy |

@@ -16,8 +16,8 @@ is cut while a row remains.
 
 | id | what is missing | issue |
 |---|---|---|
-| `cell.tff_1` | ondivra__tff_1 not built | 7 |
-| `cell.div23_1` | ondivra__div23_1 not built | 7 |
+| `cell.tff_1` | ondivra__tff_1 is drawn, DRC/LVS clean, abuts (ours and hs), divides on its extracted netlist at every margin corner (issue 7); not yet routed in a block, and no Liberty or timing view | later |
+| `cell.div23_1` | ondivra__div23_1 is drawn, DRC/LVS clean, abuts (ours and hs), divides by 2 and 3 on its extracted netlist at every margin corner (issue 7); not yet routed in a block (the programmable divider), and no Liberty or timing view | later |
 | `cell.div23ao_1` | ondivra__div23ao_1 not built | later |
 | `cell.clkbuf_8` | ondivra__clkbuf_8 not built | later |
 | `cell.inv_2` | ondivra__inv_2 not built | later |
@@ -31,15 +31,15 @@ is cut while a row remains.
 | `cell.tie_1` | ondivra__tie_1 not built | later |
 | `cell.fill` | fill_1 built; the wider fills (2, 4, 8 sites) not built | later |
 | `cell.div23pc_1` | ondivra__div23pc_1 not built | later |
-| `check.independent_bench` | the bench checks inv_1's Liberty only; lacking: ondivra__tap_1, ondivra__fill_1 (their leakage and area are not compared with a bench) | 8 |
-| `fig.margin_corners` | no ratioed cell yet | 7 |
+| `check.independent_bench` | the bench checks inv_1's Liberty only; lacking: ondivra__tap_1, ondivra__fill_1 (their leakage and area are not compared with a bench), ondivra__tff_1, ondivra__div23_1 (no Liberty yet) | 8 |
+| `view.liberty` | sequential cells have no Liberty yet (timing views: a later issue); lacking: ondivra__tff_1, ondivra__div23_1 | later |
+| `view.verilog` | the two sequential cells have behavioural models but no specify block (timing views: a later issue); lacking: ondivra__tff_1, ondivra__div23_1 | later |
+| `check.regenerated` | their LEF and report are regenerated and compared; no Liberty to compare; lacking: ondivra__tff_1, ondivra__div23_1 | later |
+| `check.sta_read` | no Liberty of the sequential cells for OpenSTA to read; lacking: ondivra__tff_1, ondivra__div23_1 | later |
+| `fig.margin_corners` | the ratioed nodes of tff_1 and div23_1 are listed in their cell.yaml, and the cells divide at every margin corner; the margin of each node is not yet measured and stated | later |
 | `fig.mc_margin` | no ratioed cell yet | later |
 | `fig.fmin_fmax` | no divider cell yet | later |
-| `proof.div2_wave` | no divider cell yet | 7 |
-| `proof.div3_wave` | no divider cell yet | 7 |
-| `proof.forbidden_10` | no divider cell yet | 7 |
-| `proof.switch_drain` | no divider cell yet | 7 |
-| `proof.prog_divider` | no divider cell yet | later |
-| `ci.order` | no sequential cell yet: the order central cells, routed block, sequential cells is not proven | 7 |
+| `proof.prog_divider` | no routed divider yet (the cells exist: issue 7) | later |
+| `ci.order` | `make test` builds and tests the central cells (tff_1, div23_1) before any other cell's steps and the routed blocks (tests/test_ci_order.py); the sequential cells' Liberty arcs do not exist yet, so their place in the order is not proven | later |
 | `ci.time` | measured in each issue's note (benchmark of `.ci/run` on 2 cores), not proven by a test in the run it would time | 6 |
 | `cell.div45_1` | next release | later |

@@ -140,6 +140,29 @@ that it keeps the rule against a mirrored copy of itself across the edge:
 * A cell checked alone fails these rules by design, so every cell is DRC-checked between
   two tap cells, and in the abutment array.
 
+## Inside the E-TSPC cells (ondivra__tff_1, ondivra__div23_1)
+
+Both cells draw the same flip-flop (`ondivra/etspc.py`): two diffusion islands per row, drains
+joined n to p by full-height li1 straps, gate contacts between the rows. The nets that must
+cross the straps run on met1 inside the cell, at fixed heights, and the LEF gives them as
+obstructions:
+
+| net | layer | y (cell coordinates) |
+|---|---|---|
+| S1 (stage 1 to stage 2's nfet) | met1 | 0.585 .. 0.815 |
+| CLK (every CLK gate) | met1 | 0.97 .. 1.29, with a riser to P2's gate |
+| Q1B (div23_1: FF1's S3 to the switch) | met1 | 1.585 .. 1.815 |
+| D (P1's gate; tff_1: S3, div23_1: Q2B) | met1 | 2.29 .. 2.52, with a riser to the output inverter |
+| S2 (stage 2 to stage 3's pfets) | li1 | 1.42 .. 1.59 |
+
+The met1 track at y 0.555 stays free over every pin: CLK is an li1 pin at track x 2.16 joined
+to the CLK line by an mcon, MC (div23_1) an li1 pin at the switch's gate contact (x 4.08), Q the
+output inverter's li1 strap. Inner nets carry li1 labels (S1, S2, S3; A1, A2, Q1B, B1, B2, Q2B)
+without pin shapes, so the extracted netlist names them and they stay inner nets. Poly
+contacts keep 0.235 um from p diffusion (Magic's licon.9 + psdm.5a), contacts on diffusion
+0.09 um from npc (licon.4), and a diffusion that changes width does so 0.25 um or more from
+each gate (poly.7).
+
 ## Devices
 
 nfet `sky130_fd_pr__nfet_01v8`, pfet `sky130_fd_pr__pfet_01v8` (the `_lvt` types where a
