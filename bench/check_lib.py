@@ -9,16 +9,23 @@ What is checked (arc A -> Y of ondivra__inv_1), every figure converted from the 
 units (time_unit, capacitive_load_unit, voltage_unit, leakage_power_unit; internal energy in
 capacitive_load_unit * voltage_unit^2, as STA tools read it):
 
-* the header's thresholds (50% delay, 20-80% slew, slew_derate 1.0): the bench measures so;
+* the header's thresholds and slew derate equal the spec's (the bench measures at those);
 * the edge of each table (cell_rise, cell_fall, rise_transition, fall_transition, rise_power,
   fall_power): 7 x 7, variable_1 the input transition, variable_2 the output load, index_1 the
-  spec's slew index, index_2 the same loads in every table (and the stated loads if given),
-  and Y's max_capacitance inside the load range;
-* cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power at the table
-  points POINTS, each against the bench's own measurement at that slew and load, where the
-  bench measures both output edges and matches each to its own table (output rising <-> rise);
+  slews the bench simulated (the spec's index), index_2 the loads the bench simulated (its own
+  load index, run_bench.LOADS): a Liberty cannot state a point that was not simulated;
+* the bench's coverage: its points hold every row, every column and the four corners of the
+  table (every point at tt), or the check fails;
+* cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power at every point
+  the bench simulated, each against the bench's own measurement at that slew and load, where
+  the bench measures both output edges and matches each to its own table (output rising <-> rise);
+* Y's max_capacitance: not above the bench's load limit (the smaller of rise and fall, at the
+  largest index slew and the spec's max_transition) and not more than 5 % below it, and inside
+  the load index;
 * pin A capacitance (and rise_/fall_capacitance if given);
-* leakage_power per `when` state and cell_leakage_power (the average of the two states);
+* leakage_power per `when` state and cell_leakage_power (the average of the two states), each
+  within the spec's relative tolerance, with the bench's own floor (run_bench.LEAK_FLOOR_NW,
+  below the spec's abs_nw: see bench/README.md);
 * timing_sense from the bench's DC transfer curve, related_pin A, the function of Y.
 """
 import argparse
@@ -30,9 +37,8 @@ from bench import run_bench
 from ondivra import common
 
 CELL = run_bench.CELL
-# (slew index, load index) into the 7x7 tables: two corners of the table and one inside point,
-# chosen so that rise and fall differ by more than the tolerance at each (a swap cannot hide).
-POINTS = [(0, 0), (6, 6), (3, 4)]
+# Y's max_capacitance may lie this far below the bench's load limit (and never above it)
+MAX_CAP_BELOW = 0.05
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 VAR1 = ("input_net_transition", "input_transition_time")
@@ -127,16 +133,6 @@ def read_cell(path, cell=CELL):
     }
 
 
-def bench_points(path, cell=CELL):
-    """(slew ns, load pF) at POINTS: slews from the spec's index, loads from the Liberty's index_2."""
-    lib = read_cell(path, cell)
-    slews = common.spec()["library"]["input_slew_index_ns"]
-    loads = lib["tables"]["cell_rise"]["index_2"]
-    if not loads or len(loads) != len(slews):
-        common.fail(f"{path}: cell_rise index_2 {loads} is not a {len(slews)}-point load index")
-    return [(slews[i], loads[j]) for i, j in POINTS], lib
-
-
 def _close_list(a, b, rel=1e-4, abs_=1e-9):
     return a is not None and len(a) == len(b) and all(abs(x - y) <= max(rel * abs(y), abs_) for x, y in zip(a, b))
 
@@ -144,7 +140,7 @@ def _close_list(a, b, rel=1e-4, abs_=1e-9):
 def _at(table, i, j):
     try:
         return table["values"][i][j]
-    except IndexError:
+    except (IndexError, TypeError):
         return None
 
 
@@ -152,19 +148,33 @@ def _ok(v, ref, allowed):
     return v is not None and abs(v - ref) <= allowed
 
 
-def check(lib, meas, stated_loads=None):
+def coverage(points, corner, size):
+    """What the bench's points miss of the table: rows, columns and corners not simulated, and
+    (at the corners where the bench simulates every point) the points left out."""
+    n, m = size
+    have = {(p["i"], p["j"]) for p in points}
+    miss = {"rows": sorted(set(range(n)) - {i for i, _ in have}),
+            "columns": sorted(set(range(m)) - {j for _, j in have}),
+            "corners": sorted({(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1)} - have)}
+    if corner is not None:
+        miss["points"] = sorted(set(run_bench.table_points(corner)) - have)
+    return {k: v for k, v in miss.items() if v}
+
+
+def check(lib, meas):
     """Rows (entry, where, liberty, bench, allowed, ok) for one parsed Liberty against the bench."""
-    spec = common.spec()
+    spec = run_bench.spec()
     tol = spec["gates"]["independent_bench"]
-    slews = spec["library"]["input_slew_index_ns"]
     size = spec["library"]["table_size"]
+    slews = meas["slews_ns"]          # what the bench simulated
+    loads = meas["loads_pf"]
     rows = []
 
     def row(entry, where, libv, benchv, allowed, ok):
         rows.append({"entry": entry, "where": where, "liberty": libv, "bench": benchv,
                      "allowed": allowed, "ok": bool(ok)})
 
-    # header thresholds: the bench measures 50% delay and 20-80% slew with derate 1
+    # header thresholds: the bench measures at the spec's (run_bench.thresholds())
     th = spec["library"]["thresholds_pct"]
     want = {"input_threshold_pct_rise": th["input_rise"], "input_threshold_pct_fall": th["input_fall"],
             "output_threshold_pct_rise": th["output_rise"], "output_threshold_pct_fall": th["output_fall"],
@@ -173,10 +183,20 @@ def check(lib, meas, stated_loads=None):
             "slew_derate_from_library": spec["library"]["slew_derate_from_library"]}
     for k, w in want.items():
         v = lib["thresholds"].get(k)
-        row("header", k, v, w, "equal", v is not None and abs(float(v) - float(w)) < 1e-9)
+        try:
+            ok = v is not None and abs(float(v) - float(w)) < 1e-9
+        except ValueError:
+            ok = False
+        row("header", k, v, w, "equal", ok)
 
-    # the edge of each table
-    loads0 = lib["tables"]["cell_rise"]["index_2"]
+    # the bench's own coverage of the table
+    miss = coverage(meas["points"], meas.get("corner"), size)
+    row("bench coverage", f"{len(meas['points'])} points", None, None,
+        "every row, column and corner (every point at tt)", not miss)
+    if miss:
+        rows[-1]["liberty"] = f"missing {miss}"
+
+    # the edge of each table: its indexes are exactly what the bench simulated
     for name, t in lib["tables"].items():
         shape = [len(t["values"])] + sorted({len(r) for r in t["values"]})
         row("table edge", f"{name} size", shape, size, "equal", shape == list(size))
@@ -185,28 +205,16 @@ def check(lib, meas, stated_loads=None):
                 t["variable_1"] in VAR1)
             row("table edge", f"{name} variable_2", t["variable_2"], VAR2[0], "output load",
                 t["variable_2"] in VAR2)
-        row("table edge", f"{name} index_1 (ns)", t["index_1"], slews, "rel 1e-4",
+        row("table edge", f"{name} index_1 (ns)", t["index_1"], slews, "the simulated slews, rel 1e-4",
             _close_list(t["index_1"], slews))
-        row("table edge", f"{name} index_2 (pF)", t["index_2"], loads0, "same in every table",
-            _close_list(t["index_2"], loads0))
-        if stated_loads is not None:
-            row("table edge", f"{name} index_2 vs stated loads (pF)", t["index_2"], stated_loads,
-                "rel 1e-4", _close_list(t["index_2"], stated_loads))
+        row("table edge", f"{name} index_2 (pF)", t["index_2"], loads,
+            f"the simulated loads, rel {run_bench.INDEX_REL:g}",
+            _close_list(t["index_2"], loads, rel=run_bench.INDEX_REL))
 
-    # the output's load limit lies inside the tables (STA never extrapolates below it)
-    mc = lib.get("max_capacitance")
-    row("table edge", "max_capacitance of Y within index_2 (pF)", mc, loads0[-1] if loads0 else None,
-        "<= last load", mc is not None and loads0 is not None and 0 < mc <= loads0[-1] * (1 + 1e-6))
-
-    # table values at the bench's points (measured at the spec's slew and this Liberty's load)
-    by_point = {(round(p["slew_ns"], 9), round(p["load_pf"], 9)): p for p in meas["points"]}
-    for i, j in POINTS:
-        key = (round(slews[i], 9), round(loads0[j], 9))
-        p = by_point.get(key)
-        if p is None:
-            common.fail(f"{lib['path']}: the bench has no measurement at slew {slews[i]} ns, "
-                        f"load {loads0[j]} pF (run it at this Liberty's points)")
-        where = f"[{i}][{j}] slew {slews[i]:.4g} ns load {loads0[j]:.4g} pF"
+    # table values at every bench point (measured at the bench's own slew and load)
+    for p in meas["points"]:
+        i, j = p["i"], p["j"]
+        where = f"[{i}][{j}] slew {slews[i]:.4g} ns load {loads[j]:.4g} pF"
         for name in TIMING_TABLES:
             kind = "delay" if name.startswith("cell_") else "transition"
             v = _at(lib["tables"][name], i, j)
@@ -217,6 +225,19 @@ def check(lib, meas, stated_loads=None):
             event = abs(p[name]) + p["half_cv2_pj"]
             allowed = tol["internal_power"]["rel_of_event_energy"] * event
             row(name, where, v, p[name], allowed, _ok(v, p[name], allowed))
+
+    # the output's load limit
+    mc = lib.get("max_capacitance")
+    bm = meas.get("max_cap")
+    if bm is None:
+        row("max_capacitance", "pin Y (pF)", mc, None, "the bench's load limit", False)
+    else:
+        lo = (1 - MAX_CAP_BELOW) * bm["pf"]
+        row("max_capacitance", f"pin Y (pF): transition {bm['max_transition_ns']} ns at slew "
+            f"{bm['slew_ns']} ns (rise {bm['rise_pf']:.5g}, fall {bm['fall_pf']:.5g})",
+            mc, bm["pf"], f"[{lo:.5g}, {bm['pf']:.5g}]", mc is not None and lo <= mc <= bm["pf"])
+    row("table edge", "max_capacitance of Y within index_2 (pF)", mc, loads[-1],
+        "<= last load", mc is not None and 0 < mc <= loads[-1] * (1 + run_bench.INDEX_REL))
 
     # pin capacitance
     ct = tol["capacitance"]
@@ -229,18 +250,19 @@ def check(lib, meas, stated_loads=None):
         allowed = max(ct["rel"] * abs(benchv), ct["abs_pf"])
         row(name, "pin A (pF)", v, benchv, allowed, _ok(v, benchv, allowed))
 
-    # leakage
-    lt = tol["leakage"]
+    # leakage: the spec's relative tolerance, with the bench's own floor (far below the spec's
+    # abs_nw, which is larger than the whole leakage with A low: a tightening, README)
+    rel, floor = tol["leakage"]["rel"], min(run_bench.LEAK_FLOOR_NW, tol["leakage"]["abs_nw"])
     states = {"!A": meas["dc"]["leakage_nw"]["!A"], "A": meas["dc"]["leakage_nw"]["A"]}
     aliases = {"!A": ("!A", "A'", "(!A)"), "A": ("A", "(A)")}
     for st, benchv in states.items():
         found = [v for w, v in lib["leakage"].items() if w in aliases[st]]
         v = found[0] if len(found) == 1 else None
-        allowed = max(lt["rel"] * abs(benchv), lt["abs_nw"])
+        allowed = max(rel * abs(benchv), floor)
         row("leakage_power", f"when {st} (nW)", v, benchv, allowed, _ok(v, benchv, allowed))
     benchv = meas["dc"]["leakage_avg_nw"]
     v = lib["cell_leakage"]
-    allowed = max(lt["rel"] * abs(benchv), lt["abs_nw"])
+    allowed = max(rel * abs(benchv), floor)
     row("cell_leakage_power", "average of the states (nW)", v, benchv, allowed, _ok(v, benchv, allowed))
 
     # timing sense, type and function
@@ -275,16 +297,16 @@ def report(rows):
     return "\n".join(lines)
 
 
-def check_file(path, corner, netlist=None, meas_cache=None, stated_loads=None):
-    """Parse a Liberty, run (or reuse) the bench at its points, return (rows, meas)."""
-    points, lib = bench_points(path)
-    key = (corner, tuple(points), netlist)
+def check_file(path, corner, netlist=None, meas_cache=None):
+    """Parse a Liberty, run (or reuse) the bench at the corner, return (rows, meas)."""
+    lib = read_cell(path)
+    key = (corner, netlist)
     meas = meas_cache.get(key) if meas_cache is not None else None
     if meas is None:
-        meas = run_bench.measure(corner, points, netlist)
+        meas = run_bench.measure(corner, None, netlist)
         if meas_cache is not None:
             meas_cache[key] = meas
-    return check(lib, meas, stated_loads), meas
+    return check(lib, meas), meas
 
 
 def main(argv):
@@ -295,9 +317,17 @@ def main(argv):
     ap.add_argument("--json")
     a = ap.parse_args(argv)
     common.corner(a.corner)
+    # the kit's own anchor first: models that do not belong to this corner make every
+    # comparison below meaningless (bench/anchor.py)
+    from bench import anchor
+    anchor_errors = anchor.check(a.corner)
+    print(f"== anchor {a.corner} (kit hd inv_1 netlist vs kit hd Liberty): "
+          f"{'ok' if not anchor_errors else 'FAILED'}")
+    for e in anchor_errors:
+        print("FAIL " + e)
     libs = a.libs or [os.path.join(common.BUILD, "lib", f"ondivra__{a.corner}.lib"),
                       os.path.join(common.LIB_DIR, f"ondivra__{a.corner}.lib")]
-    cache, bad, out = {}, 0, {}
+    cache, bad, out = {}, len(anchor_errors), {}
     for path in libs:
         rows, meas = check_file(path, a.corner, a.netlist, cache)
         print(f"== {path} ({a.corner}, netlist {meas['netlist']})")

@@ -44,7 +44,6 @@ import argparse
 import hashlib
 import itertools
 import json
-import math
 import os
 import re
 import time
@@ -61,9 +60,12 @@ SETTLE_FRAC = 1e-3      # an output counts as settled within 0.1 % of VDD of its
 CAP_SLEW_I, CAP_LOAD_J = 2, 0
 # Accuracy: against single-instance runs at reltol 1e-5 and 0.05 ps steps these settings keep
 # delays and transitions of inv_1 (hand netlist, tt) within 0.15 ps at the grid's corner points.
-# gmin 1e-15 S: the default 1e-12 S puts ~2 pA across each junction at 1.8 V, the order of
-# the off-state leakage itself.
-SPICE_OPTIONS = "reltol=1e-4 trtol=1 gmin=1e-15"
+# gmin 1e-19 S: SPICE's gmin sits across every junction and its current adds to the leakage.
+# The default 1e-12 S puts ~2 pA across each junction at 1.8 V, the order of the off-state
+# leakage itself; 1e-15 S still added 37 % to inv_1's A-low leakage at ff (7.24 fA of supply
+# current against 5.29 fA at 1e-17 and 1e-19 S, measured by the bench's DC deck); at 1e-19 S
+# the leakage changes by < 0.5 % against 1e-17 S and the delays and transitions not at all.
+SPICE_OPTIONS = "reltol=1e-4 trtol=1 gmin=1e-19"
 # Leakage resolution (nW): a cell without devices (tap, fill) shows ~1e-9 nW of numerical
 # noise of either sign; anything under 1e-6 nW (1 fW) is written as 0.  inv_1's smallest
 # state leaks 1.4e-5 nW (ff, A low).
@@ -437,7 +439,12 @@ def need(vals, key, deck):
 
 # --------------------------------------------------------------------------- max capacitance
 def max_capacitance(loads, tables, limit):
-    """Smallest load at which any transition row reaches `limit` (log-log interpolation)."""
+    """Smallest load at which any transition row reaches `limit`, interpolated linearly in
+    load between the two table loads around the crossing.  Past the first few loads an output
+    transition grows linearly with load and slightly faster (convex), so the chord crosses the
+    limit at or below the true load: the value never exceeds what a simulation finds (the
+    bench measures it at every corner: 0.2 to 2.5 % below; log-log interpolation gave 0.6 to
+    4.6 % below)."""
     best = loads[-1]
     for t in tables:
         for row in t:
@@ -446,10 +453,8 @@ def max_capacitance(loads, tables, limit):
                     if row[j - 1] >= limit:
                         c = loads[j - 1]
                     else:
-                        lo, hi = math.log(row[j - 1]), math.log(row[j])
-                        f = (math.log(limit) - lo) / (hi - lo)
-                        c0, c1 = math.log(loads[j - 1]), math.log(loads[j])
-                        c = math.exp(c0 + f * (c1 - c0))
+                        f = (limit - row[j - 1]) / (row[j] - row[j - 1])
+                        c = loads[j - 1] + f * (loads[j] - loads[j - 1])
                     best = min(best, c)
                     break
     return float(f"{best:.5g}")

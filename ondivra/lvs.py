@@ -7,6 +7,9 @@ Either netlist may be SPICE or Verilog (netgen reads both; a routed block's netl
 with power pins works as the schematic).  netgen runs with our setup file, which sources the
 kit's sky130A_setup.tcl and then tightens the W/L tolerance of every device class from the
 kit's 1% to 1e-4 (relative): the kit's 1% hides a 5 nm width change on a 0.74 um device.
+The tolerance is read back from netgen for every transistor class of both netlists; a setup
+that netgen could not read without error, or a class without 1e-4 on w and l, stops the run
+with an error naming the setup file (never netgen's 1% left in place silently).
 
 A run passes only if, reading netgen's whole output and report:
   * the last "Final result:" is `Circuits match uniquely.` and nothing says "Property errors
@@ -33,19 +36,85 @@ FAIL_PATTERNS = [r"Property errors were found", r"do not match", r"failed pin ma
                  r"Flattened mismatched"]
 
 
-def _setup_file(rundir):
+TOL_TAG = "ONDIVRA_TOLERANCE"
+
+
+def _setup_file(rundir, tolerance=None):
+    """Our netgen setup: the kit's sky130A_setup.tcl, then W/L tolerance `tolerance` (default
+    TOLERANCE) on every device class that has a w or l property, in both circuits, read back
+    and printed (`ONDIVRA_TOLERANCE circuit<c> <class> <w|l> <tolerance>`) for check_setup.
+    No catch: a property command that fails is an error that netgen reports ("There were errors
+    reading the setup file") and check_setup turns into a failure naming this file."""
+    tol = TOLERANCE if tolerance is None else tolerance
     kit = common.pdk_path("libs.tech", "netgen", "sky130A_setup.tcl")
     path = os.path.join(rundir, "ondivra_setup.tcl")
     with open(path, "w") as f:
         f.write(common.header("python3 -m ondivra.lvs (ondivra/lvs.py)"))
         f.write(f"source {{{kit}}}\n")
-        f.write(f"# tighten the kit's 1% W/L tolerance: a 5 nm width change must be a property "
-                f"error\n")
-        for c in (1, 2):
-            f.write(f"foreach dev [cells list -all -circuit{c}] {{\n"
-                    f"    catch {{property \"-circuit{c} $dev\" tolerance "
-                    f"{{w {TOLERANCE}}} {{l {TOLERANCE}}}}}\n}}\n")
+        f.write("# tighten the kit's 1% W/L tolerance: a 5 nm width change must be a property "
+                "error; each class's tolerance is read back and printed for ondivra/lvs.py\n")
+        f.write(f"foreach c {{1 2}} {{\n"
+                f"  foreach dev [cells list -all -circuit$c] {{\n"
+                f"    set keys {{}}\n"
+                f"    foreach p [property \"-circuit$c $dev\"] {{\n"
+                f"      lappend keys [string tolower [lindex $p 0]]\n"
+                f"    }}\n"
+                f"    if {{\"w\" ni $keys && \"l\" ni $keys}} continue\n"
+                f"    property \"-circuit$c $dev\" tolerance {{w {tol}}} {{l {tol}}}\n"
+                f"    foreach p [property \"-circuit$c $dev\"] {{\n"
+                f"      set k [string tolower [lindex $p 0]]\n"
+                f"      if {{$k in {{w l}}}} {{\n"
+                f"        puts \"{TOL_TAG} circuit$c $dev $k [lindex $p 2]\"\n"
+                f"      }}\n"
+                f"    }}\n"
+                f"  }}\n"
+                f"}}\n")
     return path
+
+
+def mos_classes(paths):
+    """Kit transistor classes (sky130_fd_pr__*fet*) instantiated in SPICE files (Verilog
+    files skipped)."""
+    out = set()
+    for path in paths:
+        if _is_verilog(path):
+            continue
+        for ln in extract._joined(path):
+            tok = ln.split()
+            if tok and tok[0][:1].upper() in ("X", "M"):
+                out |= {t for t in tok[1:] if re.fullmatch(r"sky130_fd_pr__\w*fet\w*", t)}
+    return out
+
+
+def check_setup(out, setup, log, circuits, tolerance=None):
+    """Fail (naming the setup file) unless netgen read the setup without error and every
+    transistor class of each circuit ({1: classes, 2: classes}) has w and l tolerance
+    `tolerance` (default TOLERANCE) as read back from netgen."""
+    tolerance = TOLERANCE if tolerance is None else tolerance
+    bad = []
+    for ln in out.splitlines():
+        if "errors reading the setup file" in ln or re.match(r"Error .*\(ignoring\)", ln):
+            bad.append(ln.strip())
+    got = {}
+    for c, dev, key, val in re.findall(rf"^{TOL_TAG} circuit([12]) (\S+) ([wl]) (\S+)$", out,
+                                       re.M):
+        got[(int(c), dev, key)] = val
+    for (c, dev, key), val in sorted(got.items()):
+        try:
+            ok = abs(float(val) - tolerance) <= 1e-12
+        except ValueError:
+            ok = False
+        if not ok:
+            bad.append(f"circuit{c} {dev} {key} tolerance {val}, not {tolerance}")
+    for c, classes in sorted(circuits.items()):
+        for dev in sorted(classes):
+            for key in ("w", "l"):
+                if (c, dev, key) not in got:
+                    bad.append(f"circuit{c} {dev}: no {key} tolerance read back")
+    if bad:
+        common.fail(f"{setup}: netgen did not set the W/L property tolerance {tolerance} "
+                    f"(netgen log {log}): " + "; ".join(bad))
+    return got
 
 
 def _is_verilog(path):
@@ -163,6 +232,9 @@ def lvs(layout_netlist, schematic_netlist, top, rundir, layout_includes=(),
                              "quit", ""]))
     out = common.run([common.tool("netgen"), "-batch", "source", script], cwd=rundir, log=log,
                      check=False)
+    tolerances = check_setup(out, setup, log, {
+        1: mos_classes(list(layout_includes) + [layout_netlist]),
+        2: mos_classes(list(schematic_includes) + [schematic_netlist])})
     rep = open(report).read() if os.path.exists(report) else ""
     r = parse_netgen(out + "\n" + rep)
     pin_tables = rep.count("Subcircuit pins:")
@@ -194,7 +266,9 @@ def lvs(layout_netlist, schematic_netlist, top, rundir, layout_includes=(),
                                None if sch_el is None else len(sch_el)],
               "layout_netlist": os.path.abspath(layout_netlist),
               "schematic_netlist": os.path.abspath(schematic_netlist),
-              "report": report, "log": log, "setup": setup, "w_l_tolerance": TOLERANCE})
+              "report": report, "log": log, "setup": setup, "w_l_tolerance": TOLERANCE,
+              "tolerances_read_back": {f"circuit{c} {d} {k}": v
+                                       for (c, d, k), v in sorted(tolerances.items())}})
     return r
 
 

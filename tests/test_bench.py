@@ -1,12 +1,16 @@
-"""The independent bench (bench/): its Liberty reader, its checker, and each Liberty entry type of
-ondivra__inv_1 at every corner against its own ngspice decks, with damaged copies that must fail.
+"""The independent bench (bench/): its Liberty reader, its checker, its driver's failures, and each
+Liberty entry type of ondivra__inv_1 at every corner against its own ngspice decks, with
+damaged copies that must fail.
 
-Two kinds of tests:
+Three kinds of tests:
 * reader/checker tests on a Liberty written by hand (tests/cases/bench_hand.lib, units ps/fF/pW)
   and a matching bench result (tests/cases/bench_hand_meas.json): no simulator;
-* the real check: the bench's decks on the extracted netlist at tt, ss and ff against
+* the driver on broken decks (ngspice errors, failed or missing .meas): each must raise;
+* the real check: the bench's decks on the extracted netlist at tt, ss and ff (every point of
+  the 7x7 tables at tt, both diagonals at ss and ff, the load limit, leakage) against
   build/lib/ondivra__<corner>.lib (regenerated) and lib/ondivra__<corner>.lib (committed), and
-  damaged copies of the regenerated Liberty made in tmp_path.
+  damaged copies of the regenerated Liberty made in tmp_path.  The bench runs once per corner
+  (run_bench.measure, its deck outputs kept by content in build/ so that test workers share them).
 """
 import copy
 import json
@@ -23,8 +27,10 @@ CASES = os.path.join(REPO, "tests", "cases")
 HAND_LIB = os.path.join(CASES, "bench_hand.lib")
 HAND_MEAS = os.path.join(CASES, "bench_hand_meas.json")
 CORNERS = [c["name"] for c in common.corners()]
+TT = [c["name"] for c in common.corners() if c["process"] == "tt"][0]
 TOL = common.spec()["gates"]["independent_bench"]
 TABLES = check_lib.TIMING_TABLES + check_lib.POWER_TABLES
+PAIRS = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power")]
 
 
 def hand():
@@ -34,6 +40,24 @@ def hand():
 
 def failed_entries(rows):
     return {r["entry"] for r in check_lib.failures(rows)}
+
+
+def failed_where(rows, entry):
+    return {r["where"] for r in check_lib.failures(rows) if r["entry"] == entry}
+
+
+def allowed(table, v, p):
+    """The gate's tolerance of one table entry at the bench value v (point p)."""
+    if table in ("cell_rise", "cell_fall"):
+        return max(TOL["delay"]["rel"] * abs(v), TOL["delay"]["abs_ns"])
+    if table in ("rise_transition", "fall_transition"):
+        return max(TOL["transition"]["rel"] * abs(v), TOL["transition"]["abs_ns"])
+    return TOL["internal_power"]["rel_of_event_energy"] * (abs(v) + p["half_cv2_pj"])
+
+
+def where(meas, p):
+    return (f"[{p['i']}][{p['j']}] slew {meas['slews_ns'][p['i']]:.4g} ns "
+            f"load {meas['loads_pf'][p['j']]:.4g} pF")
 
 
 # ------------------------------------------------------------------ text-level damage of a Liberty
@@ -58,15 +82,32 @@ def _cell_span(text, cell="ondivra__inv_1"):
     return _group_span(text, "cell", m.start())
 
 
+def _pin_span(text, pin):
+    c0, _ = _cell_span(text)
+    m = re.compile(r'\bpin\s*\(\s*"?' + pin + r'"?\s*\)\s*\{').search(text, c0)
+    assert m, f"no pin {pin}"
+    return _group_span(text, "pin", m.start())
+
+
+_NUM = r"-?\d+\.?\d*(?:[eE][-+]?\d+)?"
+
+
 def scale_table(text, table, factor):
     """Every value of `table` in the cell times `factor` (index_1/index_2 untouched)."""
+    return map_table(text, table, lambda i, j, v: v * factor)
+
+
+def map_table(text, table, fn):
+    """Rewrite the values of `table` in the cell: v[i][j] -> fn(i, j, v[i][j])."""
     c0, _ = _cell_span(text)
     s, e = _group_span(text, table, c0)
     grp = text[s:e]
-    v = grp.index("values")
-    body = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
-                  lambda m: repr(float(m.group(0)) * factor), grp[v:])
-    return text[:s] + grp[:v] + body + text[e:]
+    m = re.compile(r"\bvalues\s*\((.*?)\)\s*;", re.S).search(grp)
+    assert m, f"{table}: no values"
+    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(1))]
+    new = [[fn(i, j, v) for j, v in enumerate(r)] for i, r in enumerate(rows)]
+    body = ", \\\n".join('"' + ", ".join(repr(float(v)) for v in r) + '"' for r in new)
+    return text[:s] + grp[:m.start()] + "values (" + body + ");" + grp[m.end():] + text[e:]
 
 
 def swap_groups(text, a, b):
@@ -85,6 +126,49 @@ def flip_sense(text):
     assert "negative_unate" in cell
     cell = cell.replace("negative_unate", "positive_unate")
     return text[:c0] + cell + text[c1:]
+
+
+def set_pin_attr(text, pin, attr, value):
+    """`attr : value;` in pin `pin` of the cell (the attribute must be there)."""
+    s, e = _pin_span(text, pin)
+    grp, n = re.subn(r"(?<![\w])" + attr + r"\s*:\s*[^;]+;", f"{attr} : {value!r};", text[s:e], count=1)
+    assert n == 1, f"pin {pin}: no {attr}"
+    return text[:s] + grp + text[e:]
+
+
+def set_cell_leakage(text, value):
+    c0, c1 = _cell_span(text)
+    cell, n = re.subn(r"\bcell_leakage_power\s*:\s*[^;]+;", f"cell_leakage_power : {value!r};", text[c0:c1], count=1)
+    assert n == 1
+    return text[:c0] + cell + text[c1:]
+
+
+def set_leakage_state(text, when, value):
+    """value of the leakage_power group whose `when` is `when`."""
+    c0, c1 = _cell_span(text)
+    cell = text[c0:c1]
+    for m in re.finditer(r"\bleakage_power\s*\(\s*\)\s*\{(.*?)\}", cell, re.S):
+        w = re.search(r'\bwhen\s*:\s*"?([^";]+)"?\s*;', m.group(1))
+        if w and w.group(1).replace(" ", "") == when:
+            body = re.sub(r"\bvalue\s*:\s*[^;]+;", f"value : {value!r};", m.group(1), count=1)
+            cell = cell[:m.start(1)] + body + cell[m.end(1):]
+            return text[:c0] + cell + text[c1:]
+    raise AssertionError(f"no leakage_power when {when}")
+
+
+def set_index(text, which, k, value, table=None):
+    """Entry k of index_1/index_2 of one table of the cell (table=None: every table and template)."""
+    def one(s):
+        def rep(m):
+            vals = [x.strip() for x in m.group(2).split(",")]
+            vals[k] = repr(value)
+            return f'{m.group(1)}"{", ".join(vals)}")'
+        return re.sub(r'(\b' + which + r'\s*\(\s*)"([^"]*)"\s*\)', rep, s)
+    if table is None:
+        return one(text)
+    c0, _ = _cell_span(text)
+    s, e = _group_span(text, table, c0)
+    return text[:s] + one(text[s:e]) + text[e:]
 
 
 def write(tmp_path, text, name="damaged.lib"):
@@ -149,8 +233,12 @@ def test_hand_case_passes():
     lib, meas = hand()
     rows = check_lib.check(lib, meas)
     assert not check_lib.failures(rows), check_lib.report(check_lib.failures(rows))
-    assert {r["entry"] for r in rows} >= set(TABLES) | {"capacitance", "leakage_power",
-                                                        "cell_leakage_power", "timing_sense", "table edge"}
+    assert {r["entry"] for r in rows} >= set(TABLES) | {
+        "capacitance", "leakage_power", "cell_leakage_power", "timing_sense", "table edge",
+        "max_capacitance", "bench coverage", "header"}
+    # every point of the 7x7 tables is compared, in every table
+    for t in TABLES:
+        assert len([r for r in rows if r["entry"] == t]) == 49
 
 
 @pytest.mark.parametrize("table", TABLES)
@@ -161,8 +249,7 @@ def test_hand_case_table_halved_or_doubled_fails(tmp_path, table, factor):
     assert table in failed_entries(check_lib.check(check_lib.read_cell(p), meas))
 
 
-@pytest.mark.parametrize("a,b", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
-                                 ("rise_power", "fall_power")])
+@pytest.mark.parametrize("a,b", PAIRS)
 def test_hand_case_rise_fall_swapped_fails(tmp_path, a, b):
     _, meas = hand()
     p = write(tmp_path, swap_groups(open(HAND_LIB).read(), a, b))
@@ -175,33 +262,19 @@ def test_hand_case_timing_sense_flipped_fails(tmp_path):
     assert failed_entries(check_lib.check(check_lib.read_cell(p), meas)) == {"timing_sense"}
 
 
-def _limits():
-    """(entry, tolerance of the entry at a bench value) for each compared figure type."""
-    return {
-        "cell_rise": lambda v, p: max(TOL["delay"]["rel"] * abs(v), TOL["delay"]["abs_ns"]),
-        "cell_fall": lambda v, p: max(TOL["delay"]["rel"] * abs(v), TOL["delay"]["abs_ns"]),
-        "rise_transition": lambda v, p: max(TOL["transition"]["rel"] * abs(v), TOL["transition"]["abs_ns"]),
-        "fall_transition": lambda v, p: max(TOL["transition"]["rel"] * abs(v), TOL["transition"]["abs_ns"]),
-        "rise_power": lambda v, p: TOL["internal_power"]["rel_of_event_energy"] * (abs(v) + p["half_cv2_pj"]),
-        "fall_power": lambda v, p: TOL["internal_power"]["rel_of_event_energy"] * (abs(v) + p["half_cv2_pj"]),
-    }
-
-
 @pytest.mark.parametrize("table", TABLES)
 @pytest.mark.parametrize("side", [+1, -1])
-@pytest.mark.parametrize("k", range(len(check_lib.POINTS)))
-def test_hand_case_just_past_the_limit(table, side, k):
-    """One table entry at bench +- (allowed + 1%) fails; at bench +- (allowed - 1%) it passes."""
+def test_hand_case_just_past_the_limit(table, side):
+    """Every entry of a table at bench +- 1.01 x allowed fails, each at its own point; at
+    bench +- 0.99 x allowed every entry passes."""
     lib, meas = hand()
-    i, j = check_lib.POINTS[k]
-    p = meas["points"][k]
-    allowed = _limits()[table](p[table], p)
     for frac, must_fail in ((1.01, True), (0.99, False)):
         damaged = copy.deepcopy(lib)
-        damaged["tables"][table]["values"][i][j] = p[table] + side * frac * allowed
-        bad = failed_entries(check_lib.check(damaged, meas))
-        assert (table in bad) == must_fail, (table, side, frac)
-        assert bad <= {table}
+        for p in meas["points"]:
+            damaged["tables"][table]["values"][p["i"]][p["j"]] = p[table] + side * frac * allowed(table, p[table], p)
+        rows = check_lib.check(damaged, meas)
+        assert len(failed_where(rows, table)) == (len(meas["points"]) if must_fail else 0), (table, side, frac)
+        assert failed_entries(rows) <= {table}
 
 
 @pytest.mark.parametrize("key,entry,bench_key", [
@@ -211,10 +284,10 @@ def test_hand_case_just_past_the_limit(table, side, k):
 def test_hand_case_capacitance_just_past_the_limit(key, entry, bench_key, side):
     lib, meas = hand()
     b = meas[bench_key]
-    allowed = max(TOL["capacitance"]["rel"] * b, TOL["capacitance"]["abs_pf"])
+    lim = max(TOL["capacitance"]["rel"] * b, TOL["capacitance"]["abs_pf"])
     for frac, must_fail in ((1.01, True), (0.99, False)):
         damaged = copy.deepcopy(lib)
-        damaged[key] = b + side * frac * allowed
+        damaged[key] = b + side * frac * lim
         assert (entry in failed_entries(check_lib.check(damaged, meas))) == must_fail
 
 
@@ -223,10 +296,10 @@ def test_hand_case_capacitance_just_past_the_limit(key, entry, bench_key, side):
 def test_hand_case_leakage_just_past_the_limit(state, side):
     lib, meas = hand()
     b = meas["dc"]["leakage_nw"][state]
-    allowed = max(TOL["leakage"]["rel"] * b, TOL["leakage"]["abs_nw"])
+    lim = max(TOL["leakage"]["rel"] * b, run_bench.LEAK_FLOOR_NW)
     for frac, must_fail in ((1.01, True), (0.99, False)):
         damaged = copy.deepcopy(lib)
-        damaged["leakage"][state] = b + side * frac * allowed
+        damaged["leakage"][state] = b + side * frac * lim
         assert ("leakage_power" in failed_entries(check_lib.check(damaged, meas))) == must_fail
 
 
@@ -262,24 +335,49 @@ def test_hand_case_edges_fail():
     d = copy.deepcopy(lib)
     d["tables"]["cell_rise"]["values"] = d["tables"]["cell_rise"]["values"][:6]
     assert any(r["where"] == "cell_rise size" for r in check_lib.failures(check_lib.check(d, meas)))
-    # stated loads: index_2 must equal them when given
-    rows = check_lib.check(lib, meas, stated_loads=[x * 1.02 for x in lib["tables"]["cell_rise"]["index_2"]])
-    assert any("stated loads" in r["where"] for r in check_lib.failures(rows))
-    # Y's max_capacitance past the last load of the tables
+    # every load of every table 2 % off the loads the bench simulated
+    d = copy.deepcopy(lib)
+    for t in d["tables"].values():
+        t["index_2"] = [x * 1.02 for x in t["index_2"]]
+    assert len([r for r in check_lib.failures(check_lib.check(d, meas)) if "index_2" in r["where"]]) == 6
+    # Y's max_capacitance past the last load of the tables (and past the bench's limit)
     d = copy.deepcopy(lib)
     d["max_capacitance"] = lib["tables"]["cell_rise"]["index_2"][-1] * 1.01
-    assert failed_entries(check_lib.check(d, meas)) == {"table edge"}
-    # a delay threshold other than 50%
+    assert failed_entries(check_lib.check(d, meas)) == {"table edge", "max_capacitance"}
+    # a delay threshold other than 50%, a slew derate other than 1
     d = copy.deepcopy(lib)
     d["thresholds"]["output_threshold_pct_rise"] = "40"
     assert failed_entries(check_lib.check(d, meas)) == {"header"}
+    d = copy.deepcopy(lib)
+    d["thresholds"]["slew_derate_from_library"] = "0.6"
+    assert failed_entries(check_lib.check(d, meas)) == {"header"}
+
+
+def test_hand_case_bench_coverage_is_checked():
+    """A bench result that misses a row, a column or a corner of the table, or (at tt) any
+    point, fails the check: the bench cannot pass by simulating less."""
+    lib, meas = hand()
+    for drop in (lambda p: p["i"] == 4, lambda p: p["j"] == 2, lambda p: (p["i"], p["j"]) == (6, 0)):
+        m = copy.deepcopy(meas)
+        m["points"] = [p for p in m["points"] if not drop(p)]
+        assert failed_entries(check_lib.check(lib, m)) == {"bench coverage"}
+    m = copy.deepcopy(meas)           # both diagonals: enough at ss, not at tt
+    m["points"] = [p for p in m["points"] if p["i"] == p["j"] or p["i"] + p["j"] == 6]
+    assert len(m["points"]) == 13
+    assert failed_entries(check_lib.check(lib, m)) == {"bench coverage"}
+    m["corner"] = "ss_100C_1v60"
+    assert not check_lib.failures(check_lib.check(lib, m))
+    m = copy.deepcopy(meas)
+    m["max_cap"] = None
+    assert failed_entries(check_lib.check(lib, m)) == {"max_capacitance"}
 
 
 def test_hand_case_missing_entries_fail():
     lib, meas = hand()
     d = copy.deepcopy(lib)
-    d["cap"], d["cell_leakage"], d["leakage"] = None, None, {}
-    assert {"capacitance", "cell_leakage_power", "leakage_power"} <= failed_entries(check_lib.check(d, meas))
+    d["cap"], d["cell_leakage"], d["leakage"], d["max_capacitance"] = None, None, {}, None
+    assert {"capacitance", "cell_leakage_power", "leakage_power", "max_capacitance"} <= \
+        failed_entries(check_lib.check(d, meas))
     d = copy.deepcopy(lib)
     d["function"] = "A"
     assert failed_entries(check_lib.check(d, meas)) == {"function"}
@@ -295,10 +393,113 @@ def test_energy_unit_follows_the_library_units(tmp_path):
     assert lib["tables"]["rise_power"]["values"][6][6] == pytest.approx(ref["tables"]["rise_power"]["values"][6][6])
 
 
+# ------------------------------------------------------------------ the driver: it never passes silently
+def _deck(body, control="run"):
+    return f"* test deck\n{body}\n.control\nset num_threads=1\n{control}\nquit\n.endc\n.end\n"
+
+
+GOOD = "V1 a 0 PWL(0 0 1n 1)\nR1 a 0 1k\n.tran 1p 2n\n.meas tran ok1 find v(a) at=0.5n\n"
+
+
+def test_run_deck_reads_a_good_deck(tmp_path):
+    assert run_bench.run_deck(_deck(GOOD), str(tmp_path), "good") == {"ok1": pytest.approx(0.5)}
+
+
+@pytest.mark.parametrize("case,body,control,needle", [
+    ("meas_failed", GOOD + ".meas tran bad1 when v(a)=2\n", "run", "bad1"),
+    ("meas_out_of_interval", GOOD + ".meas tran bad2 find v(a) at=5n\n", "run", "bad2"),
+    ("meas_missing", GOOD, "echo no run", "no value for .meas ok1"),
+    ("unknown_subckt", GOOD + "X1 a 0 nokit__inv_1\n", "run", "nokit__inv_1"),
+    ("unknown_model", GOOD + "M1 a a 0 0 nokit_nfet w=1u l=1u\n", "run", "nokit_nfet"),
+    ("missing_include", '.include "/nonexistent/nokit.spice"\n' + GOOD, "run", "nokit.spice"),
+    ("no_convergence", "V1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n.tran 1p 2n\n.meas tran ok1 find v(a) at=0.5n\n",
+     "run", "ngspice"),
+    ("undefined_param", "V1 a 0 {nosuchparam*2}\nR1 a 0 1k\n.tran 1p 2n\n.meas tran ok1 find v(a) at=0.5n\n",
+     "run", "ngspice"),
+])
+@pytest.mark.parametrize("cache", [False, True])
+def test_run_deck_fails_on_ngspice_errors(tmp_path, case, body, control, needle, cache):
+    """Every ngspice error, failed .meas and .meas left without a value raises (ngspice itself
+    exits 0 on several of them); a failing deck is never kept in the cache."""
+    for _ in range(2 if cache else 1):
+        with pytest.raises(common.SetupError) as e:
+            run_bench.run_deck(_deck(body, control), str(tmp_path), case, cache=cache)
+        assert needle in str(e.value), str(e.value)
+
+
+def test_missing_measurement_fails():
+    with pytest.raises(common.SetupError, match="dfall7"):
+        run_bench._need({"dfall1": 1.0}, "dfall7", "arc_tt")
+
+
+def test_bench_refuses_a_netlist_without_the_ports(tmp_path):
+    net = tmp_path / "bad.spice"
+    net.write_text(".subckt ondivra__inv_1 A Y VPWR VGND\n.ends\n")
+    with pytest.raises(common.SetupError, match="missing"):
+        run_bench.port_list(str(net), "ondivra__inv_1", {p: p for p in run_bench.PORTS})
+    with pytest.raises(common.SetupError, match="no .subckt"):
+        run_bench.port_list(str(net), "nokit__inv_1", {p: p for p in run_bench.PORTS})
+
+
+def test_bench_fails_on_a_cell_that_never_switches(tmp_path):
+    """A netlist whose Y never moves: the deck's .meas fail, and so does the bench."""
+    net = tmp_path / "stuck.spice"
+    net.write_text(".subckt ondivra__inv_1 A Y VPWR VGND VPB VNB\nR1 Y VPWR 1k\n.ends\n")
+    with pytest.raises(common.SetupError, match="failed|no value"):
+        run_bench.measure_arcs(TT, [(0.05, 0.001)], str(net), "ondivra__inv_1", str(tmp_path))
+
+
+def test_max_cap_search_converges_and_is_limited(monkeypatch, tmp_path):
+    """The load-limit search on a known curve t(C) = 0.3 + 9 C + 20 C^2 (ns, pF): found to
+    MC_REL in a few runs; a curve that never reaches the limit, or a search that cannot settle
+    within MC_RUNS runs, fails."""
+    target = run_bench.max_transition_ns()
+    curve = lambda c: 0.3 + 9 * c + 20 * c * c
+    exact = (-9 + (81 + 80 * (target - 0.3)) ** 0.5) / 40
+    fake = lambda corner, loads, *a: {c: (curve(c), curve(c) / 2) for c in loads}
+    monkeypatch.setattr(run_bench, "_transitions", fake)
+    r = run_bench.measure_max_cap(TT, "n", "s", str(tmp_path))
+    assert r["rise_pf"] == pytest.approx(exact, rel=1e-3) and r["pf"] == r["rise_pf"]
+    assert r["runs"] <= run_bench.MC_RUNS
+    monkeypatch.setattr(run_bench, "_transitions", lambda corner, loads, *a: {c: (0.1, 0.1) for c in loads})
+    with pytest.raises(common.SetupError, match="does not reach"):
+        run_bench.measure_max_cap(TT, "n", "s", str(tmp_path))
+    monkeypatch.setattr(run_bench, "_transitions", fake)
+    monkeypatch.setattr(run_bench, "MC_RUNS", 1)
+    with pytest.raises(common.SetupError, match="after 1 runs"):
+        run_bench.measure_max_cap(TT, "n", "s", str(tmp_path))
+
+
+@pytest.mark.parametrize("deck", ["arc_tran.sp", "maxcap_tran.sp", "dc.sp"])
+def test_bench_decks_run_one_thread_with_a_fixed_seed(deck):
+    text = open(os.path.join(run_bench.DECKS, deck)).read()
+    assert "set num_threads=1" in text and ".option seed=1" in text
+
+
+def test_bench_points_are_its_own():
+    """Slews: the spec's index; loads: the bench's own rule (geometric 0.5 fF .. 0.2 pF);
+    points: every one at tt, both diagonals (13: every row, column and corner) elsewhere."""
+    assert run_bench.slew_index() == common.spec()["library"]["input_slew_index_ns"]
+    loads = run_bench.load_index()
+    assert loads[0] == pytest.approx(0.0005) and loads[-1] == pytest.approx(0.2) and len(loads) == 7
+    assert all(b / a == pytest.approx(loads[1] / loads[0]) for a, b in zip(loads, loads[1:]))
+    for c in CORNERS:
+        pts = run_bench.table_points(c)
+        assert len(pts) == (49 if common.corner(c)["process"] == "tt" else 13)
+        assert {i for i, _ in pts} == set(range(7)) and {j for _, j in pts} == set(range(7))
+        assert {(0, 0), (0, 6), (6, 0), (6, 6)} <= set(pts)
+
+
 # ------------------------------------------------------------------ the bench on the real cell
-@pytest.fixture(scope="session")
-def bench_cache():
-    return {}
+_BENCH = {}
+
+
+def bench(corner):
+    """The bench's measurements at a corner, once per test worker (and the deck outputs once
+    for all workers: run_bench's cache)."""
+    if corner not in _BENCH:
+        _BENCH[corner] = run_bench.measure(corner)
+    return _BENCH[corner]
 
 
 def regenerated(corner):
@@ -309,74 +510,316 @@ def committed(corner):
     return os.path.join(common.LIB_DIR, f"ondivra__{corner}.lib")
 
 
-def run_check(path, corner, cache, netlist=None):
-    rows, meas = check_lib.check_file(path, corner, netlist, cache)
-    return rows, meas
+def check(path, corner):
+    return check_lib.check(check_lib.read_cell(path), bench(corner))
+
+
+@pytest.fixture(scope="module")
+def baseline():
+    """Entries that fail on the undamaged regenerated Liberty, per corner (a damaged copy must
+    add its own failures on top of these)."""
+    return {}
+
+
+def new_failures(rows, corner, baseline):
+    if corner not in baseline:
+        baseline[corner] = {(r["entry"], r["where"]) for r in check_lib.failures(check(regenerated(corner), corner))}
+    return {(r["entry"], r["where"]) for r in check_lib.failures(rows)} - baseline[corner]
+
+
+def new_entries(rows, corner, baseline):
+    return {e for e, _ in new_failures(rows, corner, baseline)}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("which", ["regenerated", "committed"])
-def test_liberty_matches_the_bench(corner, which, bench_cache):
+def test_liberty_matches_the_bench(corner, which):
     path = regenerated(corner) if which == "regenerated" else committed(corner)
-    rows, meas = run_check(path, corner, bench_cache)
+    meas = bench(corner)
+    rows = check_lib.check(check_lib.read_cell(path), meas)
     bad = check_lib.failures(rows)
     assert not bad, f"{path} vs the bench (netlist {meas['netlist']}):\n" + check_lib.report(bad)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_rise_and_fall_differ_past_the_tolerance_at_every_point(corner, bench_cache):
-    """At the chosen points a swap of rise and fall cannot hide inside the tolerance."""
-    _, meas = run_check(regenerated(corner), corner, bench_cache)
-    lim = _limits()
+def test_bench_covers_the_tables(corner):
+    meas = bench(corner)
+    want = 49 if common.corner(corner)["process"] == "tt" else 13
+    assert len(meas["points"]) == want
+    assert not check_lib.coverage(meas["points"], corner, common.spec()["library"]["table_size"])
+    assert [(p["i"], p["j"]) for p in meas["points"]] == run_bench.table_points(corner)
     for p in meas["points"]:
-        for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
-                     ("rise_power", "fall_power")):
-            assert abs(p[a] - p[b]) > lim[a](p[a], p), (corner, p["slew_ns"], p["load_pf"], a)
-            assert abs(p[a] - p[b]) > lim[b](p[b], p), (corner, p["slew_ns"], p["load_pf"], b)
+        assert p["slew_ns"] == meas["slews_ns"][p["i"]] and p["load_pf"] == meas["loads_pf"][p["j"]]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_bench_is_self_consistent(corner, bench_cache):
-    _, meas = run_check(regenerated(corner), corner, bench_cache)
+def test_bench_load_index_spans_the_cell(corner):
+    """The bench's load rule against its own measurements: the last load lies above the load
+    limit (STA never reads past the table below max_capacitance), the first below a fifth of
+    the cell's own input."""
+    meas = bench(corner)
+    assert meas["loads_pf"][-1] >= meas["max_cap"]["pf"]
+    assert meas["loads_pf"][0] <= meas["c_in_pf"] / 5
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rise_and_fall_differ_past_the_tolerance(corner):
+    """A swap of rise and fall cannot hide inside the tolerance: at the four corners of the
+    table everywhere, and at all but at most one of the bench's points."""
+    meas = bench(corner)
+    for a, b in PAIRS:
+        same = [(p["i"], p["j"]) for p in meas["points"]
+                if abs(p[a] - p[b]) <= max(allowed(a, p[a], p), allowed(b, p[b], p))]
+        assert not set(same) & {(0, 0), (0, 6), (6, 0), (6, 6)}, (corner, a, same)
+        assert len(same) <= 1, (corner, a, same)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bench_is_self_consistent(corner):
+    meas = bench(corner)
     # the input charge runs from settled state to settled state: the same at every point
     assert meas["c_in_spread_pf"] < 0.01 * meas["c_in_pf"]
     assert 0.001 < meas["c_in_pf"] < 0.01
     assert meas["dc"]["timing_sense"] == "negative_unate"
     assert meas["dc"]["leakage_nw"]["A"] > 0 and meas["dc"]["leakage_nw"]["!A"] > 0
     for p in meas["points"]:
-        # rise: the supply also charges the load (C V^2), fall: it does not
-        assert p["e_vpwr_rise_pj"] > 2 * p["half_cv2_pj"] > p["e_vpwr_fall_pj"]
+        # rise: the supply also charges the load (C V^2), fall: it does not; at the largest
+        # load the load's C V^2 is nearly all of the difference (short-circuit energy is small)
+        cv2 = 2 * p["half_cv2_pj"]
+        assert p["e_vpwr_rise_pj"] - p["e_vpwr_fall_pj"] > cv2
+        if p["j"] == len(meas["loads_pf"]) - 1:
+            assert p["e_vpwr_rise_pj"] - p["e_vpwr_fall_pj"] < 1.1 * cv2
+    # the load limit: rise (the weaker pfet) comes first; both brackets within MC_REL
+    mc = meas["max_cap"]
+    assert mc["pf"] == min(mc["rise_pf"], mc["fall_pf"]) and mc["rise_pf"] < mc["fall_pf"]
+    for edge in ("rise", "fall"):
+        lo, hi = run_bench._bracket(mc["samples"][edge], mc["max_transition_ns"])
+        assert hi[0] - lo[0] <= run_bench.MC_REL * mc[f"{edge}_pf"] * (1 + 1e-9)
+        assert lo[0] <= mc[f"{edge}_pf"] <= hi[0]
+
+
+WIN_STEP_TEST = 12.0     # ns: long enough to settle at these points (checked), shorter for speed
+
+
+def test_step_control_matches_a_fine_step(tmp_path):
+    """The arc deck's time step (truncation error, at most TMAX_NS) against a 1 ps step at the
+    four corners of the table and its middle (tt): every figure within a tenth of its gate."""
+    s, l = run_bench.slew_index(), run_bench.load_index()
+    pts = [(s[0], l[0]), (s[0], l[6]), (s[6], l[0]), (s[6], l[6]), (s[3], l[3])]
+    net = run_bench.extracted_netlist()
+    got = run_bench.measure_arcs(TT, pts, net, run_bench.CELL, str(tmp_path / "step"), cache=True,
+                                 win_ns=WIN_STEP_TEST)
+    ref = run_bench.measure_arcs(TT, pts, net, run_bench.CELL, str(tmp_path / "step_ref"),
+                                 cache=True, tmax_ns=0.001, win_ns=WIN_STEP_TEST)
+    assert len(run_bench.deck_groups(pts)) == 1
+    for g, r in zip(got, ref):
+        for t in TABLES:
+            assert abs(g[t] - r[t]) <= 0.1 * allowed(t, r[t], r), (g["slew_ns"], g["load_pf"], t, g[t], r[t])
+        for k in ("c_in_rise_pf", "c_in_fall_pf"):
+            assert g[k] == pytest.approx(r[k], rel=0.01 * TOL["capacitance"]["rel"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_leakage_floor_is_far_below_every_state_and_far_above_the_resolution(corner):
+    """The bench's leakage floor: at most 1/100 of the smallest state, and at least 10 x what the
+    DC deck resolves (gmin's share, abstol, the known resistor), so that a 2x error in either
+    state is caught by the relative tolerance alone.  The spec's abs_nw is larger than the
+    whole leakage with A low at every corner (why the bench does not use it as its floor)."""
+    dc = bench(corner)["dc"]
+    floor = run_bench.LEAK_FLOOR_NW
+    assert floor <= 0.01 * min(dc["leakage_nw"].values())
+    assert dc["leakage_resolution_nw"] <= 0.1 * floor
+    assert dc["leakage_probe_nw"] == pytest.approx(floor, rel=0.01)
+    assert TOL["leakage"]["abs_nw"] > dc["leakage_nw"]["!A"]
+
+
+def test_leakage_sees_gmin(tmp_path):
+    """The DC deck's gmin matters: at ff with A low, gmin 1e-15 S (the value of many decks) adds
+    about a third to the leakage through the nfet's drain junction; the bench's 1e-19 S adds
+    nothing it can resolve.  (This is why the bench states its own resolution.)"""
+    corner = [c["name"] for c in common.corners() if c["process"] == "ff"][0]
+    net = run_bench.extracted_netlist()
+    lo, _ = run_bench._dc_run(corner, net, run_bench.CELL, str(tmp_path), 1e-15, "g15", False)
+    vdd = float(common.corner(corner)["voltage"])
+    p15 = run_bench._leak(lo, lambda k: lo[k], vdd)["!A"]
+    p = bench(corner)["dc"]["leakage_nw"]["!A"]
+    assert p15 - p > 0.2 * p
+    assert bench(corner)["dc"]["leakage_gmin_share_nw"]["!A"] < 1e-4 * p
+
+
+# ------------------------------------------------------------------ damaged copies of the real Liberty
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("table", TABLES)
+@pytest.mark.parametrize("side", [+1, -1])
+def test_damaged_entry_just_past_the_tolerance(tmp_path, corner, table, side, baseline):
+    """Every entry of the table that the bench simulated, set 1.2 x its tolerance over (or
+    under) the bench: each fails at its own point.  At 0.8 x the tolerance none does."""
+    meas = bench(corner)
+    by = {(p["i"], p["j"]): p for p in meas["points"]}
+    text = open(regenerated(corner)).read()
+    for frac, must_fail in ((1.2, True), (0.8, False)):
+        fn = lambda i, j, v: (by[i, j][table] + side * frac * allowed(table, by[i, j][table], by[i, j])
+                              if (i, j) in by else v)
+        rows = check(write(tmp_path, map_table(text, table, fn)), corner)
+        got = {w for e, w in new_failures(rows, corner, baseline) if e == table}
+        if must_fail:
+            assert got == {where(meas, p) for p in meas["points"]}, (corner, table, side)
+        else:
+            assert not failed_where(rows, table), (corner, table, side)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("table", TABLES)
-def test_damaged_table_halved_fails(tmp_path, corner, table, bench_cache):
-    p = write(tmp_path, scale_table(open(regenerated(corner)).read(), table, 0.5))
-    rows, _ = run_check(p, corner, bench_cache)
-    assert table in failed_entries(rows)
+def test_damaged_table_halved_fails(tmp_path, corner, table, baseline):
+    """(docs/proofs.yaml damage.liberty: a Liberty delay halved)"""
+    rows = check(write(tmp_path, scale_table(open(regenerated(corner)).read(), table, 0.5)), corner)
+    assert table in new_entries(rows, corner, baseline)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("a,b", [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
-                                 ("rise_power", "fall_power")])
-def test_damaged_rise_fall_swapped_fails(tmp_path, corner, a, b, bench_cache):
-    p = write(tmp_path, swap_groups(open(regenerated(corner)).read(), a, b))
-    rows, _ = run_check(p, corner, bench_cache)
-    bad = check_lib.failures(rows)
-    assert {a, b} <= {r["entry"] for r in bad}
-    # caught at every chosen point, not only at one
+@pytest.mark.parametrize("table", TABLES)
+def test_damaged_table_doubled_fails(tmp_path, corner, table, baseline):
+    rows = check(write(tmp_path, scale_table(open(regenerated(corner)).read(), table, 2.0)), corner)
+    assert table in new_entries(rows, corner, baseline)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("table", TABLES)
+def test_damaged_row_column_or_table_fails(tmp_path, corner, table, baseline):
+    """Each whole row (every input slew, e.g. the row at 0.65 ns), each whole column (every
+    load) and the whole table scaled by 1.3: each caught."""
+    text = open(regenerated(corner)).read()
+    for k in range(7):
+        for what, fn in (("row", lambda i, j, v: v * 1.3 if i == k else v),
+                         ("column", lambda i, j, v: v * 1.3 if j == k else v)):
+            rows = check(write(tmp_path, map_table(text, table, fn)), corner)
+            assert table in new_entries(rows, corner, baseline), (corner, table, what, k)
+    rows = check(write(tmp_path, scale_table(text, table, 1.3)), corner)
+    assert table in new_entries(rows, corner, baseline)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("a,b", PAIRS)
+def test_damaged_rise_fall_swapped_fails(tmp_path, corner, a, b, baseline):
+    meas = bench(corner)
+    rows = check(write(tmp_path, swap_groups(open(regenerated(corner)).read(), a, b)), corner)
+    new = new_failures(rows, corner, baseline)
+    assert {a, b} <= {e for e, _ in new}
+    # caught at every point where rise and fall differ past the tolerance
     for name in (a, b):
-        assert len([r for r in bad if r["entry"] == name]) == len(check_lib.POINTS)
+        differ = {where(meas, p) for p in meas["points"]
+                  if abs(p[a] - p[b]) > max(allowed(a, p[a], p), allowed(b, p[b], p))}
+        assert differ <= {w for e, w in new if e == name}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_damaged_timing_sense_flipped_fails(tmp_path, corner, bench_cache):
-    p = write(tmp_path, flip_sense(open(regenerated(corner)).read()))
-    rows, _ = run_check(p, corner, bench_cache)
-    assert failed_entries(rows) == {"timing_sense"}
+def test_damaged_timing_sense_flipped_fails(tmp_path, corner, baseline):
+    rows = check(write(tmp_path, flip_sense(open(regenerated(corner)).read())), corner)
+    assert new_entries(rows, corner, baseline) == {"timing_sense"}
 
 
-def test_bench_sees_a_damaged_netlist(tmp_path, bench_cache):
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("attr", ["capacitance", "rise_capacitance", "fall_capacitance"])
+def test_damaged_capacitance_fails(tmp_path, corner, attr, baseline):
+    """Pin A's capacitance 1.2 x its tolerance over and under the bench, doubled and halved:
+    each caught; 0.8 x its tolerance passes."""
+    meas = bench(corner)
+    b = {"capacitance": meas["c_in_pf"], "rise_capacitance": meas["c_in_rise_pf"],
+         "fall_capacitance": meas["c_in_fall_pf"]}[attr]
+    lim = max(TOL["capacitance"]["rel"] * b, TOL["capacitance"]["abs_pf"])
+    text = open(regenerated(corner)).read()
+    lib_v = check_lib.read_cell(regenerated(corner))[{"capacitance": "cap", "rise_capacitance": "rise_cap",
+                                                      "fall_capacitance": "fall_cap"}[attr]]
+    for v, must_fail in ((b + 1.2 * lim, True), (b - 1.2 * lim, True), (2 * lib_v, True), (0.5 * lib_v, True),
+                         (b + 0.8 * lim, False), (b - 0.8 * lim, False)):
+        rows = check(write(tmp_path, set_pin_attr(text, "A", attr, v)), corner)
+        assert (attr in new_entries(rows, corner, baseline)) == must_fail, (corner, attr, v)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("state", ["!A", "A", "cell"])
+def test_damaged_leakage_fails(tmp_path, corner, state, baseline):
+    """Each leakage state (and cell_leakage_power) 1.2 x its tolerance over and under the
+    bench, doubled and halved: each caught at every corner; 0.8 x its tolerance passes."""
+    meas = bench(corner)
+    dc = meas["dc"]
+    b = dc["leakage_avg_nw"] if state == "cell" else dc["leakage_nw"][state]
+    lim = max(TOL["leakage"]["rel"] * b, run_bench.LEAK_FLOOR_NW)
+    entry = "cell_leakage_power" if state == "cell" else "leakage_power"
+    text = open(regenerated(corner)).read()
+    setter = (lambda v: set_cell_leakage(text, v)) if state == "cell" else (lambda v: set_leakage_state(text, state, v))
+    for v, must_fail in ((b + 1.2 * lim, True), (b - 1.2 * lim, True), (2 * b, True), (0.5 * b, True),
+                         (b + 0.8 * lim, False), (b - 0.8 * lim, False)):
+        rows = check(write(tmp_path, setter(v)), corner)
+        bad = {r["where"] for r in check_lib.failures(rows) if r["entry"] == entry}
+        mine = {w for w in bad if state == "cell" or w.startswith(f"when {state} ")}
+        assert bool(mine) == must_fail, (corner, state, v, b)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_leakage_states_swapped_fails(tmp_path, corner, baseline):
+    dc = bench(corner)["dc"]
+    text = set_leakage_state(open(regenerated(corner)).read(), "!A", dc["leakage_nw"]["A"])
+    text = set_leakage_state(text, "A", dc["leakage_nw"]["!A"])
+    rows = check(write(tmp_path, text), corner)
+    assert failed_where(rows, "leakage_power") == {"when !A (nW)", "when A (nW)"}
+
+
+def _crossing(index, row, target):
+    """The load where a Liberty table row crosses target (linear in the table), or its last load."""
+    for (c0, t0), (c1, t1) in zip(zip(index, row), zip(index[1:], row[1:])):
+        if t0 <= target <= t1:
+            return c0 + (target - t0) * (c1 - c0) / (t1 - t0)
+    return index[-1]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_max_capacitance_fails(tmp_path, corner, baseline):
+    """Y's max_capacitance just past the bench's limit (1.01 x) and just past 5 % under it
+    (0.94 x), 1.05 x, doubled, halved, and taken from the smallest slew's row (min for max):
+    each caught; 0.99 x and 0.96 x pass."""
+    meas = bench(corner)
+    m = meas["max_cap"]["pf"]
+    lib = check_lib.read_cell(regenerated(corner))
+    tr = lib["tables"]["rise_transition"]
+    min_for_max = min(_crossing(tr["index_2"], tr["values"][0], meas["max_cap"]["max_transition_ns"]),
+                      _crossing(lib["tables"]["fall_transition"]["index_2"],
+                                lib["tables"]["fall_transition"]["values"][0], meas["max_cap"]["max_transition_ns"]))
+    text = open(regenerated(corner)).read()
+    for v, must_fail in ((1.01 * m, True), (0.94 * m, True), (1.05 * m, True), (2 * m, True), (0.5 * m, True),
+                         (min_for_max, True), (0.99 * m, False), (0.96 * m, False)):
+        rows = check(write(tmp_path, set_pin_attr(text, "Y", "max_capacitance", v)), corner)
+        assert ("max_capacitance" in new_entries(rows, corner, baseline)) == must_fail, (corner, v, m)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_max_capacitance_from_falls_only_fails(tmp_path, corner, baseline):
+    """max_capacitance taken from the fall transitions only (the faster edge; the table's last
+    load where the fall does not reach the limit inside the table): caught at every corner (at
+    tt the rise transition at that load, 0.2 pF, is 1.67 ns)."""
+    meas = bench(corner)
+    fall_only = min(meas["max_cap"]["fall_pf"], meas["loads_pf"][-1])
+    text = open(regenerated(corner)).read()
+    rows = check(write(tmp_path, set_pin_attr(text, "Y", "max_capacitance", fall_only)), corner)
+    assert "max_capacitance" in new_entries(rows, corner, baseline)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("table", [None, "cell_rise", "fall_power"])
+def test_damaged_index_fails(tmp_path, corner, table, baseline):
+    """One load of index_2 changed (0.07368 pF written as 0.1105), in one table or in every table
+    and template; one slew of index_1 changed: each caught (the Liberty states a point the bench
+    did not simulate)."""
+    text = open(regenerated(corner)).read()
+    loads = bench(corner)["loads_pf"]
+    rows = check(write(tmp_path, set_index(text, "index_2", 5, round(loads[5] * 1.5, 4), table)), corner)
+    bad = new_failures(rows, corner, baseline)
+    assert any(e == "table edge" and "index_2" in w for e, w in bad)
+    rows = check(write(tmp_path, set_index(text, "index_1", 4, 0.3, table)), corner)
+    assert any(e == "table edge" and "index_1" in w for e, w in new_failures(rows, corner, baseline))
+
+
+def test_bench_sees_a_damaged_netlist(tmp_path):
     """The nfet narrowed from 0.74 to 0.42 um (a width the kit's models bin) in a copy of the
     extracted netlist: the bench's fall figures move past the tolerance against the (good)
     Liberty, so the bench really simulates the netlist it is given."""
@@ -387,17 +830,12 @@ def test_bench_sees_a_damaged_netlist(tmp_path, bench_cache):
     damaged = re.sub(r"(sky130_fd_pr__nfet_01v8\b[^\n]*\bw=)0\.74\b", r"\g<1>0.42", text)
     net = tmp_path / "inv_1_nfet_narrow.spice"
     net.write_text(damaged)
-    rows, _ = run_check(regenerated("tt_025C_1v80"), "tt_025C_1v80", {}, netlist=str(net))
+    corner = "ss_100C_1v60"
+    meas = run_bench.measure(corner, None, str(net), run_dir=str(tmp_path), cache=False, max_cap=False)
+    rows = check_lib.check(check_lib.read_cell(regenerated(corner)), meas)
     assert {"cell_fall", "fall_transition"} <= failed_entries(rows)
-
-
-def test_bench_refuses_a_netlist_without_the_ports(tmp_path):
-    net = tmp_path / "bad.spice"
-    net.write_text(".subckt ondivra__inv_1 A Y VPWR VGND\n.ends\n")
-    with pytest.raises(common.SetupError, match="missing"):
-        run_bench.port_list(str(net), "ondivra__inv_1", {p: p for p in run_bench.PORTS})
-    with pytest.raises(common.SetupError, match="no .subckt"):
-        run_bench.port_list(str(net), "nokit__inv_1", {p: p for p in run_bench.PORTS})
+    # the same check on the bench's own netlist passes these entries (the damage is what fails)
+    assert not {"cell_fall", "fall_transition"} & failed_entries(check(regenerated(corner), corner))
 
 
 # ------------------------------------------------------------------ the comparison report

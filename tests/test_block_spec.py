@@ -14,11 +14,11 @@ import re
 import pytest
 import yaml
 
-from conftest import REPO
+from conftest import REPO, SHARED_SPEC, shared_spec
 from ondivra import common
 
 SPEC_FILE = os.path.join(REPO, "docs", "signoff.yaml")
-SHARED = os.path.join(REPO, "..", "shared", "spec")
+SHARED = SHARED_SPEC
 # block name -> (run folder, the spec's blocks.<key> its SDC must carry)
 BLOCKS = {"spine": (os.path.join(common.BUILD, "block"), "spine"),
           "mixed": (os.path.join(common.BUILD, "block_mixed"), "spine")}
@@ -47,20 +47,70 @@ def blk(request, spec):
     return d, summary, key, corners
 
 
+SPEC_KEYS = {"signoff.yaml": ("corners", "blocks", "derates", "limits", "signoff_result"),
+             "brief.yaml": ("release_1",)}
+
+
+def spec_copy_errors(name, shared=SHARED, env=None, docs=os.path.join(REPO, "docs")):
+    """Why docs/<name> is not the shared spec's copy (list of str): under CI the shared file
+    must exist (conftest.shared_spec), where it exists the copy is byte-equal, and the copy
+    holds the keys the tests read."""
+    errs = []
+    mine = open(os.path.join(docs, name), "rb").read()
+    try:
+        path = shared_spec(name, shared, env)
+    except AssertionError as e:
+        errs.append(str(e))
+        path = None
+    if path and open(path, "rb").read() != mine:
+        errs.append(f"docs/{name} differs from {path}")
+    y = yaml.safe_load(mine)
+    errs += [f"docs/{name} lacks {k}" for k in SPEC_KEYS[name] if k not in (y or {})]
+    return errs
+
+
 @pytest.mark.parametrize("name", ["signoff.yaml", "brief.yaml"])
 def test_spec_is_the_shared_copy(name):
-    """docs/<name> is byte-equal to ../shared/spec/<name> where that exists (CI lays
-    shared/ beside the clone)."""
-    mine = open(os.path.join(REPO, "docs", name), "rb").read()
-    if os.environ.get("CI") == "true":
-        assert os.path.exists(os.path.join(SHARED, name)), "CI runs with ../shared/spec beside"
-    if os.path.exists(os.path.join(SHARED, name)):
-        assert mine == open(os.path.join(SHARED, name), "rb").read()
-    y = yaml.safe_load(mine)
-    keys = (("corners", "blocks", "derates", "limits", "signoff_result") if name == "signoff.yaml"
-            else ("release_1",))
-    for key in keys:
-        assert key in y
+    """docs/<name> is byte-equal to ../shared/spec/<name>; under CI that file must exist
+    (CI lays shared/ beside the clone)."""
+    assert spec_copy_errors(name) == []
+
+
+@pytest.mark.parametrize("ci", ["true", "1", "True"])
+@pytest.mark.parametrize("name", ["signoff.yaml", "brief.yaml"])
+def test_missing_shared_spec_fails_under_ci(tmp_path, name, ci):
+    errs = spec_copy_errors(name, str(tmp_path / "shared" / "spec"), {"CI": ci})
+    assert any("missing" in e and name in e for e in errs), errs
+
+
+@pytest.mark.parametrize("ci", [None, "false", ""])
+def test_missing_shared_spec_outside_ci_reads_the_copy(tmp_path, ci):
+    env = {} if ci is None else {"CI": ci}
+    assert spec_copy_errors("signoff.yaml", str(tmp_path / "none"), env) == []
+
+
+@pytest.mark.parametrize("name", ["signoff.yaml", "brief.yaml"])
+def test_shared_spec_one_byte_off_fails(tmp_path, name):
+    d = tmp_path / "spec"
+    d.mkdir()
+    text = open(os.path.join(REPO, "docs", name), "rb").read()
+    (d / name).write_bytes(text + b"\n")
+    errs = spec_copy_errors(name, str(d), {"CI": "true"})
+    assert any("differs" in e for e in errs), errs
+    (d / name).write_bytes(text)
+    assert spec_copy_errors(name, str(d), {"CI": "true"}) == []
+
+
+def test_brief_read_by_the_unmet_test_fails_under_ci_without_shared(tmp_path, monkeypatch):
+    """tests/test_unmet.py reads the brief through the same check: no silent fallback to
+    docs/brief.yaml under CI."""
+    import conftest
+    import test_unmet
+    monkeypatch.setattr(test_unmet, "shared_spec",
+                        lambda name: conftest.shared_spec(name, str(tmp_path / "none"),
+                                                          {"CI": "true"}))
+    with pytest.raises(AssertionError, match="missing"):
+        test_unmet.brief_path()
 
 
 # ------------------------------------------------------------------ reading an SDC

@@ -12,6 +12,7 @@ import shutil
 import subprocess
 
 import pytest
+import yaml
 
 from ondivra import characterize, common, liberty
 
@@ -144,6 +145,118 @@ def test_power_capacitance_leakage_and_strings_are_compared(tmp_path):
         assert liberty.compare(str(p), built(TT)), name
 
 
+# every entry kind of the committed file, just past the gate on each side and grossly damaged
+INV = "ondivra__inv_1"
+SCALARS = {   # entry kind -> (attribute, occurrence within inv_1's cell)
+    "capacitance": ("capacitance", 0), "rise_capacitance": ("rise_capacitance", 0),
+    "cell_leakage_power": ("cell_leakage_power", 0), "leakage_A_low": ("value", 0),
+    "leakage_A_high": ("value", 1), "max_capacitance": ("max_capacitance", 0)}
+
+
+def scale_attr(text, attr, nth, fn):
+    """`attr : <number>;` number nth inside inv_1's cell group replaced by fn(number)."""
+    c = re.search(rf'cell \("{INV}"\) \{{', text).end()
+    ms = list(re.finditer(rf"(\b{attr} : )([-+0-9.eE]+);", text[c:]))
+    m = ms[nth]
+    v = float(m.group(2))
+    return text[:c + m.start(2)] + liberty.num(fn(v), 9) + text[c + m.end(2):], v
+
+
+def table_body(text, kind):
+    s, e = values_span(text, INV, kind)
+    return s, e, [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', text[s:e])]
+
+
+def with_rows(text, kind, rows):
+    s, e, _ = table_body(text, kind)
+    body = ", \\\n".join('"' + ", ".join(liberty.num(v, 9) for v in r) + '"' for r in rows)
+    return text[:s] + body + text[e:]
+
+
+def energy_tol_point(text):
+    """(i, j, value, load, vdd) of a rise_power entry with a large event energy."""
+    lib = liberty.read_liberty(built(TT))
+    vdd = float(lib.attrs["nom_voltage"])
+    ip = lib.one("cell", INV).one("pin", "Y").one("internal_power")
+    _, loads, rows = liberty.table_values(ip.one("rise_power"))
+    return 3, 4, rows[3][4], loads[4], vdd
+
+
+def just_past(text, kind, sign, frac):
+    """A copy with one entry of `kind` moved by frac of its gate tolerance's base, sign +/-1."""
+    if kind in SCALARS:
+        attr, nth = SCALARS[kind]
+        return scale_attr(text, attr, nth, lambda v: v * (1 + sign * frac))[0]
+    if kind in ("rise_power", "fall_power"):
+        i, j, v, load, vdd = energy_tol_point(text)
+        _, _, rows = table_body(text, kind)
+        v = rows[i][j]
+        rows[i][j] = v + sign * frac * (abs(v) + 0.5 * load * vdd * vdd)
+        return with_rows(text, kind, rows)
+    (i, j), _ = a_big_and_a_small_delay(TT)
+    _, _, rows = table_body(text, kind)
+    assert 0.012 * rows[i][j] > GATE["abs_ns"]
+    rows[i][j] *= 1 + sign * frac
+    return with_rows(text, kind, rows)
+
+
+KINDS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+         "fall_power"] + list(SCALARS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("kind", KINDS)
+def test_committed_entry_just_past_the_gate_fails(tmp_path, kind, sign):
+    """Each entry kind 1.2 % of its tolerance base over and under (gate rel 0.01) fails the
+    committed-vs-regenerated test; 0.8 % passes."""
+    text = open(built(TT)).read()
+    for frac, fails in ((0.012, True), (0.008, False)):
+        t = just_past(text, kind, sign, frac)
+        assert t != text
+        p = tmp_path / f"{kind}_{frac}.lib"
+        p.write_text(t)
+        diffs = liberty.compare(str(p), built(TT))
+        assert bool(diffs) == fails, (kind, frac, diffs)
+
+
+def gross(text, kind, how):
+    if kind in SCALARS:
+        attr, nth = SCALARS[kind]
+        return scale_attr(text, attr, nth, lambda v: v * (2.0 if how == "doubled" else 0.5))[0]
+    if how in ("doubled", "halved"):
+        f = 2.0 if how == "doubled" else 0.5
+        return with_rows(text, kind, [[v * f for v in r] for r in table_body(text, kind)[2]])
+    other = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
+             "fall_transition": "rise_transition", "rise_power": "fall_power",
+             "fall_power": "rise_power"}[kind]
+    a, b = table_body(text, kind)[2], table_body(text, other)[2]
+    return with_rows(with_rows(text, kind, b), other, a)
+
+
+TABLES = KINDS[:6]
+GROSS = ([(k, h) for k in KINDS for h in ("doubled", "halved")]
+         + [(k, "rise_fall_swapped") for k in TABLES])
+
+
+@pytest.mark.parametrize("kind,how", GROSS)
+def test_committed_entry_grossly_damaged_fails(tmp_path, kind, how):
+    """Doubled, halved, and (tables) rise and fall swapped: the equality test fails.  (The
+    rise/fall capacitances of A are equal within the gate, so swapping them changes nothing.)"""
+    text = open(built(TT)).read()
+    t = gross(text, kind, how)
+    assert t != text
+    p = tmp_path / f"{kind}_{how}.lib"
+    p.write_text(t)
+    assert liberty.compare(str(p), built(TT)), (kind, how)
+
+
+def test_committed_timing_sense_flipped_fails(tmp_path):
+    text = open(built(TT)).read()
+    p = tmp_path / "sense.lib"
+    p.write_text(text.replace("timing_sense : negative_unate", "timing_sense : positive_unate", 1))
+    assert any("timing_sense" in d for d in liberty.compare(str(p), built(TT)))
+
+
 def test_missing_table_is_a_difference(tmp_path):
     text = open(built(TT)).read()
     t = re.sub(r"\n\s*fall_transition \(.*?\n\s*\}\n", "\n", text, count=1, flags=re.S)
@@ -185,22 +298,71 @@ def test_header_units_and_thresholds_from_spec():
 
 
 # ------------------------------------------------------------------ one arc re-simulated
-def resim(cell, corner, i, j, workdir):
+# The re-simulation shares nothing with the characterizer: the arc, its sense and the port
+# order come from cell.yaml and the netlist's own .subckt line, the slew from the spec and the
+# load from the Liberty's index_2 (as a user reads it).
+def cell_yaml(cell):
+    with open(os.path.join(common.cell_dir(cell), "cell.yaml")) as f:
+        return yaml.safe_load(f)
+
+
+def eval_function(expr, env):
+    """Value of a Liberty function (! & | ^ * + and parentheses) for {pin: bool}."""
+    py = re.sub(r"[A-Za-z_]\w*", lambda m: f"env[{m.group(0)!r}]", expr)
+    py = py.replace("!", " not ").replace("&", " and ").replace("*", " and ")
+    py = py.replace("|", " or ").replace("+", " or ").replace("^", " != ")
+    return bool(eval(py, {"env": env}))          # noqa: S307 (our own cell.yaml)
+
+
+def yaml_arc(facts):
+    """The first output's first sensitized input: {input, output, side, sense} from cell.yaml."""
+    pins = facts["pins"]
+    ins = [p for p, d in pins.items() if d["direction"] == "input"]
+    out = next(p for p, d in pins.items() if d["direction"] == "output" and "function" in d)
+    fn = pins[out]["function"]
+    for a in ins:
+        others = [p for p in ins if p != a]
+        for k in range(2 ** len(others)):
+            side = {p: bool((k >> n) & 1) for n, p in enumerate(others)}
+            lo, hi = (eval_function(fn, dict(side, **{a: v})) for v in (False, True))
+            if lo != hi:
+                return {"input": a, "output": out, "side": side,
+                        "sense": "positive_unate" if hi else "negative_unate"}
+    raise AssertionError(f"no input of {fn} changes {out}")
+
+
+def netlist_ports(path, cell):
+    text = open(path).read().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    assert m, f"no .subckt {cell} in {path}"
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+NGSPICE_ERROR = re.compile(r"^.*\berror\b.*$", re.I | re.M)
+
+
+def resim(cell, corner, i, j, workdir, facts=None, netlist=None, lib_path=None):
     """Own single-instance deck, own ngspice run: 50 % delays and 20-80 % transitions of the
-    cell's first arc at table point (i, j).  Returns {table kind: ns}."""
-    facts = characterize.cell_facts(cell)
-    arc = characterize.arcs(facts)[0]
+    cell's arc (cell.yaml) at table point (i, j).  Returns {table kind: ns}; any ngspice error
+    or a missing measurement fails."""
+    facts = facts or cell_yaml(cell)
+    arc = yaml_arc(facts)
     c = common.corner(corner)
     vdd = float(c["voltage"])
     slew = common.spec()["library"]["input_slew_index_ns"][i]
-    load = characterize.load_index(cell)[j]
-    net = characterize.netlist_path(cell)
-    ports = characterize.subckt_ports(net, cell)
+    lib = liberty.read_liberty(lib_path or built(corner))
+    timing = [g for p in lib.one("cell", cell).find("pin") if p.args[0] == arc["output"]
+              for g in p.find("timing") if g.attrs["related_pin"].strip('"') == arc["input"]][0]
+    load = liberty.table_values(timing.one("cell_rise"))[1][j]
+    net = netlist or os.path.join(common.BUILD, cell, "extract", f"{cell}.rc.spice")
+    ports = netlist_ports(net, cell)
     conn = {p: ("vdd" if t in ("primary_power", "nwell") else "0") for p, t in facts["power"].items()}
-    for p in characterize.inputs_of(facts):
-        conn[p] = "a" if p == arc["input"] else ("vdd" if arc["side"][p] else "0")
-    for p in characterize.outputs_of(facts):
-        conn[p] = "y" if p == arc["output"] else f"open_{p}"
+    for p, d in facts["pins"].items():
+        if d["direction"] == "input":
+            conn[p] = "a" if p == arc["input"] else ("vdd" if arc["side"][p] else "0")
+        else:
+            conn[p] = "y" if p == arc["output"] else f"open_{p}"
+    assert sorted(conn) == sorted(ports), f"{net}: ports {ports} are not cell.yaml's {sorted(conn)}"
     full = slew / 0.6
     t1, t2 = 1.0, 11.0
     in_rise_out = "fall" if arc["sense"] == "negative_unate" else "rise"
@@ -228,21 +390,27 @@ meas tran tr_dn trig v(y) val={0.8 * vdd} fall=1 targ v(y) val={0.2 * vdd} fall=
     path = os.path.join(workdir, f"resim_{cell}_{corner}.sp")
     with open(path, "w") as f:
         f.write(deck)
-    out = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True).stdout
+    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    errors = NGSPICE_ERROR.findall(p.stdout + p.stderr)
+    assert p.returncode == 0 and not errors, \
+        f"ngspice failed on {path} (exit {p.returncode}): {errors[:5]}"
     v = {m.group(1): float(m.group(2)) * 1e9
-         for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", out, re.M)}
-    assert {"dly_a", "dly_b", "tr_up", "tr_dn"} <= set(v), out[-2000:]
+         for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", p.stdout, re.M)}
+    assert {"dly_a", "dly_b", "tr_up", "tr_dn"} <= set(v), p.stdout[-2000:]
     return {f"cell_{in_rise_out}": v["dly_a"], f"cell_{in_fall_out}": v["dly_b"],
             "rise_transition": v["tr_up"], "fall_transition": v["tr_dn"]}
 
 
 def resim_diffs(lib_path, cell, corner, i, j, sim):
     lib = liberty.read_liberty(lib_path)
+    arc = yaml_arc(cell_yaml(cell))
     t = lib.one("cell", cell).find("pin")
-    arc = characterize.arcs(characterize.cell_facts(cell))[0]
     timing = [g for p in t if p.args[0] == arc["output"] for g in p.find("timing")
-              if g.attrs["related_pin"] == arc["input"]][0]
+              if g.attrs["related_pin"].strip('"') == arc["input"]][0]
     bad = []
+    if timing.attrs["timing_sense"] != arc["sense"]:
+        bad.append(f"{cell} {corner}: timing_sense {timing.attrs['timing_sense']}, cell.yaml "
+                   f"gives {arc['sense']}")
     for kind, s in sim.items():
         tab = liberty.table_values(timing.one(kind))[2][i][j]
         tol = max(RESIM["rel"] * abs(tab), RESIM["abs_ns"])
@@ -274,6 +442,63 @@ def test_resimulated_arc_catches_a_table_6_percent_off(tmp_path, resimulated, ce
     assert 0.06 * v > RESIM["abs_ns"]                     # so the relative limit bites
     bad = resim_diffs(p, cell, TT, i, j, resimulated[(cell, TT)])
     assert len(bad) == 1 and kind in bad[0], bad
+
+
+@pytest.mark.parametrize("factor,ok", [(1.055, False), (0.945, False), (1.045, True), (0.955, True)])
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+def test_resimulated_arc_gate_just_past_and_just_inside(tmp_path, resimulated, kind, factor, ok):
+    """The table set to the re-simulated value x 1.055 / 0.945 fails, x 1.045 / 0.955 passes
+    (gates.resimulated_arc rel 0.05; every value here is far above its abs_ns)."""
+    cell, (i, j) = "ondivra__inv_1", RESIM_POINT
+    sim = resimulated[(cell, TT)]
+    assert abs(factor - 1) * sim[kind] > RESIM["abs_ns"]
+    p, _ = damaged(tmp_path, TT, cell, kind, i, j, lambda v: sim[kind] * factor)
+    bad = resim_diffs(p, cell, TT, i, j, sim)
+    assert (bad == []) == ok, bad
+
+
+def test_resimulated_arc_catches_a_flipped_sense(tmp_path, resimulated):
+    text = open(built(TT)).read()
+    p = tmp_path / "sense.lib"
+    p.write_text(text.replace("timing_sense : negative_unate", "timing_sense : positive_unate", 1))
+    bad = resim_diffs(str(p), "ondivra__inv_1", TT, *RESIM_POINT, resimulated[("ondivra__inv_1", TT)])
+    assert any("timing_sense" in b for b in bad)
+
+
+def test_resimulated_arc_reads_the_arc_from_cell_yaml(tmp_path, resimulated):
+    """A cell.yaml whose function is A (not !A) measures the other edges: the real cell then
+    disagrees with its own table (so the arc really comes from cell.yaml)."""
+    facts = cell_yaml("ondivra__inv_1")
+    facts["pins"]["Y"]["function"] = "A"
+    sim = resim("ondivra__inv_1", TT, *RESIM_POINT, str(tmp_path), facts=facts)
+    assert sim["cell_rise"] != pytest.approx(resimulated[("ondivra__inv_1", TT)]["cell_rise"], rel=0.05)
+
+
+def test_resimulated_arc_reads_the_ports_from_the_netlist(tmp_path):
+    net = open(os.path.join(common.BUILD, "ondivra__inv_1", "extract", "ondivra__inv_1.rc.spice")).read()
+    bad = tmp_path / "inv.spice"
+    bad.write_text(re.sub(r"(\.subckt ondivra__inv_1 .*)\bY\b", r"\1Z", net, count=1))
+    with pytest.raises(AssertionError, match="are not cell.yaml's"):
+        resim("ondivra__inv_1", TT, *RESIM_POINT, str(tmp_path), netlist=str(bad))
+
+
+def test_resimulated_arc_fails_on_an_ngspice_error(tmp_path):
+    """A netlist with a resistor that has no value: ngspice reports an error and the
+    re-simulation fails instead of reading whatever it printed."""
+    net = open(os.path.join(common.BUILD, "ondivra__inv_1", "extract", "ondivra__inv_1.rc.spice")).read()
+    bad = tmp_path / "inv.spice"
+    bad.write_text(re.sub(r"^\.ends", "Rbroken Y\n.ends", net, count=1, flags=re.M))
+    with pytest.raises(AssertionError, match="ngspice failed"):
+        resim("ondivra__inv_1", TT, *RESIM_POINT, str(tmp_path), netlist=str(bad))
+
+
+def test_yaml_arc_of_an_inverter_and_of_gates():
+    assert yaml_arc(cell_yaml("ondivra__inv_1"))["sense"] == "negative_unate"
+    nand = {"pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                     "Y": {"direction": "output", "function": "!(A & B)"}}}
+    assert yaml_arc(nand) == {"input": "A", "output": "Y", "side": {"B": True}, "sense": "negative_unate"}
+    buf = {"pins": {"A": {"direction": "input"}, "X": {"direction": "output", "function": "A"}}}
+    assert yaml_arc(buf)["sense"] == "positive_unate"
 
 
 # ------------------------------------------------------------------ clear errors
@@ -316,8 +541,8 @@ def test_liberty_refuses_a_characterization_of_another_corner(tmp_path):
 def test_max_capacitance_interpolates_and_caps():
     loads = [0.001, 0.01, 0.1]
     assert characterize.max_capacitance(loads, [[[0.1, 0.5, 1.0]]], 1.5) == 0.1
-    c = characterize.max_capacitance(loads, [[[0.1, 1.0, 2.25]], [[0.1, 0.2, 0.3]]], 1.5)
-    assert c == pytest.approx(0.1 * 10 ** (-0.5), rel=1e-4)      # log-log midpoint
+    c = characterize.max_capacitance(loads, [[[0.1, 1.0, 2.0]], [[0.1, 0.2, 0.3]]], 1.5)
+    assert c == pytest.approx(0.055, rel=1e-4)      # linear in load: halfway from 0.01 to 0.1
     assert characterize.max_capacitance(loads, [[[2.0, 3.0, 4.0]]], 1.5) == 0.001
 
 

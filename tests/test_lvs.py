@@ -1,6 +1,8 @@
 """LVS gate: the clean cells pass (build artefacts of `make .../lvs/lvs.ok`), and damaged
-copies of their layouts, each made here with klayout.db, fail.  Also: a broken schematic and
-a missing GDS give a clear error naming the file."""
+copies of their layouts, each made here with klayout.db, fail (among them W and L of an nfet
+and a pfet of inv_1 and of tff_1, one grid up and down).  netgen's W/L tolerance is the 1e-4 we
+set, read back from netgen; a setup whose property command fails or does nothing stops the run.
+Also: a broken schematic and a missing GDS give a clear error naming the file."""
 import importlib.util
 import json
 import os
@@ -125,6 +127,10 @@ def test_clean_cells_pass(cell, devices, nets, mode):
     assert r["devices"] == [devices, devices] and r["nets"] == [nets, nets]
     assert r["mode"] == mode
     assert r["pins"] == r["layout_pins"] == sorted(netlist.cell_pins(cell)[0])
+    # the run's W/L tolerance as netgen read it back: 1e-4 on w and l of every transistor class
+    fets = {m for m in device_models(cell) if "fet" in m}
+    assert r["tolerances_read_back"] == {f"circuit{c} {m} {k}": "0.0001"
+                                         for c in (1, 2) for m in fets for k in ("w", "l")}
     rep = open(r["report"]).read()
     assert "Property errors" not in rep and "Mismatch" not in rep
     assert rep.count("Subcircuit pins:") == rep.count("Cell pin lists are equivalent.") > 0
@@ -171,7 +177,7 @@ def test_output_split_hidden_without_extract_unique(tmp_path):
     run_pass(INV, damaged(INV, tmp_path, split_y), tmp_path, unique=False)
 
 
-# ------------------------------------------------------------------ (iii) width off by a grid
+# ------------------------------------------------------------------ (iii) W or L off by a grid
 def test_nfet_width_one_grid_off(tmp_path):
     def narrow(ly, top):
         remove_boxes(ly, top, "diff", lambda b: b == NDIFF)
@@ -181,6 +187,169 @@ def test_nfet_width_one_grid_off(tmp_path):
     assert "Property errors were found" in " ".join(r["failure_lines"])
     lay = open(os.path.join(tmp_path, "lvs", "extract", f"{INV}.lvs.spice")).read()
     assert re.search(r"nfet_01v8 .*w=0\.735", lay)
+
+
+# The device each damage changes, by its drawn (W, L) in nm: inv_1's two, and two of tff_1's
+# (the stage-3 CLK nfet W 0.61, the stage-1 pfet L 0.25; each size is unique in its cell).
+DEVICES = {(INV, "nfet"): (740, 150), (INV, "pfet"): (1120, 150),
+           (TFF, "nfet"): (610, 150), (TFF, "pfet"): (760, 250)}
+IMPLANT = {"nfet": (93, 44), "pfet": (94, 20)}      # nsdm, psdm
+POLY = (66, 20)
+REACH = 50       # an edit runs this far past the gate along its edge (onto source/drain or
+                 # past the diffusion), so the gate stays a rectangle with full S/D edges
+
+
+def gate_box(ly, top, cell, fet):
+    """The one gate (poly over diff, in the fet's implant) of the drawn size DEVICES names;
+    poly runs vertically, so W is the gate's height and L its width."""
+    w, l = DEVICES[(cell, fet)]
+    diff = db.Region(top.begin_shapes_rec(layer(ly, "diff")))
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*POLY)))
+    imp = db.Region(top.begin_shapes_rec(ly.layer(*IMPLANT[fet])))
+    gates = [p.bbox() for p in (poly & diff & imp).each()
+             if p.is_box() and (p.bbox().height(), p.bbox().width()) == (w, l)]
+    assert len(gates) == 1, f"{cell} {fet}: {len(gates)} gates of W {w} L {l}"
+    return gates[0]
+
+
+def replace_region(ly, top, lay, fn):
+    """Flatten layer `lay` of the top cell into a Region, apply fn, write it back."""
+    li = ly.layer(*lay)
+    it = top.begin_shapes_rec(li)
+    reg = db.Region()
+    # copied shape by shape now: a Region made on the iterator reads the layer lazily, after
+    # it is cleared below
+    while not it.at_end():
+        if it.shape().is_box() or it.shape().is_polygon() or it.shape().is_path():
+            reg.insert(it.shape().polygon.transformed(it.trans()))
+        it.next()
+    for c in ly.each_cell():
+        c.shapes(li).clear()
+    top.shapes(li).insert(fn(reg))
+
+
+def resize_gate(cell, fet, prop, d):
+    """An edit of the layout copy: the device's W (its diffusion, along the gate's top edge)
+    or L (its poly, along the gate's right edge) changed by d nm, nothing else."""
+    def edit(ly, top):
+        g = gate_box(ly, top, cell, fet)
+        if prop == "W":
+            strip = (db.Box(g.left - REACH, g.top, g.right + REACH, g.top + d) if d > 0 else
+                     db.Box(g.left - REACH, g.top + d, g.right + REACH, g.top))
+            lay = L["diff"]
+        else:
+            strip = (db.Box(g.right, g.bottom - REACH, g.right + d, g.top + REACH) if d > 0
+                     else db.Box(g.right + d, g.bottom - REACH, g.right, g.top + REACH))
+            lay = POLY
+        replace_region(ly, top, lay, lambda r: (r + db.Region(strip)) if d > 0
+                       else (r - db.Region(strip)))
+    return edit
+
+
+@pytest.mark.parametrize("d", [5, -5])
+@pytest.mark.parametrize("prop", ["W", "L"])
+@pytest.mark.parametrize("cell,fet", sorted(DEVICES), ids=lambda x: str(x))
+def test_device_size_one_grid_off(tmp_path, cell, fet, prop, d):
+    """W or L of an nfet and a pfet of inv_1 and of tff_1, one grid (5 nm) up or down in the
+    layout copy: Magic extracts the new size and netgen (1e-4) reports a property error."""
+    w, l = DEVICES[(cell, fet)]
+    r = run_fail(cell, damaged(cell, tmp_path, resize_gate(cell, fet, prop, d)), tmp_path)
+    assert "Property errors were found" in " ".join(r["failure_lines"]), r["reasons"]
+    # the property alone: the circuits still match in topology
+    assert r["final"] == "Circuits match uniquely." and r["devices"][0] == r["devices"][1]
+    lay = open(os.path.join(tmp_path, "lvs", "extract", f"{cell}.lvs.spice")).read()
+    want = (f"w={(w + d) / 1000:g} l={l / 1000:g}" if prop == "W"
+            else f"w={w / 1000:g} l={(l + d) / 1000:g}")
+    assert re.search(rf"{fet}_01v8 .*{re.escape(want)}$", lay, re.M), lay
+
+
+def test_device_size_edit_is_sound(tmp_path):
+    """The edit itself: d = 0 changes nothing, and the copy passes (so each failure above is
+    the one grid)."""
+    def edit(ly, top):
+        for fet in ("nfet", "pfet"):
+            for prop in ("W", "L"):
+                resize_gate(TFF, fet, prop, 0)(ly, top)
+    run_pass(TFF, damaged(TFF, tmp_path, edit), tmp_path)
+
+
+# ------------------------------------------------------------------ the tolerance is set
+def inv_netlists():
+    lay = os.path.join(common.BUILD, INV, "lvs", "extract", f"{INV}.lvs.spice")
+    sch = os.path.join(common.BUILD, INV, "netlist", f"{INV}.spice")
+    return common.need_file(lay, "extracted netlist"), common.need_file(sch, "netlist")
+
+
+def test_tolerance_is_read_back(tmp_path):
+    lay, sch = inv_netlists()
+    r = lvs.lvs(lay, sch, INV, str(tmp_path))
+    assert r["ok"]
+    assert r["tolerances_read_back"] == {
+        f"circuit{c} sky130_fd_pr__{f}_01v8 {k}": "0.0001"
+        for c in (1, 2) for f in ("nfet", "pfet") for k in ("w", "l")}
+
+
+def test_tolerance_decides(tmp_path):
+    """The setting is what catches a small size change: W 0.74 -> 0.7404 (0.05 %) in a copy of
+    the schematic fails at 1e-4 and passes at netgen's 1 %."""
+    lay, sch = inv_netlists()
+    text = open(sch).read()
+    assert "W=0.74 " in text
+    copy = tmp_path / f"{INV}.spice"
+    copy.write_text(text.replace("W=0.74 ", "W=0.7404 "))
+    r = lvs.lvs(lay, str(copy), INV, str(tmp_path / "tight"))
+    assert not r["ok"] and "Property errors were found" in r["failure_lines"]
+
+
+def test_tolerance_decides_at_one_percent(tmp_path, monkeypatch):
+    lay, sch = inv_netlists()
+    copy = tmp_path / f"{INV}.spice"
+    copy.write_text(open(sch).read().replace("W=0.74 ", "W=0.7404 "))
+    monkeypatch.setattr(lvs, "TOLERANCE", 0.01)
+    assert lvs.lvs(lay, str(copy), INV, str(tmp_path / "loose"))["ok"]
+
+
+def test_failing_property_command_is_an_error(tmp_path, monkeypatch):
+    """A setup whose property command fails (a tolerance netgen cannot read): netgen only
+    warns and goes on with its 1 %; ondivra.lvs stops, naming the setup file."""
+    real = lvs._setup_file
+    monkeypatch.setattr(lvs, "_setup_file", lambda rundir, tolerance=None: real(rundir, "bogus"))
+    lay, sch = inv_netlists()
+    setup = str(tmp_path / "ondivra_setup.tcl")
+    with pytest.raises(common.SetupError, match=re.escape(setup) + r".*did not set the W/L "
+                       r"property tolerance.*errors reading the setup file"):
+        lvs.lvs(lay, sch, INV, str(tmp_path))
+
+
+def test_property_command_doing_nothing_is_an_error(tmp_path, monkeypatch):
+    """A setup whose property command runs without error but sets nothing (a property name
+    netgen does not have): the read-back still shows 1 %, and the run stops."""
+    real = lvs._setup_file
+
+    def silent(rundir, tolerance=None):
+        path = real(rundir, tolerance)
+        text = open(path).read()
+        assert "tolerance {w " in text
+        with open(path, "w") as f:
+            f.write(text.replace("tolerance {w ", "tolerance {q "))
+        return path
+    monkeypatch.setattr(lvs, "_setup_file", silent)
+    lay, sch = inv_netlists()
+    with pytest.raises(common.SetupError, match=r"ondivra_setup\.tcl.*w tolerance 0\.01, not "
+                       r"0\.0001"):
+        lvs.lvs(lay, sch, INV, str(tmp_path))
+
+
+def test_check_setup_reads_each_class():
+    """A class of the netlists that netgen never reported is an error too."""
+    out = "\n".join(f"ONDIVRA_TOLERANCE circuit{c} sky130_fd_pr__nfet_01v8 {k} 0.0001"
+                    for c in (1, 2) for k in ("w", "l"))
+    assert lvs.check_setup(out, "s.tcl", "n.log", {1: {"sky130_fd_pr__nfet_01v8"},
+                                                    2: {"sky130_fd_pr__nfet_01v8"}})
+    with pytest.raises(common.SetupError, match=r"s\.tcl.*circuit2 sky130_fd_pr__pfet_01v8: "
+                       r"no w tolerance"):
+        lvs.check_setup(out, "s.tcl", "n.log", {1: {"sky130_fd_pr__nfet_01v8"},
+                                                2: {"sky130_fd_pr__pfet_01v8"}})
 
 
 # ------------------------------------------------------------------ (iv) cut bridged by a pin

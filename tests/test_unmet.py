@@ -11,14 +11,15 @@ import re
 import pytest
 import yaml
 
-from conftest import REPO
+from conftest import REPO, shared_spec
 
-SHARED_BRIEF = os.path.join(REPO, "..", "shared", "spec", "brief.yaml")
 PER_CELL = ("views_per_cell", "signoff_per_cell")
 
 
 def brief_path():
-    return SHARED_BRIEF if os.path.exists(SHARED_BRIEF) else os.path.join(REPO, "docs", "brief.yaml")
+    """../shared/spec/brief.yaml; outside CI, where that is absent, its copy docs/brief.yaml
+    (under CI a missing shared spec fails: conftest.shared_spec)."""
+    return shared_spec("brief.yaml") or os.path.join(REPO, "docs", "brief.yaml")
 
 
 def brief_ids(brief):

@@ -6,8 +6,18 @@ $HEADER
 .include "$NETLIST"
 .temp $TEMP
 .param vdd=$VDD
-* a small gmin: the default 1e-12 S alone adds pA across each junction, of the order of the leakage
-.option reltol=1e-6 abstol=1e-16 gmin=1e-15
+* Resolution.  SPICE puts gmin across every junction: at the default 1e-12 S that alone is
+* ~2 pA at 1.8 V, and even 1e-15 S adds ~2 fA through the nfet's drain junction with A low,
+* over a third of the cell's own leakage at ff (5.3 fA).  The driver runs this deck twice, at
+* its gmin (run_bench.DC_GMIN) and at 100 x that; the difference, over 99, is gmin's share
+* (required far below the bench's leakage floor).  abstol bounds each source current's error.
+.option reltol=1e-6 abstol=$ABSTOL gmin=$GMIN
+.option seed=1
+* a known resistor, on its own source, drawing the bench's leakage floor: the driver checks that
+* the deck gives back VDD^2/R for it (the sign and the units of the power sum, at the floor)
+.param rprobe={vdd*vdd/($FLOOR_W)}
+VRK rk 0 {vdd}
+RK rk 0 {rprobe}
 VPWR vpwr 0 {vdd}
 VPB vpb 0 {vdd}
 VGND vgnd 0 0
@@ -40,6 +50,9 @@ X1 $PORTS $SUBCKT
 .meas dc ia_hi find i(VA) at={vdd}
 .meas dc ignd_lo find i(VGND) at=0
 .meas dc ignd_hi find i(VGND) at={vdd}
+.meas dc ivnb_lo find i(VNB) at=0
+.meas dc ivnb_hi find i(VNB) at={vdd}
+.meas dc irk find i(VRK) at=0
 .control
 set num_threads=1
 run

@@ -9,32 +9,66 @@ and reads the Liberty files only as a user would. From `ondivra` it takes only `
 | file | job |
 |---|---|
 | `decks/arc_tran.sp`, `decks/arc_point.sp` | transient deck: one copy of the cell per (slew, load) point; `.meas` of delay, transition, supply charge and input charge |
-| `decks/dc.sp` | DC sweep of A: transfer curve (timing sense, function) and leakage per input state |
-| `run_bench.py` | fills the decks, runs ngspice (one process per deck, one thread), reads the `.meas` lines |
+| `decks/maxcap_tran.sp`, `decks/maxcap_point.sp` | transient deck at the largest index slew: two copies of the cell per load (Y falling, Y rising, each from its DC state); `.meas` of each transition |
+| `decks/dc.sp` | DC sweep of A: transfer curve (timing sense, function), leakage per input state, a known resistor at the leakage floor |
+| `run_bench.py` | fills the decks, runs ngspice (one process per deck, one thread), reads the `.meas` lines; fails on any ngspice error |
 | `check_lib.py` | compares a Liberty with the bench within `docs/signoff.yaml` `gates.independent_bench` |
 | `compare.py` | our inv_1 next to sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hs__inv_1: writes `compare.md` |
+| `lef_gds.py` | the cell LEF against the GDS without ondivra/lef.py: its own LEF reader, the kit's layer names (sky130A.lyp); pins on GDS pin shapes of their net, OBS over all drawn metal, SIZE = prBoundary, antenna areas within 5 % (KLayout LayoutToNetlist) |
 
 Commands (from the repository root, after `make all`):
 
     python3 -m bench.check_lib tt_025C_1v80          # build/lib and lib/ Liberty vs the bench; exit 1 on a miss
     python3 -m bench.run_bench ss_100C_1v60 --point 0.05,0.012   # the bench alone, JSON on stdout
     python3 -m bench.compare                          # regenerates bench/compare.md
+    python3 -m bench.lef_gds                          # lib/ and build/lib/ ondivra.lef vs the GDS; exit 1 on a miss
 
 ## What is measured, and how
 
 Netlist: `build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice` (ports mapped by name from its
 `.subckt` line). Models `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <tt|ss|ff>`,
 voltage and temperature of the corner in `docs/signoff.yaml`. VPB is tied to VPWR, VNB to VGND
-in the transient deck; every supply is separate in the DC deck.
+in the transient decks; every supply is separate in the DC deck. Every deck: `set
+num_threads=1`, `.option seed=1`.
 
-* Points: the table entries [slew index][load index] = [0][0], [6][6] (two corners of the 7x7
-  table) and [3][4] (inside), at the spec's slew and the Liberty's own load (index_2). At each,
-  rise and fall differ by more than the tolerance (a test proves it at every corner), so a
-  swap of rise and fall cannot hide.
-* Input: a linear ramp of full length slew/0.6 (the index slews are 20-80 slews).
+### Points: what the bench simulates at each corner
+
+The slews are the spec's `input_slew_index_ns`; the loads are the bench's **own** load index
+(`run_bench.load_index()`: 7 loads spaced geometrically from 0.5 fF to 0.2 pF). Neither
+`cells/ondivra__inv_1/cell.yaml`, `docs/signoff.yaml` nor the spec states a rule for the load
+index, so the bench states its own and checks it against its own measurements: the last load
+lies above the bench's load limit at every corner (STA never reads past the table below
+max_capacitance) and the first below a fifth of the cell's own input capacitance. A Liberty
+must state exactly these loads (and the spec's slews) in the index_1/index_2 of each of its six
+tables (within 5e-4 relative: the rounding of a 4-digit index): it cannot state a point that
+the bench did not simulate.
+
+| corner | table points (slew index, load index) | arc deck | load-limit deck | DC |
+|---|---|---|---|---|
+| tt_025C_1v80 | all 49 of the 7 x 7 | 7 decks (one per slew), 7 copies each | 3 runs, 14 loads x 2 edges | 2 runs |
+| ss_100C_1v60 | both diagonals: 13 (every row, every column, the four corners) | 1 deck, 13 copies | 3 runs, 14 loads x 2 edges | 2 runs |
+| ff_n40C_1v95 | both diagonals: 13 | 1 deck, 13 copies | 3 runs, 12 loads x 2 edges | 2 runs |
+
+Each table point gives six entries (cell_rise, cell_fall, rise_transition, fall_transition,
+rise_power, fall_power): 294 compared entries at tt, 78 at ss and at ff. The checker fails
+("bench coverage") if a bench result misses a row, a column or a corner of the table, or at
+tt any point. A swap of rise and fall cannot hide: at every point but one ([5][1] at ss, delay)
+rise and fall differ by more than the tolerance (a test proves it at every corner).
+
+### How
+
+* Input: a linear ramp of full length slew / (slew_upper - slew_lower) (the index slews are
+  20-80 slews); thresholds filled into the decks from the spec's `thresholds_pct`.
 * Delay: 50% of A to 50% of Y. Transition: 20% to 80% of Y, reported as measured
-  (slew_derate_from_library 1.0). Both output edges are measured; output rising goes to
-  cell_rise / rise_transition / rise_power.
+  (slew_derate_from_library 1.0; the bench refuses another). Both output edges are measured;
+  output rising goes to cell_rise / rise_transition / rise_power. The header's thresholds and
+  slew derate must equal the spec's.
+* Time step: the local truncation error of every charge sets it (`trtol=1`, `chgtol=1e-18`:
+  the default 1e-14 C is more than a whole edge of this cell moves), at most 50 ps. Against a
+  1 ps step at the four table corners and the middle, every figure agrees within 0.2 %, a tenth
+  of its gate or better (`test_step_control_matches_a_fine_step`). Points of one slew share a
+  deck (their steps alike; `run_bench.deck_groups`, at least 7 points a deck): 0.35 s a deck
+  at tt, 0.85 s for the 13 points at ss or ff, on one core.
 * Internal energy of an output edge:
   `E = -VDD * integral(i(VPWR)) over the edge's window - C_load * VDD^2 / 2`,
   the window running from before the input edge until every node has settled (checked: Y
@@ -45,14 +79,118 @@ in the transient deck; every supply is separate in the DC deck.
 * Input capacitance: the charge into A over a full input edge, from settled state to settled
   state, divided by VDD, both edges, at every point (it is a state function: the spread over
   the points is checked under 1%).
+* max_capacitance of Y (the load limit): the load at which Y's 20-80 transition, at the
+  largest index slew (1.5 ns), reaches the spec's max_transition (`limits.max_transition_ns`
+  and `library.default_max_transition_ns`, the smaller: 1.5 ns), for Y rising and for Y
+  falling. A coarse run (0.025 to 0.8 pF, factor 2) brackets it; each further run samples the
+  secant estimate 0.2 % below and above, until the closest samples on either side lie within
+  0.5 % (at most 5 runs, or the bench fails). The Liberty's value must not exceed the smaller
+  of the two edges and must lie within 5 % below it.
 * Leakage: DC operating points with A low and A high, `P = -sum(V * I)` over VPWR, VPB, VGND,
-  VNB and A, gmin 1e-15 S (the default 1e-12 S alone adds pA per junction); cell_leakage_power
-  is compared with the average of the two states.
+  VNB and A; cell_leakage_power is compared with the average of the two states. See below.
 * Timing sense: from the DC transfer curve at 11 points: Y high at A=0, low at A=VDD, never
   rising (within 1 mV/V) -> negative_unate.
-* Table edges: 7x7, variable_1 the input transition, variable_2 the output load, index_1 the
-  spec's slew index, index_2 the same in all six tables.
+* Table edges: 7x7, variable_1 the input transition, variable_2 the output load, index_1 and
+  index_2 the slews and loads simulated.
+
+### Leakage: the bench's floor, and why it is a tightening
+
+The cell leaks 1.0e-5 nW (ff), 2.6e-4 nW (tt) and 6.6e-3 nW (ss) with A low: every value is
+below the spec's `abs_nw` of 0.01 nW. With max(20 %, 0.01 nW) a state with A low could be off
+by 30 x or more and pass. So the bench compares each state, and cell_leakage_power, with the
+spec's relative tolerance (20 %) and a floor of its own, `LEAK_FLOOR_NW` = 1e-7 nW (0.1 fW):
+
+* at most 1/100 of the smallest state at any corner (1.0e-5 nW, A low at ff), so the 20 %
+  applies everywhere and a 2x error in either state is caught at every corner;
+* at least 10 x what the DC deck resolves, measured at every run (the bench fails otherwise):
+  gmin's share (the deck runs at gmin 1e-19 S and again at 1e-17 S; the difference over 99:
+  at most 4e-10 nW), abstol (1e-18 A, times VDD on the two supplies: 3.9e-9 nW), and a known
+  resistor on its own source drawing exactly the floor, given back within 1 %. Resolution at
+  every corner: about 4e-9 nW.
+
+This is not a loosening of the spec's gate: the bench's allowed difference,
+max(20 % x value, 1e-7 nW), is never larger than the spec's max(20 % x value, 0.01 nW), so every
+Liberty that the bench passes also passes the spec's gate; the bench only refuses more.
+
+gmin: SPICE puts gmin across every junction. The default 1e-12 S alone gives ~2 pA at 1.8 V,
+and even 1e-15 S adds ~2 fA from Y to the p-well through the nfet's drain junction with A low
+(Y high): at ff that is about 37 % on top of the cell's 5.3 fA (`test_leakage_sees_gmin`).
 
 Tolerances (`gates.independent_bench`): delay and transition max(5%, 2 ps); capacitance
-max(10%, 0.1 fF); internal energy 10% of (|E| + C_load*VDD^2/2); leakage max(20%, 0.01 nW),
-each relative to the bench's value.
+max(10%, 0.1 fF); internal energy 10% of (|E| + C_load*VDD^2/2); leakage 20% with the
+bench's floor above; max_capacitance in [0.95, 1.0] x the bench's load limit; each relative to
+the bench's value.
+
+### Failing loudly
+
+`run_bench.run_deck` fails on a non-zero exit of ngspice, on any line of its output that
+reports an error, a failed or out-of-interval `.meas`, a singular matrix, a too-small time step,
+an aborted run, an unknown model or subcircuit or a missing file (ngspice exits 0 on several of
+these), and on any `.meas` of the deck that has no value; the driver fails on a measurement it
+needs that is missing, on a node not settled, and on a load limit not found. The tests feed it
+such decks (`test_run_deck_fails_on_ngspice_errors`).
+
+### Run time, and the cache
+
+At each corner the bench runs 8 to 14 ngspice processes, one thread each: about 3.7 s at tt
+and 2.1 s at ss and at ff on one core (ngspice-45). `tests/test_bench.py` (239 tests besides the
+compare report) takes about 13 s on 2 cores with `-n 2` from an empty cache, 4 s with the
+cache filled. `run_deck(..., cache=True)` (what `measure()` uses) keeps
+each good run's ngspice output under `build/ondivra__inv_1/bench/cache/`, keyed by the deck's
+text, the bytes of every file it includes (the model subset, the netlist) and the ngspice binary;
+a lock makes parallel test workers wait for one run of a deck instead of each running it. A
+failed run is never kept, and the kept output is parsed and checked like a fresh one.
+
+### Damaged copies that must fail (`tests/test_bench.py`, on the regenerated Liberty of each corner)
+
+Every table entry the bench simulated 1.2 x its tolerance over and under (each caught at its own
+point; 0.8 x passes); each table doubled and halved; each whole row (input slews, e.g. 0.65 ns)
+and each whole column (loads) x 1.3, and the whole table x 1.3; rise and fall swapped (delay,
+transition, power; caught at every point where they differ past the tolerance); timing sense
+flipped; pin A capacitance (and rise_/fall_) 1.2 x tolerance over and under, doubled, halved;
+each leakage state and cell_leakage_power 1.2 x tolerance over and under, doubled, halved, the
+states swapped; max_capacitance 1.01 x and 0.94 x the bench's limit, 1.05 x, doubled, halved,
+taken from the smallest slew's row (min for max), taken from the fall transitions only; one
+load of index_2 changed (0.07368 pF written as 0.1105) in one table or in all, one slew of
+index_1 changed; a copy of the netlist with a narrower nfet.
+
+## The kit's own anchor (`anchor.py`, `decks/anchor_tran.sp`, `decks/anchor_point.sp`)
+
+The bench compares our Liberty with simulations on the same models, so models mislabelled in
+the kit (tt really ff) would pass it. The anchor simulates the kit's own pre-layout netlist of
+`sky130_fd_sc_hd__inv_1` (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`,
+read at run time) with the corner's section, voltage and temperature and compares it with the
+kit's own `sky130_fd_sc_hd__<corner>.lib`, at two grid points of its cell_fall table:
+
+    python3 -m bench.anchor tt_025C_1v80                 # exit 0 ok, 1 the models do not match, 2 setup error
+    python3 -m bench.anchor tt_025C_1v80 --section ff    # the same corner with another section's models: fails
+
+`anchor.check(corner)` returns the list of errors. One deck, one instance per point, one
+output edge (Y falls), 50 % delay with a linear input ramp of slew/0.6; about 1.2 s per corner
+(models subset cached). Pass: |Liberty - sim| <= tolerance x sim. Numbers in ps, deviation
+(Liberty - sim) / sim, ngspice-45, every other section at the corner's own V and T:
+
+| corner, tolerance | point (slew, load) | Liberty | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80, 8 % | cell_fall [1][6] (23.1 ps, 181.3 fF) | 621.2 | **596.8 (+4.1 %)** | 699.0 (-11.1 %) | 501.6 (+23.8 %) | 537.7 (+15.5 %) | 669.2 (-7.2 %) |
+| | cell_fall [6][5] (1500 ps, 67.9 fF) | 715.5 | **676.7 (+5.7 %)** | 782.6 (-8.6 %) | 551.7 (+29.7 %) | 556.8 (+28.5 %) | 798.4 (-10.4 %) |
+| ss_100C_1v60, 29 % | cell_fall [1][6] (28.2 ps, 409.7 fF) | 2569.0 | 1699.0 (+51.2 %) | **2021.6 (+27.1 %)** | 1402.0 (+83.2 %) | 1495.5 (+71.8 %) | 1957.6 (+31.2 %) |
+| | cell_fall [3][6] (223.6 ps, 409.7 fF) | 2666.3 | 1779.0 (+49.9 %) | **2105.6 (+26.6 %)** | 1476.5 (+80.6 %) | 1567.9 (+70.1 %) | 2045.2 (+30.4 %) |
+| ff_n40C_1v95, 3.5 % | cell_fall [1][6] (23.1 ps, 237.1 fF) | 554.8 | 645.5 (-14.1 %) | 746.7 (-25.7 %) | **550.8 (+0.7 %)** | 590.7 (-6.1 %) | 710.8 (-22.0 %) |
+| | cell_fall [3][6] (122.5 ps, 237.1 fF) | 583.2 | 681.4 (-14.4 %) | 784.8 (-25.7 %) | **583.3 (-0.0 %)** | 623.2 (-6.4 %) | 750.1 (-22.3 %) |
+
+Margins (points of the simulated value): tt own 2.3 / nearest other section (fs) 2.4; ss own
+1.9 / fs 2.2; ff own 2.8 / sf 2.9 (`tests/test_anchor.py` holds each at 1 or more). A section
+fails if any one point fails. Why these points: all 49 grid points of cell_fall,
+fall_transition, cell_rise and rise_transition were simulated with every section at every
+corner; the drive-limited points (large load) show each section's nfet most plainly.
+Found on the way, facts of the kit, not of our bench:
+* Rise cannot anchor: at its drive-limited points the kit's hd Liberty is 21-23 % below the
+  simulation of its own netlist on cell_rise at tt, 35-37 % at ff and 16 % at ss (the
+  pfet_01v8_hvt), with the corner's own models.
+* The kit's ss hd Liberty is 27 % above (slower than) the same netlist with the kit's ss models
+  on fall at every drive-limited point (ss_n40C_1v60: 15-16 %), while tt_100C_1v80 and
+  ff_100C_1v95 agree within 5.2 % and 4 %: hence the ss tolerance of 29 %, which still fails fs
+  (+31 %) and tt (+51 %). On fall, ss and fs differ by only 4 %: the ss margin is the thinnest.
+* Checked: (0.2 ns, 20 fF) and (0.2 ns, 50 fF) at tt, bilinear in the Liberty: tt models
+  145.1 / 242.8 ps, ff models 124.7 / 210.0 ps, Liberty 148.8 / 253.2 ps.

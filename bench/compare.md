@@ -6,9 +6,9 @@ Corner tt_025C_1v80 (tt models, 1.80 V, 25 C). Input slew 50 ps (20-80%, a linea
 
 | cell | netlist | input (fF) | FO4 load (fF) | cell_rise | cell_fall | average | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|---|
-| ondivra__inv_1 | extracted R+C | 2.811 | 11.24 | 94.8 | 62.0 | **78.4** | 103.5 | 50.9 |
-| sky130_fd_sc_hs__inv_1 | extracted R+C | 2.914 | 11.65 | 96.5 | 54.7 | **75.6** | 105.6 | 46.7 |
-| sky130_fd_sc_hd__inv_1 | extracted R+C | 2.423 | 9.69 | 118.4 | 62.1 | **90.3** | 125.0 | 51.4 |
+| ondivra__inv_1 | extracted R+C | 2.811 | 11.24 | 94.9 | 62.1 | **78.5** | 103.6 | 50.9 |
+| sky130_fd_sc_hs__inv_1 | extracted R+C | 2.914 | 11.65 | 96.5 | 54.7 | **75.6** | 105.7 | 46.8 |
+| sky130_fd_sc_hd__inv_1 | extracted R+C | 2.423 | 9.69 | 118.5 | 62.2 | **90.3** | 125.1 | 51.4 |
 
 Cross-checks: each Liberty read (bilinear) at the same slew and the same cell's FO4 load. The kit's Liberty files were characterized by the kit, not by this bench; ours checks our characterizer against this bench.
 
@@ -22,9 +22,9 @@ Devices (W in um, L 0.15) and parasitics of each extracted netlist, and leakage 
 
 | cell | devices; parasitics | leakage A=0 | leakage A=1 |
 |---|---|---|---|
-| ondivra__inv_1 | pfet_01v8 W 1.12, nfet_01v8 W 0.74; 10 R, 24 C | 0.0002613 | 0.5236 |
-| sky130_fd_sc_hs__inv_1 | pfet_01v8 W 1.12, nfet_01v8_lvt W 0.74; 21 R, 28 C | 0.003526 | 0.5236 |
-| sky130_fd_sc_hd__inv_1 | nfet_01v8 W 0.65, pfet_01v8_hvt W 1.00; 11 R, 24 C | 0.0002089 | 0.002711 |
+| ondivra__inv_1 | pfet_01v8 W 1.12, nfet_01v8 W 0.74; 10 R, 24 C | 0.0002581 | 0.5236 |
+| sky130_fd_sc_hs__inv_1 | pfet_01v8 W 1.12, nfet_01v8_lvt W 0.74; 21 R, 28 C | 0.003523 | 0.5236 |
+| sky130_fd_sc_hd__inv_1 | nfet_01v8 W 0.65, pfet_01v8_hvt W 1.00; 11 R, 24 C | 0.0002056 | 0.002708 |
 
 Netlists: ours `build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice`; hs extracted from `$FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds`; hd from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` (run folder `build/ondivra__inv_1/bench/compare/`). Models: the kit's `libs.tech/combined/sky130.lib.spice` tt, cut to the devices each netlist uses (`ondivra/models.py`).
 

@@ -18,9 +18,9 @@ Size 0.96 x 3.33 um (2 sites of ondivra_site), area 3.1968 um2. Pins: A (input),
 
 | corner | !A | A | cell_leakage_power |
 |---|---|---|---|
-| tt_025C_1v80 | 0.0002614 | 0.5236 | 0.2619 |
-| ss_100C_1v60 | 0.006581 | 2.83 | 1.418 |
-| ff_n40C_1v95 | 1.42e-05 | 0.1262 | 0.06308 |
+| tt_025C_1v80 | 0.0002581 | 0.5236 | 0.2619 |
+| ss_100C_1v60 | 0.006578 | 2.83 | 1.418 |
+| ff_n40C_1v95 | 1.038e-05 | 0.1261 | 0.06308 |
 
 ## Timing and energy
 
@@ -32,7 +32,7 @@ Input pin A capacitance (pF; rise / fall edge of A, extracted RC netlist, slew 0
 | ss_100C_1v60 | 0.002765 | 0.002765 |
 | ff_n40C_1v95 | 0.002853 | 0.002851 |
 
-Output Y = !A; max_capacitance (pF): tt_025C_1v80 0.1729, ss_100C_1v60 0.1358, ff_n40C_1v95 0.1942
+Output Y = !A; max_capacitance (pF): tt_025C_1v80 0.1754, ss_100C_1v60 0.1388, ff_n40C_1v95 0.1949
 
 Arc A -> Y (negative_unate), extracted RC netlist; delay 50 %-50 %, transition 20-80 %, energy per output edge (Liberty internal power, pJ):
 
