@@ -1,11 +1,28 @@
-"""Check each Liberty entry type of one cell against the independent bench.
+"""Check each Liberty entry type of every cell of the Liberty against the independent bench.
 
     python3 -m bench.check_lib <corner> [LIBERTY ...] [--netlist FILE] [--json OUT]
 
 With no LIBERTY, checks build/lib/ondivra__<corner>.lib and lib/ondivra__<corner>.lib.
 Exits 1 when any entry lies outside docs/signoff.yaml gates.independent_bench, 2 on bad input.
+--netlist replaces inv_1's extracted netlist (the tap and fill cells are read from build/).
 
-What is checked (arc A -> Y of ondivra__inv_1), every figure converted from the Liberty's own
+The cells (check_inventory): the Liberty lists exactly BENCH_CELLS (inv_1, tap_1, fill_1), each
+once; every cell of the library (common.CELLS and the folders of cells/) is one of them or
+listed in NOT_CHARACTERIZED (the sequential cells: no Liberty yet), and those are absent.
+
+The cells without signal pins, ondivra__tap_1 and ondivra__fill_1 (check_physical, against
+run_bench.measure_physical on their extracted netlists, deck dc_supply.sp):
+
+* is_tap_cell true on the tap (is_filler_cell absent or false), is_filler_cell true on the fill
+  (is_tap_cell absent or false); dont_touch and dont_use true;
+* no pin, bus or bundle group; the pg_pins are exactly the netlist's ports (the supplies the
+  bench drove), each with its pg_type (VPWR primary_power, VGND primary_ground, VPB nwell,
+  VNB pwell);
+* cell_leakage_power (and every leakage_power group, which may carry no `when`: the cell has
+  one state) within the leakage tolerance of P = -sum(V * I) over every supply, with the
+  bench's floor (as inv_1's states).
+
+What is checked of ondivra__inv_1 (arc A -> Y), every figure converted from the Liberty's own
 units (time_unit, capacitive_load_unit, voltage_unit, leakage_power_unit; internal energy in
 capacitive_load_unit * voltage_unit^2, as STA tools read it):
 
@@ -37,6 +54,22 @@ from bench import run_bench
 from ondivra import common
 
 CELL = run_bench.CELL
+# Every cell of the library is either checked here or listed as not yet characterized (and then
+# absent from the Liberty); a Liberty lists exactly the cells the bench checks.
+BENCH_CELLS = (CELL,) + tuple(run_bench.PHYSICAL_CELLS)
+NOT_CHARACTERIZED = {
+    "ondivra__tff_1": "sequential: no Liberty yet (timing views: a later issue)",
+    "ondivra__div23_1": "sequential: no Liberty yet (timing views: a later issue)",
+}
+# The pg_pins of a cell and what each is: the supplies the bench drives, at the rails of
+# run_bench.supply_rails() (VPB at VDD into the nwell, VNB at 0 into the p-well)
+PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+# What a cell without signal pins must say it is (a Liberty boolean is true or false)
+KIND_FLAGS = {"tap": {"is_tap_cell": True, "is_filler_cell": False},
+              "fill": {"is_tap_cell": False, "is_filler_cell": True}}
+# Both are physical-only: never picked by synthesis (dont_use), never removed or resized by an
+# optimizer (dont_touch)
+PHYSICAL_FLAGS = {"dont_touch": True, "dont_use": True}
 # Y's max_capacitance may lie this far below the bench's load limit (and never above it)
 MAX_CAP_BELOW = 0.05
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -171,7 +204,7 @@ def check(lib, meas):
     rows = []
 
     def row(entry, where, libv, benchv, allowed, ok):
-        rows.append({"entry": entry, "where": where, "liberty": libv, "bench": benchv,
+        rows.append({"cell": CELL, "entry": entry, "where": where, "liberty": libv, "bench": benchv,
                      "allowed": allowed, "ok": bool(ok)})
 
     # header thresholds: the bench measures at the spec's (run_bench.thresholds())
@@ -277,6 +310,128 @@ def check(lib, meas):
     return rows
 
 
+# ------------------------------------------------------------------ the cells of the library
+def library_cells():
+    """The cells of the library: the project's list and every folder under cells/ with a
+    cell.yaml (a cell added to either is a cell the bench must check or list)."""
+    found = {d for d in os.listdir(common.CELLS_DIR)
+             if os.path.isfile(os.path.join(common.CELLS_DIR, d, "cell.yaml"))}
+    return sorted(set(common.CELLS) | found)
+
+
+def liberty_cells(path):
+    """The names of the cells of a Liberty file, in order (a name written twice, twice)."""
+    return [g.name for g in lr.parse_file(path).subgroups("cell")]
+
+
+def check_inventory(lib_cells, library=None):
+    """Rows: the Liberty lists exactly the cells the bench checks (BENCH_CELLS), each once; no
+    cell listed as not yet characterized is in it; every cell of the library is one or the
+    other."""
+    library = library_cells() if library is None else list(library)
+    rows = []
+
+    def row(cell, where, libv, benchv, ok):
+        rows.append({"cell": cell, "entry": "cells", "where": where, "liberty": libv, "bench": benchv,
+                     "allowed": "equal", "ok": bool(ok)})
+
+    have = list(lib_cells)
+    for c in BENCH_CELLS:
+        n = have.count(c)
+        row(c, "checked by the bench: in the Liberty once", f"{n} x", "1 x", n == 1)
+    for c in sorted(set(have) - set(BENCH_CELLS)):
+        why = NOT_CHARACTERIZED.get(c)
+        row(c, "in the Liberty, not checked by the bench", "present",
+            f"absent (not yet characterized: {why})" if why else "absent (not a cell the bench checks)", False)
+    for c in sorted(set(NOT_CHARACTERIZED) - set(have)):
+        if c in library:
+            row(c, "not yet characterized: absent from the Liberty", "absent", "absent", True)
+        else:
+            row(c, "listed as not yet characterized", "not a cell of the library",
+                "a cell of the library", False)
+    for c in sorted(set(library) - set(BENCH_CELLS) - set(NOT_CHARACTERIZED)):
+        row(c, "a cell of the library", "neither checked by the bench nor listed as not yet characterized",
+            "one or the other", False)
+    return rows
+
+
+# ------------------------------------------------------------------ cells without signal pins
+def _bool(v):
+    """A Liberty boolean: True, False, None (absent) or the text as written (not a boolean)."""
+    if v is None:
+        return None
+    t = str(v).strip().lower()
+    return {"true": True, "false": False}.get(t, v)
+
+
+def _number(v, where):
+    try:
+        return float(v)
+    except (TypeError, ValueError):
+        common.fail(f"{where}: '{v}' is not a number")
+
+
+def read_physical(path, cell):
+    """What the bench checks of a cell without signal pins (tap, fill): its flags, its pins and
+    pg_pins, and its leakage in nW."""
+    lib = lr.parse_file(path, cell)
+    u = units(lib, path)
+    c = lib.subgroup("cell", cell, path)
+    where = f"{path}: cell {cell}"
+    return {
+        "path": path, "cell": cell, "units": u,
+        "flags": {k: c.attr(k) for k in (*KIND_FLAGS["tap"], *PHYSICAL_FLAGS)},
+        "signal_pins": [f"{g.kind}({g.name})" for g in c.groups if g.kind in ("pin", "bus", "bundle")],
+        "pg_pins": [(g.name, g.attr("pg_type")) for g in c.subgroups("pg_pin")],
+        "cell_leakage": (_number(c.attr("cell_leakage_power"), where) * u["nw"]
+                         if c.attr("cell_leakage_power") is not None else None),
+        "leakage": [(g.attr("when"),
+                     _number(g.attr("value"), where) * u["nw"] if g.attr("value") is not None else None)
+                    for g in c.subgroups("leakage_power")],
+    }
+
+
+def check_physical(lib, meas, kind):
+    """Rows for a cell without signal pins (kind 'tap' or 'fill') against the bench's DC deck
+    (run_bench.measure_physical): what the cell says it is, no signal pin, its pg_pins the
+    supplies the bench drove, and cell_leakage_power (and every leakage_power group) within
+    the leakage tolerance of the bench's P = -sum(V * I), with the bench's floor."""
+    cell = lib["cell"]
+    rows = []
+
+    def row(entry, where, libv, benchv, allowed, ok):
+        rows.append({"cell": cell, "entry": entry, "where": where, "liberty": libv, "bench": benchv,
+                     "allowed": allowed, "ok": bool(ok)})
+
+    if meas.get("subckt") != cell:
+        common.fail(f"bench result for {meas.get('subckt')} given to check {cell}")
+    for k, want in {**KIND_FLAGS[kind], **PHYSICAL_FLAGS}.items():
+        v = _bool(lib["flags"].get(k))
+        ok = v is True if want else v in (None, False)
+        row("cell kind" if k in KIND_FLAGS[kind] else "physical only", k, lib["flags"].get(k),
+            "true" if want else "absent or false", "equal", ok)
+    row("signal pins", "pin, bus and bundle groups", lib["signal_pins"], [], "none", not lib["signal_pins"])
+    names = [n for n, _ in lib["pg_pins"]]
+    ports = sorted(p.upper() for p in meas["ports"])
+    row("pg_pin", "names: the netlist's ports (driven), each once", sorted(names),
+        ports, "equal", sorted(names) == ports)
+    for n, t in lib["pg_pins"]:
+        row("pg_pin", f"{n} pg_type", t, PG_TYPES.get(n), "equal", PG_TYPES.get(n) == t)
+
+    tol = run_bench.spec()["gates"]["independent_bench"]
+    rel, floor = tol["leakage"]["rel"], min(run_bench.LEAK_FLOOR_NW, tol["leakage"]["abs_nw"])
+    benchv = meas["leakage_nw"]
+    allowed = max(rel * abs(benchv), floor)
+    v = lib["cell_leakage"]
+    row("cell_leakage_power", "every supply at its rail (nW)", v, benchv, allowed, _ok(v, benchv, allowed))
+    for k, (when, v) in enumerate(lib["leakage"]):
+        # a cell without signal pins has one state: a `when` names a pin it does not have
+        row("leakage_power", f"group {k} (nW)", v, benchv, allowed, _ok(v, benchv, allowed))
+        if when is not None:
+            row("leakage_power", f"group {k} when", when, None, "no `when`: the cell has one state", False)
+    return rows
+
+
 def failures(rows):
     return [r for r in rows if not r["ok"]]
 
@@ -292,7 +447,8 @@ def _fmt(x):
 def report(rows):
     lines = []
     for r in rows:
-        lines.append(f"{'ok  ' if r['ok'] else 'FAIL'} {r['entry']:<20} {r['where']:<48} "
+        lines.append(f"{'ok  ' if r['ok'] else 'FAIL'} {r.get('cell', CELL):<16} {r['entry']:<20} "
+                     f"{r['where']:<48} "
                      f"liberty {_fmt(r['liberty'])}  bench {_fmt(r['bench'])}  allowed {_fmt(r['allowed'])}")
     return "\n".join(lines)
 
@@ -307,6 +463,28 @@ def check_file(path, corner, netlist=None, meas_cache=None):
         if meas_cache is not None:
             meas_cache[key] = meas
     return check(lib, meas), meas
+
+
+def check_library(path, corner, netlist=None, meas_cache=None):
+    """Every cell of one Liberty against the bench: the cells it lists (check_inventory), inv_1
+    (check), and each cell without signal pins (check_physical).  Returns (rows, {cell: bench
+    result})."""
+    meas_cache = {} if meas_cache is None else meas_cache
+    names = liberty_cells(path)
+    rows = check_inventory(names)        # a bench cell missing from the Liberty fails here
+    out = {}
+    if CELL in names:
+        rows_inv, out[CELL] = check_file(path, corner, netlist, meas_cache)
+        rows += rows_inv
+    for cell, kind in run_bench.PHYSICAL_CELLS.items():
+        if cell not in names:
+            continue
+        key = (corner, cell)
+        if key not in meas_cache:
+            meas_cache[key] = run_bench.measure_physical(corner, cell)
+        out[cell] = meas_cache[key]
+        rows += check_physical(read_physical(path, cell), out[cell], kind)
+    return rows, out
 
 
 def main(argv):
@@ -329,8 +507,9 @@ def main(argv):
                       os.path.join(common.LIB_DIR, f"ondivra__{a.corner}.lib")]
     cache, bad, out = {}, len(anchor_errors), {}
     for path in libs:
-        rows, meas = check_file(path, a.corner, a.netlist, cache)
-        print(f"== {path} ({a.corner}, netlist {meas['netlist']})")
+        rows, meas = check_library(path, a.corner, a.netlist, cache)
+        nets = ", ".join(f"{c} {os.path.relpath(m['netlist'], common.REPO)}" for c, m in meas.items())
+        print(f"== {path} ({a.corner}; netlists {nets})")
         print(report(rows))
         n = len(failures(rows))
         print(f"== {len(rows) - n} ok, {n} failed")

@@ -22,6 +22,11 @@ corner, both diagonals elsewhere), at the spec's slews and the bench's own loads
   in each input state P = -sum(V_source * I_source) over VPWR, VPB, VGND, VNB and A, with the
   deck's resolution measured beside it (gmin's share, a known resistor).
 
+With --subckt ondivra__tap_1 or ondivra__fill_1 (PHYSICAL_CELLS: no signal pin) it measures
+only the cell's leakage power (deck dc_supply.sp, measure_physical()): every supply on a source
+of its own at its rail, P = -sum(V_source * I_source) over VPWR, VPB, VGND and VNB, with the
+same resolution checks (gmin's share, abstol, the known resistor) as inv_1's states.
+
 Results are in ns, pF, pJ and nW (converted by the checker into each Liberty's own units).
 One ngspice process per deck, one thread each (`set num_threads=1` in the decks); the bench
 fails on any ngspice error, any failed or missing .meas, and any node not settled.
@@ -42,6 +47,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 DECKS = os.path.join(HERE, "decks")
 CELL = "ondivra__inv_1"
 PORTS = ("A", "Y", "VPWR", "VGND", "VPB", "VNB")
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+# The cells without signal pins that the bench checks (their leakage, deck dc_supply.sp), and
+# what each is: the Liberty must say so (is_tap_cell / is_filler_cell; bench/check_lib.py).
+PHYSICAL_CELLS = {"ondivra__tap_1": "tap", "ondivra__fill_1": "fill"}
 TA_NS = 1.0          # first input edge
 WIN_NS = 30.0        # each event window after the input ramp (settling checked below)
 TMAX_NS = 0.05       # largest time step; the steps themselves follow the truncation error
@@ -164,15 +173,16 @@ def subckt_ports(path, subckt):
     common.fail(f"{path}: no .subckt {subckt}")
 
 
-def port_list(path, subckt, nodes):
-    """The instance's node list in the .subckt's own port order, mapped by port name."""
+def port_list(path, subckt, nodes, want=PORTS):
+    """The instance's node list in the .subckt's own port order, mapped by port name; the
+    .subckt must have exactly the ports `want` (no more, no fewer)."""
     ports = subckt_ports(path, subckt)
     have = {p.upper(): p for p in ports}
-    missing = [p for p in PORTS if p not in have]
-    extra = [p for p in ports if p.upper() not in PORTS]
+    missing = [p for p in want if p not in have]
+    extra = [p for p in ports if p.upper() not in want]
     if missing or extra:
         common.fail(f"{path}: .subckt {subckt} ports {ports}: "
-                    f"missing {missing}, unexpected {extra} (want {list(PORTS)})")
+                    f"missing {missing}, unexpected {extra} (want {list(want)})")
     return " ".join(nodes[p.upper()] for p in ports)
 
 
@@ -520,6 +530,22 @@ def _leak(m, g, vdd):
     return {"!A": p_lo, "A": p_hi}
 
 
+def _resolution(name, gmin_share, i_probe, vdd):
+    """The DC deck's leakage resolution (nW) from gmin's share ({state: nW}), abstol on the two
+    supplies at VDD and the known resistor (its source current i_probe, A): (probe nW,
+    resolution nW).  Fails unless the resolution is below LEAK_RES_MAX x the floor and the
+    resistor comes back within 1 %."""
+    probe = -vdd * i_probe * 1e9
+    probe_err = abs(probe - LEAK_FLOOR_NW)
+    abstol_nw = 2 * vdd * DC_ABSTOL * 1e9
+    resolution = max(max(gmin_share.values()) + abstol_nw, probe_err)
+    if resolution > LEAK_RES_MAX * LEAK_FLOOR_NW or probe_err > 0.01 * LEAK_FLOOR_NW:
+        common.fail(f"bench deck {name}: leakage resolution {resolution:.3g} nW (gmin share "
+                    f"{gmin_share}, abstol {abstol_nw:.3g}, known resistor {probe:.4g} for "
+                    f"{LEAK_FLOOR_NW:.3g} nW) is not below {LEAK_RES_MAX} x the floor {LEAK_FLOOR_NW} nW")
+    return probe, resolution
+
+
 def measure_dc(corner, netlist, subckt, run_dir, cache=False):
     """Transfer curve, timing sense, leakage per input state and the deck's leakage resolution."""
     process, vdd, temp = _corner(corner)
@@ -540,14 +566,7 @@ def measure_dc(corner, netlist, subckt, run_dir, cache=False):
     m2, name2 = _dc_run(corner, netlist, subckt, run_dir, DC_GMIN * GMIN_STEP, "dc_gmin", cache)
     leak2 = _leak(m2, lambda key: _need(m2, key, name2), vdd)
     gmin_share = {s: abs(leak2[s] - leak[s]) / (GMIN_STEP - 1) for s in leak}
-    probe = -vdd * g("irk") * 1e9
-    probe_err = abs(probe - LEAK_FLOOR_NW)
-    abstol_nw = 2 * vdd * DC_ABSTOL * 1e9
-    resolution = max(max(gmin_share.values()) + abstol_nw, probe_err)
-    if resolution > LEAK_RES_MAX * LEAK_FLOOR_NW or probe_err > 0.01 * LEAK_FLOOR_NW:
-        common.fail(f"bench deck {name}: leakage resolution {resolution:.3g} nW (gmin share "
-                    f"{gmin_share}, abstol {abstol_nw:.3g}, known resistor {probe:.4g} for "
-                    f"{LEAK_FLOOR_NW:.3g} nW) is not below {LEAK_RES_MAX} x the floor {LEAK_FLOOR_NW} nW")
+    probe, resolution = _resolution(name, gmin_share, g("irk"), vdd)
     return {"transfer_y_v": curve, "a_v": [vdd * i / 10 for i in range(11)],
             "switching_threshold_v": g("vm"), "timing_sense": sense,
             "function_y_at_a0": int(curve[0] > 0.5 * vdd), "function_y_at_a1": int(curve[-1] > 0.5 * vdd),
@@ -555,6 +574,57 @@ def measure_dc(corner, netlist, subckt, run_dir, cache=False):
             "leakage_gmin_x100_nw": leak2, "leakage_gmin_share_nw": gmin_share,
             "leakage_probe_nw": probe, "leakage_resolution_nw": resolution,
             "leakage_floor_nw": LEAK_FLOOR_NW, "gmin_s": DC_GMIN, "abstol_a": DC_ABSTOL}
+
+
+# ------------------------------------------------------------------ DC: cells without signal pins
+def supply_rails(vdd):
+    """The voltage of each supply in the bench's DC decks (V)."""
+    return {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+
+
+def _supply_run(corner, netlist, subckt, run_dir, gmin, tag, cache):
+    process, vdd, temp = _corner(corner)
+    nodes = {p: p.lower() for p in SUPPLIES}
+    cmd = f"python3 -m bench.run_bench {corner} --subckt {subckt}"
+    text = _fill("dc_supply.sp", HEADER=common.header(cmd, "*").rstrip(),
+                 MODELS=common.models_lib(process, netlist), PROCESS=process,
+                 NETLIST=os.path.abspath(netlist), TEMP=temp, VDD=vdd, SUBCKT=subckt,
+                 PORTS=port_list(netlist, subckt, nodes, SUPPLIES), GMIN=f"{gmin:.3g}",
+                 ABSTOL=f"{DC_ABSTOL:.3g}", FLOOR_W=f"{LEAK_FLOOR_NW * 1e-9:.6g}")
+    name = f"{tag}_{subckt}_{corner}"
+    return run_deck(text, run_dir, name, cache=cache), name
+
+
+def _supply_power(m, name, vdd):
+    """(P in nW, {supply: current in A}): P = -sum(V * I) over every supply (i(V) is the
+    current into the source's + node)."""
+    rails = supply_rails(vdd)
+    cur = {s: _need(m, f"i{s.lower()}", name) for s in SUPPLIES}
+    return -sum(rails[s] * cur[s] for s in SUPPLIES) * 1e9 + 0.0, cur     # + 0.0: no -0
+
+
+def measure_physical(corner, cell, netlist=None, run_dir=None, cache=True):
+    """The leakage power of a cell without signal pins (tap, fill) at a corner, on its extracted
+    netlist (deck dc_supply.sp: every supply on its own source at its rail), with the deck's
+    resolution measured beside it as for inv_1's states (gmin's share, abstol, the known
+    resistor).  The netlist's .subckt must have exactly the four supplies as ports."""
+    netlist = netlist or extracted_netlist(cell)
+    common.need_file(netlist, f"netlist under test (the extraction of {cell}; make it first)")
+    run_dir = run_dir or tempfile.mkdtemp(prefix=f"{corner}_", dir=common.run_dir(cell, "bench"))
+    process, vdd, temp = _corner(corner)
+    m, name = _supply_run(corner, netlist, cell, run_dir, DC_GMIN, "dcs", cache)
+    p, cur = _supply_power(m, name, vdd)
+    m2, name2 = _supply_run(corner, netlist, cell, run_dir, DC_GMIN * GMIN_STEP, "dcs_gmin", cache)
+    p2, _ = _supply_power(m2, name2, vdd)
+    gmin_share = abs(p2 - p) / (GMIN_STEP - 1)
+    probe, resolution = _resolution(name, {"static": gmin_share}, _need(m, "irk", name), vdd)
+    return {"corner": corner, "process": process, "vdd": vdd, "temperature": temp,
+            "netlist": os.path.abspath(netlist), "subckt": cell,
+            "ports": subckt_ports(netlist, cell), "supply_v": supply_rails(vdd),
+            "supply_current_a": cur, "leakage_nw": p, "leakage_gmin_x100_nw": p2,
+            "leakage_gmin_share_nw": gmin_share, "leakage_probe_nw": probe,
+            "leakage_resolution_nw": resolution, "leakage_floor_nw": LEAK_FLOOR_NW,
+            "gmin_s": DC_GMIN, "abstol_a": DC_ABSTOL}
 
 
 # ------------------------------------------------------------------ everything at one corner
@@ -592,7 +662,11 @@ def main(argv):
     ap.add_argument("--out")
     a = ap.parse_args(argv)
     common.corner(a.corner)
-    if a.point:
+    if a.subckt in PHYSICAL_CELLS:
+        if a.point:
+            common.fail(f"{a.subckt} has no signal pin: the bench measures only its leakage (no --point)")
+        res = measure_physical(a.corner, a.subckt, a.netlist)
+    elif a.point:
         netlist = a.netlist or extracted_netlist(a.subckt)
         common.need_file(netlist, "netlist under test")
         run_dir = tempfile.mkdtemp(prefix=f"{a.corner}_", dir=common.run_dir(CELL, "bench"))

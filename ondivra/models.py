@@ -95,15 +95,19 @@ def devices_in(*paths):
 
 def subset(section, devices, out_dir=None):
     """Path of the subset of the kit's `.lib section` holding only `devices` (built once per
-    kit, section and device set; written atomically, so parallel runs may share it)."""
+    kit, section, section text and device set; written atomically, so parallel runs may share
+    it).  The key holds a hash of the section's text with its includes expanded: a kit whose
+    models change under the same path (another corner's models in this section, an update)
+    never reuses a subset made from the old ones."""
     devices = sorted({d.lower() for d in devices})
     lib = common.kit_models_lib()
-    key = hashlib.sha1("\n".join([os.path.realpath(lib), section] + devices).encode()).hexdigest()[:12]
+    text = section_lines(section, lib)
+    key = hashlib.sha1("\n".join([os.path.realpath(lib), section] + devices + text).encode()).hexdigest()[:12]
     out_dir = out_dir or os.path.join(common.BUILD, "models")
     path = os.path.join(out_dir, f"{section}__{key}.lib.spice")
     if os.path.exists(path):
         return path
-    lines, kept = keep_devices(section_lines(section, lib), devices)
+    lines, kept = keep_devices(text, devices)
     missing = sorted(set(devices) - kept)
     if missing:
         common.fail(f"{lib} section {section} defines no subcircuit {', '.join(missing)}")

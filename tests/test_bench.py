@@ -16,10 +16,11 @@ import copy
 import json
 import os
 import re
+import sys
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, run
 from bench import check_lib, compare, liberty_read, run_bench
 from ondivra import common
 
@@ -136,8 +137,8 @@ def set_pin_attr(text, pin, attr, value):
     return text[:s] + grp + text[e:]
 
 
-def set_cell_leakage(text, value):
-    c0, c1 = _cell_span(text)
+def set_cell_leakage(text, value, cell="ondivra__inv_1"):
+    c0, c1 = _cell_span(text, cell)
     cell, n = re.subn(r"\bcell_leakage_power\s*:\s*[^;]+;", f"cell_leakage_power : {value!r};", text[c0:c1], count=1)
     assert n == 1
     return text[:c0] + cell + text[c1:]
@@ -470,7 +471,7 @@ def test_max_cap_search_converges_and_is_limited(monkeypatch, tmp_path):
         run_bench.measure_max_cap(TT, "n", "s", str(tmp_path))
 
 
-@pytest.mark.parametrize("deck", ["arc_tran.sp", "maxcap_tran.sp", "dc.sp"])
+@pytest.mark.parametrize("deck", ["arc_tran.sp", "maxcap_tran.sp", "dc.sp", "dc_supply.sp"])
 def test_bench_decks_run_one_thread_with_a_fixed_seed(deck):
     text = open(os.path.join(run_bench.DECKS, deck)).read()
     assert "set num_threads=1" in text and ".option seed=1" in text
@@ -836,6 +837,314 @@ def test_bench_sees_a_damaged_netlist(tmp_path):
     assert {"cell_fall", "fall_transition"} <= failed_entries(rows)
     # the same check on the bench's own netlist passes these entries (the damage is what fails)
     assert not {"cell_fall", "fall_transition"} & failed_entries(check(regenerated(corner), corner))
+
+
+# ------------------------------------------------------------------ cells without signal pins: tap and fill
+PHYS = list(run_bench.PHYSICAL_CELLS)
+TAP = [c for c, k in run_bench.PHYSICAL_CELLS.items() if k == "tap"][0]
+FILL = [c for c, k in run_bench.PHYSICAL_CELLS.items() if k == "fill"][0]
+LEAK_ROW = ("cell_leakage_power", "every supply at its rail (nW)")
+_PHYS = {}
+
+
+def bench_phys(corner, cell):
+    """The bench's leakage of a tap or fill cell at a corner, once per test worker."""
+    if (corner, cell) not in _PHYS:
+        _PHYS[corner, cell] = run_bench.measure_physical(corner, cell)
+    return _PHYS[corner, cell]
+
+
+def check_phys(path, corner, cell):
+    return check_lib.check_physical(check_lib.read_physical(path, cell), bench_phys(corner, cell),
+                                    run_bench.PHYSICAL_CELLS[cell])
+
+
+def phys_failed(rows):
+    return {(r["entry"], r["where"]) for r in check_lib.failures(rows)}
+
+
+def edit_cell(text, cell, fn):
+    """The Liberty text with the cell group `cell` replaced by fn(its text); the edit must
+    change it."""
+    c0, c1 = _cell_span(text, cell)
+    new = fn(text[c0:c1])
+    assert new != text[c0:c1], f"the edit does not change {cell}"
+    return text[:c0] + new + text[c1:]
+
+
+def leak_allowed(b):
+    return max(TOL["leakage"]["rel"] * abs(b), run_bench.LEAK_FLOOR_NW)
+
+
+def lib_nw(path, cell):
+    """nW per unit of the Liberty's leakage_power_unit (to write a value in nW into it)."""
+    return check_lib.read_physical(path, cell)["units"]["nw"]
+
+
+def meas_cache(corner):
+    """check_lib.check_library's cache, filled with this worker's bench results."""
+    return {(corner, None): bench(corner), **{(corner, c): bench_phys(corner, c) for c in PHYS}}
+
+
+def test_bench_cells_and_the_library():
+    """Every cell of the library is checked by the bench or listed as not yet characterized,
+    never both: the bench checks inv_1, the tap and the fill; the sequential cells have no
+    Liberty yet."""
+    lib = check_lib.library_cells()
+    assert set(check_lib.BENCH_CELLS) | set(check_lib.NOT_CHARACTERIZED) == set(lib)
+    assert not set(check_lib.BENCH_CELLS) & set(check_lib.NOT_CHARACTERIZED)
+    assert set(check_lib.NOT_CHARACTERIZED) == set(common.SEQUENTIAL_CELLS)
+    assert set(run_bench.PHYSICAL_CELLS) == {common.TAP_CELL, *common.FILL_CELLS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("which", ["regenerated", "committed"])
+def test_liberty_lists_exactly_the_bench_cells(corner, which):
+    path = regenerated(corner) if which == "regenerated" else committed(corner)
+    names = check_lib.liberty_cells(path)
+    rows = check_lib.check_inventory(names)
+    assert not check_lib.failures(rows), check_lib.report(check_lib.failures(rows))
+    assert sorted(names) == sorted(check_lib.BENCH_CELLS)
+
+
+def test_damaged_inventory_fails():
+    """A bench cell missing from the Liberty or written twice, a sequential cell (not yet
+    characterized) or a cell the bench does not know in it, a cell of the library that is
+    neither checked nor listed, a listed cell that is not in the library: each caught, each as
+    itself."""
+    good, lib = list(check_lib.BENCH_CELLS), check_lib.library_cells()
+    bad = lambda names, library=lib: {(r["cell"], r["where"]) for r in
+                                      check_lib.failures(check_lib.check_inventory(names, library))}
+    assert bad(good) == set()
+    once = "checked by the bench: in the Liberty once"
+    assert bad([c for c in good if c != TAP]) == {(TAP, once)}
+    assert bad([c for c in good if c != FILL]) == {(FILL, once)}
+    assert bad([c for c in good if c != run_bench.CELL]) == {(run_bench.CELL, once)}
+    assert bad(good + [TAP]) == {(TAP, once)}
+    for extra in ("ondivra__tff_1", "ondivra__buf_2"):
+        assert bad(good + [extra]) == {(extra, "in the Liberty, not checked by the bench")}
+    assert bad(good, lib + ["ondivra__inv_2"]) == {("ondivra__inv_2", "a cell of the library")}
+    assert bad(good, [c for c in lib if c != "ondivra__tff_1"]) == \
+        {("ondivra__tff_1", "listed as not yet characterized")}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_liberty_cells_fail(tmp_path, corner):
+    """Through the whole check of a file (check_library, what `python3 -m bench.check_lib`
+    runs): the tap's cell group deleted, and a copy of the fill named ondivra__tff_1 added
+    (a sequential cell has no Liberty yet): each caught, and nothing else."""
+    text = open(regenerated(corner)).read()
+    rows, meas = check_lib.check_library(regenerated(corner), corner, meas_cache=meas_cache(corner))
+    assert not check_lib.failures(rows) and set(meas) == set(check_lib.BENCH_CELLS)
+    s, e = _cell_span(text, TAP)
+    rows, meas = check_lib.check_library(write(tmp_path, text[:s] + text[e:]), corner,
+                                         meas_cache=meas_cache(corner))
+    assert {(r["cell"], r["entry"]) for r in check_lib.failures(rows)} == {(TAP, "cells")}
+    assert TAP not in meas
+    s, e = _cell_span(text, FILL)
+    seq = text[s:e].replace(FILL, "ondivra__tff_1")
+    rows, _ = check_lib.check_library(write(tmp_path, text[:e] + "\n  " + seq + text[e:]), corner,
+                                      meas_cache=meas_cache(corner))
+    assert {(r["cell"], r["where"]) for r in check_lib.failures(rows)} == \
+        {("ondivra__tff_1", "in the Liberty, not checked by the bench")}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("which", ["regenerated", "committed"])
+@pytest.mark.parametrize("cell", PHYS)
+def test_physical_cell_matches_the_bench(corner, which, cell):
+    """The tap and the fill in the Liberty against the bench: what each says it is (is_tap_cell
+    / is_filler_cell, dont_touch, dont_use), no signal pin, its pg_pins, and its leakage
+    against P = -sum(V * I) over every supply on its extracted netlist."""
+    path = regenerated(corner) if which == "regenerated" else committed(corner)
+    meas = bench_phys(corner, cell)
+    rows = check_phys(path, corner, cell)
+    bad = check_lib.failures(rows)
+    assert not bad, f"{path} vs the bench (netlist {meas['netlist']}):\n" + check_lib.report(bad)
+    assert {"cell kind", "physical only", "signal pins", "pg_pin", "cell_leakage_power"} <= \
+        {r["entry"] for r in rows}
+    assert meas["netlist"] == os.path.abspath(run_bench.extracted_netlist(cell))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", PHYS)
+def test_physical_leakage_floor_and_resolution(corner, cell):
+    """The tap's and the fill's DC deck resolves at least 10 x better than the bench's floor
+    (gmin's share, abstol, the known resistor given back within 1 %), and on these netlists
+    (resistive ties at equal potentials, capacitors) nothing flows between the rails: the
+    measured leakage lies within the resolution, so the floor decides their gate."""
+    m = bench_phys(corner, cell)
+    floor = run_bench.LEAK_FLOOR_NW
+    assert m["leakage_resolution_nw"] <= 0.1 * floor
+    assert m["leakage_probe_nw"] == pytest.approx(floor, rel=0.01)
+    assert m["leakage_gmin_share_nw"] <= m["leakage_resolution_nw"]
+    assert abs(m["leakage_nw"]) <= m["leakage_resolution_nw"]
+    assert leak_allowed(m["leakage_nw"]) == floor
+    assert sorted(p.upper() for p in m["ports"]) == sorted(run_bench.SUPPLIES)
+    assert m["supply_v"] == {"VPWR": m["vdd"], "VPB": m["vdd"], "VGND": 0.0, "VNB": 0.0}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", PHYS)
+def test_damaged_physical_leakage_fails(tmp_path, corner, cell):
+    """cell_leakage_power of the tap (and of the fill) at 2 x the bench's floor (either sign),
+    1.2 x its tolerance over and under the bench, inv_1's own cell_leakage_power of the same
+    Liberty (a realistic wrong value), and absent: each caught; 0.8 x its tolerance over and
+    under passes."""
+    b = bench_phys(corner, cell)["leakage_nw"]
+    lim, floor = leak_allowed(b), run_bench.LEAK_FLOOR_NW
+    path = regenerated(corner)
+    text, nw = open(path).read(), lib_nw(path, cell)
+    inv = check_lib.read_cell(path)["cell_leakage"]
+    assert inv > 1000 * lim
+    for v, must_fail in ((2 * floor, True), (-2 * floor, True), (b + 1.2 * lim, True), (b - 1.2 * lim, True),
+                         (inv, True), (b + 0.8 * lim, False), (b - 0.8 * lim, False)):
+        rows = check_phys(write(tmp_path, set_cell_leakage(text, v / nw, cell)), corner, cell)
+        assert phys_failed(rows) == ({LEAK_ROW} if must_fail else set()), (corner, cell, v, b)
+    gone = edit_cell(text, cell, lambda c: re.sub(r"\n\s*cell_leakage_power\s*:[^;]*;", "", c))
+    assert phys_failed(check_phys(write(tmp_path, gone), corner, cell)) == {LEAK_ROW}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", PHYS)
+def test_damaged_physical_leakage_group_fails(tmp_path, corner, cell):
+    """A leakage_power group added to the cell: at the bench's value it passes; at 2 x the
+    floor or at inv_1's cell_leakage_power it fails, and so does a `when` (the cell has no pin
+    to name)."""
+    path = regenerated(corner)
+    text, nw = open(path).read(), lib_nw(path, cell)
+    b = bench_phys(corner, cell)["leakage_nw"]
+    inv = check_lib.read_cell(path)["cell_leakage"]
+
+    def add(value, when=None):
+        body = (f'when : "{when}"; ' if when else "") + f"value : {value!r};"
+        return edit_cell(text, cell, lambda c: c[:-1] + f"  leakage_power () {{ {body} }}\n  }}")
+    for value, when, want in ((b, None, set()),
+                              (2 * run_bench.LEAK_FLOOR_NW, None, {("leakage_power", "group 0 (nW)")}),
+                              (inv, None, {("leakage_power", "group 0 (nW)")}),
+                              (b, "A", {("leakage_power", "group 0 when")})):
+        rows = check_phys(write(tmp_path, add(value / nw, when)), corner, cell)
+        assert phys_failed(rows) == want, (corner, cell, value, when)
+        assert any(r["entry"] == "leakage_power" for r in rows)
+
+
+def _drop(attr):
+    return lambda c: re.sub(r"\n\s*" + attr + r"\s*:[^;]*;", "", c, count=1)
+
+
+def _set(attr, value):
+    return lambda c: re.sub(r"\b" + attr + r"\s*:[^;]*;", f"{attr} : {value};", c, count=1)
+
+
+def _add(attr, value):
+    return lambda c: c.replace("{", "{\n    " + f"{attr} : {value};", 1)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_cell_kind_fails(tmp_path, corner):
+    """is_tap_cell removed from the tap, set false, or not a boolean; the tap marked as a filler
+    (is_filler_cell added) or written as one (is_tap_cell -> is_filler_cell); the same for the
+    fill; dont_use false on the tap, dont_touch removed from the fill: each caught as itself."""
+    text = open(regenerated(corner)).read()
+    tap, fill = ("cell kind", "is_tap_cell"), ("cell kind", "is_filler_cell")
+    cases = [
+        (TAP, _drop("is_tap_cell"), {tap}),
+        (TAP, _set("is_tap_cell", "false"), {tap}),
+        (TAP, _set("is_tap_cell", "yes"), {tap}),
+        (TAP, _add("is_filler_cell", "true"), {fill}),
+        (TAP, lambda c: c.replace("is_tap_cell", "is_filler_cell"), {tap, fill}),
+        (FILL, _drop("is_filler_cell"), {fill}),
+        (FILL, _add("is_tap_cell", "true"), {tap}),
+        (FILL, lambda c: c.replace("is_filler_cell", "is_tap_cell"), {tap, fill}),
+        (TAP, _set("dont_use", "false"), {("physical only", "dont_use")}),
+        (FILL, _drop("dont_touch"), {("physical only", "dont_touch")}),
+    ]
+    for k, (cell, fn, want) in enumerate(cases):
+        rows = check_phys(write(tmp_path, edit_cell(text, cell, fn)), corner, cell)
+        assert phys_failed(rows) == want, (corner, k, cell)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_physical_pins_fail(tmp_path, corner):
+    """A signal pin added to the tap, the fill's VPB pg_pin removed, the tap's VPWR and VGND
+    pg_types swapped: each caught as itself."""
+    text = open(regenerated(corner)).read()
+    pin = lambda c: c[:-1] + '  pin ("A") { direction : input; capacitance : 0.001; }\n  }'
+    no_vpb = lambda c: re.sub(r'\n\s*pg_pin\s*\(\s*"?VPB"?\s*\)\s*\{[^}]*\}', "", c)
+    swap = lambda c: (c.replace("primary_power", "@@").replace("primary_ground", "primary_power")
+                      .replace("@@", "primary_ground"))
+    names = ("pg_pin", "names: the netlist's ports (driven), each once")
+    for cell, fn, want in ((TAP, pin, {("signal pins", "pin, bus and bundle groups")}),
+                           (FILL, no_vpb, {names}),
+                           (TAP, swap, {("pg_pin", "VPWR pg_type"), ("pg_pin", "VGND pg_type")})):
+        rows = check_phys(write(tmp_path, edit_cell(text, cell, fn)), corner, cell)
+        assert phys_failed(rows) == want, (corner, cell, want)
+
+
+def test_physical_leakage_just_past_the_limit():
+    """The tap's leakage gate on hand-made bench results: one that leaks (1e-3 nW: the relative
+    tolerance decides) and one that does not (the floor decides): 1.01 x the tolerance over and
+    under fails, 0.99 x passes.  A bench result of another cell is refused."""
+    lib = {"cell": TAP, "flags": {"is_tap_cell": "true", "is_filler_cell": None, "dont_touch": "true",
+                                  "dont_use": "true"},
+           "signal_pins": [], "pg_pins": [(p, check_lib.PG_TYPES[p]) for p in run_bench.SUPPLIES],
+           "cell_leakage": None, "leakage": [(None, None)]}
+    for b in (1e-3, 0.0):
+        meas = {"subckt": TAP, "ports": list(run_bench.SUPPLIES), "leakage_nw": b}
+        lim = leak_allowed(b)
+        for side in (+1, -1):
+            for frac, must_fail in ((1.01, True), (0.99, False)):
+                d = copy.deepcopy(lib)
+                d["cell_leakage"] = b + side * frac * lim
+                d["leakage"] = [(None, b + side * frac * lim)]
+                want = {LEAK_ROW, ("leakage_power", "group 0 (nW)")} if must_fail else set()
+                assert phys_failed(check_lib.check_physical(d, meas, "tap")) == want, (b, side, frac)
+    with pytest.raises(common.SetupError, match="given to check"):
+        check_lib.check_physical(lib, {"subckt": FILL, "ports": [], "leakage_nw": 0.0}, "tap")
+
+
+def test_bench_sees_a_damaged_physical_netlist(tmp_path):
+    """The bench really simulates the netlists it is given: at tt, the tap's n-well tie moved
+    from VPWR to VGND, and a 1 Mohm short from VPWR to VGND added to the fill: the bench's
+    leakage becomes VDD^2 / R and the (good) Liberty fails; a netlist with a signal port is
+    refused."""
+    corner, vdd = TT, float(common.corner(TT)["voltage"])
+    tap = open(common.need_file(run_bench.extracted_netlist(TAP), "extracted netlist")).read()
+    m = re.search(r"^R\w*\s+VPB\s+VPWR\s+(\S+)\s*$", tap, re.M)
+    assert m, "the tap's netlist has no resistor from VPB to VPWR"
+    fill = open(common.need_file(run_bench.extracted_netlist(FILL), "extracted netlist")).read()
+    tie_to_vgnd = re.sub(r"^(R\w*\s+VPB\s+)VPWR\b", r"\1VGND", tap, flags=re.M)
+    short = re.sub(r"^\.ends", "RSHORT VPWR VGND 1e6\n.ends", fill, flags=re.M)
+    for cell, text, r_ohm in ((TAP, tie_to_vgnd, float(m.group(1))), (FILL, short, 1e6)):
+        net = tmp_path / f"{cell}_damaged.spice"
+        net.write_text(text)
+        meas = run_bench.measure_physical(corner, cell, str(net), run_dir=str(tmp_path / cell), cache=False)
+        assert meas["leakage_nw"] == pytest.approx(vdd * vdd / r_ohm * 1e9, rel=1e-3)
+        rows = check_lib.check_physical(check_lib.read_physical(regenerated(corner), cell), meas,
+                                        run_bench.PHYSICAL_CELLS[cell])
+        assert phys_failed(rows) == {LEAK_ROW}
+    net = tmp_path / "fill_with_a_pin.spice"
+    net.write_text(re.sub(r"^(\.subckt\s+\S+.*)$", r"\1 A", fill, count=1, flags=re.M))
+    with pytest.raises(common.SetupError, match="unexpected"):
+        run_bench.measure_physical(corner, FILL, str(net), run_dir=str(tmp_path / "pin"), cache=False)
+
+
+def test_check_lib_command_checks_every_cell(tmp_path):
+    """`python3 -m bench.check_lib <corner>` checks the tap and the fill beside inv_1: on the
+    regenerated Liberty every cell passes; on a copy whose tap leaks as much as inv_1 it exits
+    1 and names the tap's cell_leakage_power, and nothing else."""
+    path = regenerated(TT)
+    inv = check_lib.read_cell(path)["cell_leakage"]
+    bad = write(tmp_path, set_cell_leakage(open(path).read(), inv / lib_nw(path, TAP), TAP), "tap_leaks.lib")
+    out_json = tmp_path / "out.json"
+    r = run([sys.executable, "-m", "bench.check_lib", TT, path, bad, "--json", str(out_json)])
+    assert r.returncode == 1, r.stdout
+    out = json.loads(out_json.read_text())
+    good_rows, bad_rows = out[path]["rows"], out[bad]["rows"]
+    assert not check_lib.failures(good_rows)
+    assert set(check_lib.BENCH_CELLS) <= {r["cell"] for r in good_rows if r["entry"] != "cells"}
+    assert {(r["cell"], r["entry"]) for r in check_lib.failures(bad_rows)} == {(TAP, "cell_leakage_power")}
+    assert re.search(r"^FAIL ondivra__tap_1\s+cell_leakage_power", r.stdout, re.M)
 
 
 # ------------------------------------------------------------------ the comparison report

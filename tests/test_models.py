@@ -113,3 +113,52 @@ def test_tolerance_just_past(off, caught):
     for key in ref:
         got = dict(ref, **{key: ref[key] * (1 + off)})
         assert (rel(got, ref) > 1e-6) is caught
+
+
+def kit_copy_with_tt_from_ff(tmp_path):
+    """A copy of the kit's combined folder (symlinks) whose sky130.lib.spice is a real copy
+    with the tt section's body replaced by the ff section's: a kit whose tt models are its
+    ff models.  Returns the copy's sky130.lib.spice."""
+    kit = common.kit_models_lib()                 # <kit>/libs.tech/combined/sky130.lib.spice
+    combined = os.path.dirname(kit)
+    tech = os.path.dirname(combined)
+    root = os.path.dirname(tech)
+    # the kit's tree down to the file, every other entry a symlink (its includes climb to libs.ref)
+    for src, dst, keep in ((root, tmp_path / "kit", os.path.basename(tech)),
+                           (tech, tmp_path / "kit" / os.path.basename(tech), os.path.basename(combined)),
+                           (combined, tmp_path / "kit" / os.path.basename(tech) / os.path.basename(combined),
+                            os.path.basename(kit))):
+        dst.mkdir()
+        for name in os.listdir(src):
+            if name != keep:
+                os.symlink(os.path.join(src, name), dst / name)
+    d = tmp_path / "kit" / os.path.basename(tech) / os.path.basename(combined)
+    text = open(kit).read()
+
+    def body(sec):
+        m = re.search(rf"^\.lib {sec}\s*$(.*?)^\.endl {sec}\s*$", text, re.M | re.S)
+        assert m, sec
+        return m
+    tt, ff = body("tt"), body("ff")
+    lib = d / os.path.basename(kit)
+    lib.write_text(text[:tt.start(1)] + ff.group(1) + text[tt.end(1):])
+    return str(lib), d
+
+
+def test_changed_models_under_the_same_path_are_not_reused(tmp_path, monkeypatch):
+    """The subset's key holds the section's text: the same kit path with other models (here a
+    tt section that is really ff's) makes a new subset instead of reusing the old one."""
+    lib, d = kit_copy_with_tt_from_ff(tmp_path)
+    good = d / "good.lib.spice"
+    os.replace(lib, good)
+    os.symlink(common.kit_models_lib(), lib)          # first the kit's own file at that path
+    monkeypatch.setattr(common, "kit_models_lib", lambda: lib)
+    out = str(tmp_path / "models")
+    first = models.subset("tt", ["sky130_fd_pr__nfet_01v8"], out_dir=out)
+    os.remove(lib)
+    os.replace(good, lib)                             # then the damaged kit, same path
+    second = models.subset("tt", ["sky130_fd_pr__nfet_01v8"], out_dir=out)
+    assert first != second
+    ff = models.subset("ff", ["sky130_fd_pr__nfet_01v8"], out_dir=out)
+    strip = lambda p: [ln for ln in open(p).read().splitlines()[3:] if not ln.startswith((".lib", ".endl"))]
+    assert strip(second) == strip(ff) != strip(first)

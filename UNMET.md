@@ -31,7 +31,7 @@ is cut while a row remains.
 | `cell.tie_1` | ondivra__tie_1 not built | later |
 | `cell.fill` | fill_1 built; the wider fills (2, 4, 8 sites) not built | later |
 | `cell.div23pc_1` | ondivra__div23pc_1 not built | later |
-| `check.independent_bench` | the bench checks inv_1's Liberty only; lacking: ondivra__tap_1, ondivra__fill_1 (their leakage and area are not compared with a bench), ondivra__tff_1, ondivra__div23_1 (no Liberty yet) | 8 |
+| `check.independent_bench` | the bench checks every cell of the Liberty (inv_1, tap_1, fill_1); the sequential cells have no Liberty yet (timing views: a later issue); lacking: ondivra__tff_1, ondivra__div23_1 | later |
 | `view.liberty` | sequential cells have no Liberty yet (timing views: a later issue); lacking: ondivra__tff_1, ondivra__div23_1 | later |
 | `view.verilog` | the two sequential cells have behavioural models but no specify block (timing views: a later issue); lacking: ondivra__tff_1, ondivra__div23_1 | later |
 | `check.regenerated` | their LEF and report are regenerated and compared; no Liberty to compare; lacking: ondivra__tff_1, ondivra__div23_1 | later |

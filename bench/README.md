@@ -1,6 +1,8 @@
 # The independent bench
 
-Checks each Liberty entry type of `ondivra__inv_1` against ngspice decks of its own. It shares
+Checks each Liberty entry type of `ondivra__inv_1`, and the leakage and the kind of the tap and
+fill cells (`ondivra__tap_1`, `ondivra__fill_1`), against ngspice decks of its own, and that the
+Liberty lists exactly the cells it checks. It shares
 no code with the characterizer (`ondivra/characterize.py`, `ondivra/liberty.py`): it has its
 own decks (`decks/`), its own Liberty reader (`liberty_read.py`) and its own measurement code,
 and reads the Liberty files only as a user would. From `ondivra` it takes only `common`
@@ -11,8 +13,9 @@ and reads the Liberty files only as a user would. From `ondivra` it takes only `
 | `decks/arc_tran.sp`, `decks/arc_point.sp` | transient deck: one copy of the cell per (slew, load) point; `.meas` of delay, transition, supply charge and input charge |
 | `decks/maxcap_tran.sp`, `decks/maxcap_point.sp` | transient deck at the largest index slew: two copies of the cell per load (Y falling, Y rising, each from its DC state); `.meas` of each transition |
 | `decks/dc.sp` | DC sweep of A: transfer curve (timing sense, function), leakage per input state, a known resistor at the leakage floor |
+| `decks/dc_supply.sp` | DC deck of a cell without signal pins (tap, fill): every supply on its own source at its rail, the current of each, a known resistor at the leakage floor |
 | `run_bench.py` | fills the decks, runs ngspice (one process per deck, one thread), reads the `.meas` lines; fails on any ngspice error |
-| `check_lib.py` | compares a Liberty with the bench within `docs/signoff.yaml` `gates.independent_bench` |
+| `check_lib.py` | compares a Liberty with the bench within `docs/signoff.yaml` `gates.independent_bench`: its list of cells, inv_1, the tap and the fill |
 | `compare.py` | our inv_1 next to sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hs__inv_1: writes `compare.md` |
 | `lef_gds.py` | the cell LEF against the GDS without ondivra/lef.py: its own LEF reader, the kit's layer names (sky130A.lyp); pins on GDS pin shapes of their net, OBS over all drawn metal, SIZE = prBoundary, antenna areas within 5 % (KLayout LayoutToNetlist) |
 
@@ -20,6 +23,7 @@ Commands (from the repository root, after `make all`):
 
     python3 -m bench.check_lib tt_025C_1v80          # build/lib and lib/ Liberty vs the bench; exit 1 on a miss
     python3 -m bench.run_bench ss_100C_1v60 --point 0.05,0.012   # the bench alone, JSON on stdout
+    python3 -m bench.run_bench ff_n40C_1v95 --subckt ondivra__tap_1   # the tap's (or fill's) leakage alone
     python3 -m bench.compare                          # regenerates bench/compare.md
     python3 -m bench.lef_gds                          # lib/ and build/lib/ ondivra.lef vs the GDS; exit 1 on a miss
 
@@ -121,6 +125,44 @@ max(10%, 0.1 fF); internal energy 10% of (|E| + C_load*VDD^2/2); leakage 20% wit
 bench's floor above; max_capacitance in [0.95, 1.0] x the bench's load limit; each relative to
 the bench's value.
 
+### The cells of the Liberty
+
+`check_lib.check_inventory`: the Liberty lists exactly the cells the bench checks
+(`check_lib.BENCH_CELLS`: inv_1, tap_1, fill_1), each once. Every cell of the library (the
+project's list `ondivra.common.CELLS` and every folder of `cells/` with a `cell.yaml`) is either
+one of them or listed in `check_lib.NOT_CHARACTERIZED` (ondivra__tff_1 and ondivra__div23_1,
+sequential: no Liberty yet), and a cell so listed must be absent from the Liberty and present in
+the library. A cell added to the library, or to the Liberty, without the bench fails.
+
+### The tap and fill cells (`run_bench.measure_physical`, `check_lib.check_physical`)
+
+Netlists: `build/ondivra__tap_1/extract/ondivra__tap_1.rc.spice` (its ties: a resistor VPB-VPWR,
+about 320 ohm, and one VNB-VGND, about 1 kohm, and a capacitor) and
+`build/ondivra__fill_1/extract/ondivra__fill_1.rc.spice` (capacitors only: no device); the
+`.subckt` must have exactly the four supplies as ports. Deck `dc_supply.sp`: VPWR and VPB at VDD,
+VGND and VNB at 0, each on a source of its own (as in `dc.sp`), so a tap's tie carries only what
+really flows between its rails, and a tie to the wrong rail or a short draws VDD^2/R and shows
+(`test_bench_sees_a_damaged_physical_netlist`: the tap's n-well tie moved to VGND gives 10 mW at
+tt, a 1 Mohm short in the fill 3.24 uW, each within 0.1 % of VDD^2/R). Leakage
+`P = -sum(V * I)` over VPWR, VPB, VGND and VNB, with the same resolution checks as inv_1's
+states (the deck again at 100 x gmin, abstol on the two supplies at VDD, the known resistor
+given back within 1 %; the bench fails otherwise).
+
+Measured (ngspice-45, every corner, tap and fill alike): P = 0 (every supply current 0 A, at
+gmin 1e-19 and 1e-17 S), resolution 3.6e-9 nW (tt), 3.2e-9 (ss), 3.9e-9 (ff); the Liberty writes
+`cell_leakage_power : 0`. Their gate is therefore the bench's floor: |Liberty - P| <= 1e-7 nW
+(max(20 % x P, floor) with P = 0). The extracted netlists hold no n-well/p-substrate junction
+(Magic does not extract it, for any cell), so neither the bench nor the Liberty counts that
+junction's leakage.
+
+Checked beside the leakage: the tap says `is_tap_cell : true` and not `is_filler_cell`, the
+fill `is_filler_cell : true` and not `is_tap_cell`; both `dont_touch : true` and
+`dont_use : true` (physical only: synthesis never picks them, an optimizer never removes or
+resizes them); no pin, bus or bundle group; the pg_pins are exactly the netlist's ports, with
+pg_type VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell (the rails the bench drove
+them at); every leakage_power group (none today) within the same tolerance and without `when`
+(the cell has one state). Area is compared with the LEF SIZE by `tests/test_liberty_facts.py`.
+
 ### Failing loudly
 
 `run_bench.run_deck` fails on a non-zero exit of ngspice, on any line of its output that
@@ -132,11 +174,15 @@ such decks (`test_run_deck_fails_on_ngspice_errors`).
 
 ### Run time, and the cache
 
-At each corner the bench runs 8 to 14 ngspice processes, one thread each: about 3.7 s at tt
-and 2.1 s at ss and at ff on one core (ngspice-45). `tests/test_bench.py` (239 tests besides the
-compare report) takes about 13 s on 2 cores with `-n 2` from an empty cache, 4 s with the
-cache filled. `run_deck(..., cache=True)` (what `measure()` uses) keeps
-each good run's ngspice output under `build/ondivra__inv_1/bench/cache/`, keyed by the deck's
+At each corner the bench runs 8 to 14 ngspice processes for inv_1 and 4 for the tap and the
+fill (two runs each, about 0.2 s each), one thread each: about 3.7 s at tt and 2.1 s at ss and
+at ff on one core for inv_1, 1.1 s for the tap and fill at all three corners together
+(ngspice-45). `tests/test_bench.py` (289 tests besides the compare report; 50 of them on the
+tap, the fill and the list of cells) with `-n 2` on 2 cores: from an empty cache 18-24 s on a
+machine under a load of 4 (the tests without the tap and fill: 21 s in the same conditions,
+13 s on an idle machine); with the cache filled 9-10 s (4 s of it the compare report).
+`run_deck(..., cache=True)` (what `measure()` and `measure_physical()` use) keeps each good
+run's ngspice output under `build/ondivra__inv_1/bench/cache/`, keyed by the deck's
 text, the bytes of every file it includes (the model subset, the netlist) and the ngspice binary;
 a lock makes parallel test workers wait for one run of a deck instead of each running it. A
 failed run is never kept, and the kept output is parsed and checked like a fresh one.
@@ -153,6 +199,20 @@ states swapped; max_capacitance 1.01 x and 0.94 x the bench's limit, 1.05 x, dou
 taken from the smallest slew's row (min for max), taken from the fall transitions only; one
 load of index_2 changed (0.07368 pF written as 0.1105) in one table or in all, one slew of
 index_1 changed; a copy of the netlist with a narrower nfet.
+
+Tap and fill, at every corner: cell_leakage_power at 2 x the bench's floor (either sign), at 1.2 x
+its tolerance over and under the bench (0.8 x passes), at inv_1's own cell_leakage_power (a
+realistic wrong value), and removed; a leakage_power group at 2 x the floor, at inv_1's value, or
+with a `when` (at the bench's value it passes); is_tap_cell removed from the tap, set false, or
+`yes`; the tap marked as a filler (is_filler_cell added) or written as one; the same for the
+fill; dont_use false, dont_touch removed; a signal pin added; a pg_pin removed; VPWR and VGND
+pg_types swapped; on hand-made bench results (one leaking 1e-3 nW, one not) the leakage 1.01 x
+its tolerance over and under (0.99 x passes). The list of cells: the tap deleted from the
+Liberty, a bench cell written twice, a sequential cell or an unknown cell in the Liberty, a
+library cell neither checked nor listed, a listed cell not in the library. Netlists: the tap's
+n-well tie moved to VGND, a short in the fill, a signal port in the fill's `.subckt`.
+`python3 -m bench.check_lib tt_025C_1v80` on a copy whose tap leaks as much as inv_1: exit 1,
+naming only the tap's cell_leakage_power.
 
 ## The kit's own anchor (`anchor.py`, `decks/anchor_tran.sp`, `decks/anchor_point.sp`)
 
