@@ -43,7 +43,7 @@ After a change that moves a figure, `make update-lib` copies the regenerated vie
 | `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem), `layout.py` (KLayout Python layout source), `cell.yaml` (function, pins), `report.md` (one-page datasheet, generated) |
 | `lib/` | committed views: `ondivra.tlef` (technology LEF with our SITE), `ondivra.lef`, `ondivra__tt_025C_1v80.lib`, `ondivra__ss_100C_1v60.lib`, `ondivra__ff_n40C_1v95.lib`, `ondivra.v` |
 | `ondivra/` | one Python module per job: `layout`, `netlist`, `drc`, `array`, `hs`, `boundary`, `extract`, `lvs`, `funcsim`, `characterize`, `liberty`, `lef`, `verilog`, `xor`, `datasheet`; the package `block` (the routed test blocks, one module a step); the package `proof` (the sequential cells' proofs on their extracted netlists) |
-| `bench/` | the independent ngspice bench (own decks) and the comparison with the kit's inverters |
+| `bench/` | the independent checks, none importing a generator: the ngspice bench of every Liberty entry (own decks: every row and column of every table at each corner, every point at tt, max_capacitance, leakage, tap and fill), the kit's anchor (`anchor.py`: the kit's hd inv_1 netlist against its own hd Liberty, so models of the wrong corner fail), the LEF against the GDS (`lef_gds.py`), and the comparison with the kit's inverters |
 | `flow/` | the routed test blocks (OpenROAD-flow-scripts on a platform built at run time from sky130hs with our SITE and LEF): `spine.yaml` (our cells), `mixed.yaml` (our cells with sky130_fd_sc_hs cells) |
 | `docs/conventions.md` | rails, tracks, pins, wells, implants, tap policy |
 | `docs/signoff.yaml`, `docs/brief.yaml` | byte-equal copies of the sign-off spec and of the brief (every deliverable by id) |
@@ -67,7 +67,10 @@ LEF, technology LEF and Verilog; the XOR against every kit cell; the independent
 (`bench/`); OpenSTA reading the Liberty files; the routed blocks (`flow/`) with their DRC,
 LVS and sign-off STA: the spine at each corner-RC pair, the mixed block at the spec's corners
 where sky130_fd_sc_hs has Liberty too (tt_025C_1v80 with its RC pair). Every gate has damaged copies just past its limit
-that must fail. It prints `UNMET.md` and ends with pytest's summary line.
+that must fail. The central cells (tff_1, div23_1) go first: their layout, DRC, LVS, extraction
+and extracted proofs (`ondivra/proof`: division at every margin corner, the forbidden state,
+the switch drain, the speed grid) and their tests, then the rest. It prints `UNMET.md` and ends
+with pytest's summary lines.
 
 ## Notes for users of the views
 
