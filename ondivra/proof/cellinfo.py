@@ -5,16 +5,19 @@ state regs after)."""
 from ondivra import common
 from ondivra.characterize import cell_facts
 
-DIVIDERS = ("ondivra__tff_1", "ondivra__div23_1")
+def dividers():
+    """The library's divider cells: those whose cell.yaml has a `divide` entry."""
+    return [c for c in common.CELLS if "divide" in cell_facts(c)]
 
 
 def facts(cell):
-    if cell not in DIVIDERS:
-        common.fail(f"{cell}: the proof bench knows the divider cells {', '.join(DIVIDERS)} only")
+    if cell not in common.CELLS:
+        common.fail(f"{cell}: not a cell of the library ({', '.join(common.CELLS)})")
     f = cell_facts(cell)
     where = f"cells/{cell}/cell.yaml"
     if "divide" not in f:
-        common.fail(f"{where}: no 'divide' entry")
+        common.fail(f"{where}: no 'divide' entry: the proof bench knows the divider cells "
+                    f"{', '.join(dividers())} only")
     nxt = (f.get("behaviour") or {}).get("next_state")
     if not nxt:
         common.fail(f"{where}: no behaviour.next_state (the state nodes)")
