@@ -3,9 +3,8 @@ extracted netlists, and cases just past each limit that must fail.
 
 Reads (make all): build/<cell>/extract/<cell>.rc.spice, build/ondivra__inv_1/extract/
 ondivra__inv_1.rc.spice, build/lib/ondivra.v and the layout's damaged div23_1
-build/ondivra__div23_1/switch/ondivra__div23_1.rc.spice.  tests/cases/proof_dividers.v is a
-hand-written model whose Q is low while CLK is low, as the cells' is; tests/cases/
-proof_tff_div3.v a wrong one.  Runs go to tmp_path; each proof runs 2 ngspice at a time."""
+build/ondivra__div23_1/switch/ondivra__div23_1.rc.spice.  The wrong models are copies of the
+library Verilog with one edit each.  Runs go to tmp_path; each proof runs 2 ngspice at a time."""
 import os
 import re
 import shutil
@@ -21,10 +20,26 @@ from ondivra.proof import (bench, cellinfo, corners, damage, forbidden, judge, r
 from ondivra.proof.run import damaged_path, prove
 
 TFF, DIV = "ondivra__tff_1", "ondivra__div23_1"
-CASES = os.path.join(REPO, "tests", "cases")
-HAND_V = os.path.join(CASES, "proof_dividers.v")
-DIV3_V = os.path.join(CASES, "proof_tff_div3.v")
 LIB_V = os.path.join(common.BUILD, "lib", "ondivra.v")
+TFF_TOGGLE = "    always @(posedge CLK) S3 <= ~S3;\n"
+# a wrong tff_1: S3 holds on every third rising edge, so the model divides by 3
+TFF_DIV3 = """    reg [1:0] n = 2'd0;
+    always @(posedge CLK) begin
+        n <= (n == 2'd2) ? 2'd0 : n + 2'd1;
+        if (n != 2'd2) S3 <= ~S3;
+    end
+"""
+
+
+def lib_v():
+    return common.need_file(LIB_V, "library Verilog (make build/lib/ondivra.v)")
+
+
+def lib_v_edited(tmp_path, name, old, new):
+    """A copy of the library Verilog with one edit (which must apply)."""
+    text = open(lib_v()).read()
+    assert old in text, old
+    return write(tmp_path, name, text.replace(old, new))
 MARGIN = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "sf_025C_1v80", "fs_025C_1v80"]
 
 
@@ -92,17 +107,10 @@ def proven(tmp_path_factory, cell, proof, vfile=None):
 
 # ------------------------------------------------------------------ the real cells
 @pytest.mark.parametrize("cell", [TFF, DIV])
-def test_waves_real_cell_library_verilog(tmp_path_factory, cell):
-    """The proof as the build runs it: extracted netlist, the library Verilog."""
-    ok, res, out = proven(tmp_path_factory, cell, "waves",
-                          common.need_file(LIB_V, "library Verilog (make build/lib/ondivra.v)"))
-    assert ok, res["failures"]
-
-
-@pytest.mark.parametrize("cell", [TFF, DIV])
 def test_waves_real_cell(tmp_path_factory, cell):
-    """Every margin corner and mode divides, against a model that matches (the hand copy)."""
-    ok, res, out = proven(tmp_path_factory, cell, "waves", HAND_V)
+    """The proof as the build runs it (extracted netlist, the library Verilog): every margin
+    corner and mode divides and matches the model."""
+    ok, res, out = proven(tmp_path_factory, cell, "waves", lib_v())
     assert ok, res["failures"]
     assert res["netlist"] == os.path.relpath(netlist_path(cell), REPO)
     modes = cellinfo.modes(cell)
@@ -150,7 +158,7 @@ def test_speed_real_cell(tmp_path_factory, cell):
 
 @pytest.mark.parametrize("cell", [TFF, DIV])
 def test_report_section(tmp_path_factory, cell):
-    outs = {p: proven(tmp_path_factory, cell, p, HAND_V if p == "waves" else None)[2]
+    outs = {p: proven(tmp_path_factory, cell, p, lib_v() if p == "waves" else None)[2]
             for p in report.proofs_of(cell)}
     d = tmp_path_factory.mktemp(f"{cell}_report")
     for p, o in outs.items():
@@ -266,13 +274,14 @@ def test_speed_fails_when_the_first_point_does_not_divide(tmp_path):
 # ------------------------------------------------------------------ waves: must fail
 def test_waves_cell_that_does_not_divide_fails(tmp_path):
     bad = write(tmp_path, "cut.spice", edit_devices(extracted(TFF), TFF, cut_gate("S1")))
-    res = waves.prove(TFF, bad, HAND_V, str(tmp_path), processes=("tt",))
+    res = waves.prove(TFF, bad, lib_v(), str(tmp_path), processes=("tt",))
     assert not res["ok"]
     assert any("not 2 within 5 %" in f or "rising 50 % crossings" in f for f in res["failures"])
 
 
 def test_waves_model_dividing_by_3_fails(tmp_path):
-    res = waves.prove(TFF, extracted(TFF), DIV3_V, str(tmp_path), processes=("tt",))
+    v = lib_v_edited(tmp_path, "div3.v", TFF_TOGGLE, TFF_DIV3)
+    res = waves.prove(TFF, extracted(TFF), v, str(tmp_path), processes=("tt",))
     assert not res["ok"] and res["runs"][0]["divides"]["ok"]
     assert "differs from the Verilog model" in res["failures"][0]
 
@@ -280,8 +289,7 @@ def test_waves_model_dividing_by_3_fails(tmp_path):
 def test_waves_model_with_q_held_through_clk_low_fails(tmp_path):
     """Q = !S3 held while CLK is low (the cell's Q falls with CLK): disagrees before rising
     edges."""
-    text = open(HAND_V).read().replace("assign Q = CLK & ~S3;", "assign Q = ~S3;")
-    v = write(tmp_path, "held.v", text)
+    v = lib_v_edited(tmp_path, "held.v", "assign Q = CLK & ~S3;", "assign Q = ~S3;")
     res = waves.prove(TFF, extracted(TFF), v, str(tmp_path), processes=("tt",))
     assert not res["ok"]
     mism = res["runs"][0]["verilog"]["mismatches"]
@@ -290,15 +298,14 @@ def test_waves_model_with_q_held_through_clk_low_fails(tmp_path):
 
 
 def test_waves_model_with_mc_sense_swapped_fails(tmp_path):
-    text = open(HAND_V).read().replace("(~MC & Q1B)", "(MC & Q1B)")
-    v = write(tmp_path, "swapped.v", text)
+    v = lib_v_edited(tmp_path, "swapped.v", "(~MC & Q1B)", "(MC & Q1B)")
     res = waves.prove(DIV, extracted(DIV), v, str(tmp_path), processes=("tt",))
     assert not res["ok"]
     assert all(not r["ok"] and r["divides"]["ok"] for r in res["runs"])
 
 
 def test_waves_model_without_state_reg_fails_clearly(tmp_path):
-    v = write(tmp_path, "noreg.v", open(HAND_V).read().replace("S3", "STATE"))
+    v = write(tmp_path, "noreg.v", open(lib_v()).read().replace("S3", "STATE"))
     with pytest.raises(common.SetupError, match="state regs S3"):
         waves.prove(TFF, extracted(TFF), v, str(tmp_path), processes=("tt",))
 
@@ -307,7 +314,7 @@ def test_waves_netlist_without_state_node_fails_clearly(tmp_path):
     text = re.sub(r"\bS3\b", "NODE3", open(extracted(TFF)).read())
     bad = write(tmp_path, "renamed.spice", text)
     with pytest.raises(common.SetupError, match="no net S3"):
-        waves.prove(TFF, bad, HAND_V, str(tmp_path), processes=("tt",))
+        waves.prove(TFF, bad, lib_v(), str(tmp_path), processes=("tt",))
 
 
 # ------------------------------------------------------------------ forbidden / switch: must fail
