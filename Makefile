@@ -13,7 +13,7 @@ JOBS    ?= $(shell nproc)
 
 # The cells, from ondivra/common.py (one list for make and Python): CENTRAL_CELLS come first and
 # CI builds and tests their steps before the others (`test` below).  SEQUENTIAL_CELLS have no
-# Liberty yet (their timing views come in a later issue): no characterization, and their
+# Liberty yet (their timing views are not built: UNMET.md, view.liberty): no characterization, and their
 # functional check is the proofs of ondivra/proof on the extracted netlist, not funcsim.
 pycells    = $(shell $(PYTHON) -c 'from ondivra import common; print(*common.$(1))')
 CELLS      := $(call pycells,CELLS)
@@ -26,7 +26,7 @@ endif
 
 # The proofs of each sequential cell: python3 -m ondivra.proof <cell> <proof>
 PROOFS_ondivra__tff_1   := waves speed
-PROOFS_ondivra__div23_1 := waves forbidden switch speed
+PROOFS_ondivra__div23_1 := waves forbidden speed
 PROOF_INV := ondivra__inv_1
 
 PYSRC   := $(wildcard ondivra/*.py)
@@ -98,15 +98,6 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 $(foreach c,$(LIBCELLS),$(eval $(call LIB_CELL_RULES,$(c))))
 $(foreach c,$(SEQUENTIAL),$(eval $(call PROOF_RULES,$(c))))
 
-# the switch proof's damaged div23_1: its pMOS switch's drain contact removed, extracted as the
-# cell is (own run folder)
-SWITCH := $(B)/ondivra__div23_1/switch
-$(SWITCH)/ondivra__div23_1.switch_drain.gds: cells/ondivra__div23_1/layout.py $(call layout_src,ondivra__div23_1)
-	$(PYTHON) cells/ondivra__div23_1/layout.py --damage switch_drain $@
-$(SWITCH)/ondivra__div23_1.rc.spice: $(SWITCH)/ondivra__div23_1.switch_drain.gds cells/ondivra__div23_1/ondivra__div23_1.sch ondivra/netlist.py ondivra/extract.py
-	$(PYTHON) -m ondivra.extract ondivra__div23_1 --gds $< --run-dir $(SWITCH)
-$(B)/ondivra__div23_1/proof/switch.ok: $(SWITCH)/ondivra__div23_1.rc.spice
-
 # a cell's functional check: its proofs (sequential) or funcsim (the others)
 check_oks = $(if $(filter $(1),$(SEQUENTIAL)),$(foreach p,$(PROOFS_$(1)),$(B)/$(1)/proof/$(p).ok),$(B)/$(1)/funcsim/funcsim.ok)
 step_oks  = $(B)/$(1)/drc/drc.ok $(B)/$(1)/boundary/boundary.ok $(B)/$(1)/lvs/lvs.ok \
@@ -125,8 +116,8 @@ $(B)/array/drc/array.ok: $(GDS) ondivra/array.py ondivra/drc.py
 $(B)/array/mixed/array.ok: $(GDS) ondivra/array.py ondivra/drc.py ondivra/hs.py
 	$(PYTHON) -m ondivra.array mixed
 
-# no cell of ours equals a kit cell (diff, tap, poly, li1, met1; four orientations)
-$(B)/xor/xor.ok: $(GDS) ondivra/xor.py
+# no cell of ours equals a kit cell (diff 65/20, poly 66/20, met1 68/20; four orientations)
+$(B)/xor/xor.ok: $(GDS) ondivra/xor.py ondivra/layout.py ondivra/hs.py
 	$(PYTHON) -m ondivra.xor
 
 cells: $(CELL_OKS) $(B)/array/drc/array.ok $(B)/array/mixed/array.ok $(B)/xor/xor.ok
@@ -171,14 +162,16 @@ $(B)/block_mixed/signoff.ok: $(BLOCK_DEPS) ondivra/hs.py
 	$(PYTHON) -m ondivra.block --block mixed
 
 # ---------------------------------------------------------------- tests
-# CI order (docs/brief.yaml ci.order): first the central cells' steps, in a make of their own
+# CI order (docs/deliverables.yaml ci.order): first the central cells' steps, in a make of their own
 # (`central`: with only what they need of the other cells, i.e. their layout, extraction and
 # characterization, the Liberty and the Verilog), and the tests of those steps; then
 # everything else (`all`) and every other test.  A failure in the first half stops the run.
 # tests/test_ci_order.py reads this order from `make -B -n test`.
 # pytest-xdist spreads the tests over the cores; every test keeps its own run folder.
-# whole test files about the central cells' steps only (their LVS damages, their proofs)
-CENTRAL_TEST_FILES := $(wildcard tests/test_lvs_dividers.py tests/test_proof*.py)
+# whole test files about the central cells' steps only (their LVS damages, their proofs and
+# the independent check of their datasheets' speed claims)
+CENTRAL_TEST_FILES := $(wildcard tests/test_lvs_dividers.py tests/test_proof*.py \
+                        tests/test_speed_claims.py)
 CENTRAL_TESTS := $(foreach c,$(CENTRAL), \
         tests/test_drc.py::test_cell_drc_clean[$(c)] \
         tests/test_boundary.py::test_cell_boundary_clean[$(c)] \

@@ -44,6 +44,28 @@ capacitive_load_unit * voltage_unit^2, as STA tools read it):
   within the spec's relative tolerance, with the bench's own floor (run_bench.LEAK_FLOOR_NW,
   below the spec's abs_nw: see bench/README.md);
 * timing_sense from the bench's DC transfer curve, related_pin A, the function of Y.
+
+The library's own entries, which no deck simulates (check_entries, text only, every cell), each
+against its own reference, never against the writer's output:
+
+* the library's name `<spec library.name>__<corner>`; time, voltage, current, leakage power,
+  resistance and capacitive load units equal the spec's `library.units`;
+* nom_voltage, nom_temperature, the one operating_conditions group (named after the corner,
+  its voltage and temperature) and default_operating_conditions: the spec's corner;
+* voltage_map: each supply at the voltage the bench drives it at (run_bench.supply_rails of
+  the corner's voltage: VPWR and VPB at VDD, VGND and VNB at 0), each named once; each pg_pin's
+  voltage_name a voltage_map on the pg_pin's own rail;
+* default_max_transition and every pin's max_transition (its own, or the library's default
+  where it has none) equal the spec's `library.default_max_transition_ns`; an input pin's never
+  beyond the largest slew that every table of its arcs holds (table_slew_reach; an input with
+  no table fails);
+* every lu_table_template and power_lut_template: its variables (input transition, output
+  load), index_1 the spec's slews, index_2 the bench's own loads, the spec's table_size;
+* what the spec leaves to convention (technology, delay_model, bus_naming_style, the default_*
+  values, nom_process, the operating conditions' process and tree_type): as in the kit's own
+  library of the same corner (sky130_fd_sc_hd__<corner>.lib), whose cells ours sit beside.
+Numbers equal their reference within ENTRY_REL (relative; of VDD for a voltage; exactly for a
+reference of 0).
 """
 import argparse
 import json
@@ -58,8 +80,8 @@ CELL = run_bench.CELL
 # absent from the Liberty); a Liberty lists exactly the cells the bench checks.
 BENCH_CELLS = (CELL,) + tuple(run_bench.PHYSICAL_CELLS)
 NOT_CHARACTERIZED = {
-    "ondivra__tff_1": "sequential: no Liberty yet (timing views: a later issue)",
-    "ondivra__div23_1": "sequential: no Liberty yet (timing views: a later issue)",
+    "ondivra__tff_1": "sequential: no Liberty yet (timing views not built: UNMET.md, view.liberty)",
+    "ondivra__div23_1": "sequential: no Liberty yet (timing views not built: UNMET.md, view.liberty)",
 }
 # The pg_pins of a cell and what each is: the supplies the bench drives, at the rails of
 # run_bench.supply_rails() (VPB at VDD into the nwell, VNB at 0 into the p-well)
@@ -432,6 +454,208 @@ def check_physical(lib, meas, kind):
     return rows
 
 
+# ------------------------------------------------------------------ the library's own entries
+# A number equals its reference within this fraction of it: the writer's 6 significant digits
+# round by at most 5e-6, a file written with 5 digits still passes, 1 % off fails by 100 x.
+ENTRY_REL = 1e-4
+UNIT_ATTRS = (("time", "time_unit"), ("voltage", "voltage_unit"), ("current", "current_unit"),
+              ("leakage_power", "leakage_power_unit"), ("resistance", "pulling_resistance_unit"))
+# Library attributes the spec does not state: as the kit's own library of the corner writes them
+KIT_SAME = ("delay_model", "bus_naming_style", "default_cell_leakage_power", "default_fanout_load",
+            "default_inout_pin_cap", "default_input_pin_cap", "default_output_pin_cap",
+            "default_leakage_power_density", "nom_process")
+KIT_SAME_OPERATING = ("process", "tree_type")
+
+
+def same(v, ref, scale=None):
+    """v equals ref within ENTRY_REL of scale (|ref| unless given; a scale of 0: exactly)."""
+    scale = abs(ref) if scale is None else abs(scale)
+    return v is not None and ref is not None and abs(v - ref) <= ENTRY_REL * scale
+
+
+def table_slew_reach(indexes):
+    """The largest input slew that every one of the tables holds (the least of their largest
+    index slews): a pin's max_transition beyond it sends STA past the edge of a table."""
+    return min(max(ix) for ix in indexes)
+
+
+_KIT = {}
+
+
+def kit_library(corner):
+    """The kit's own Liberty of the corner (its header and its inv_1), parsed once."""
+    if corner not in _KIT:
+        from bench import anchor      # here, as in main(): anchor reads check_lib's units
+        _KIT[corner] = lr.parse_file(anchor.kit_liberty(corner), anchor.KIT_CELL)
+    return _KIT[corner]
+
+
+def _float(v):
+    try:
+        return float(v)
+    except (TypeError, ValueError):
+        return None
+
+
+def _template_of(lib, table):
+    for kind in ("lu_table_template", "power_lut_template"):
+        for g in lib.subgroups(kind):
+            if g.name == table.name:
+                return g
+    return None
+
+
+def _slew_axis(lib, table, where):
+    """The input-slew index of one table (its own, or its template's), in the library's unit;
+    None when neither names an input transition."""
+    tmpl = _template_of(lib, table)
+    for n, var in (("index_1", "variable_1"), ("index_2", "variable_2")):
+        if tmpl is not None and tmpl.attr(var) in VAR1:
+            ix = table.complex_attr(n) or tmpl.complex_attr(n)
+            return lr.numbers(ix, where) if ix else None
+    return None
+
+
+def check_entries(lib, corner, kit=None):
+    """Rows for the entries of one parsed Liberty (liberty_read.parse_file) that no deck
+    simulates, each against its reference: the spec, the bench's rails and load index, and the
+    kit's own library of the corner (`kit`, default kit_library(corner))."""
+    spec = run_bench.spec()
+    c = common.corner(corner)          # a corner not in the spec: a clear error
+    kit = kit_library(corner) if kit is None else kit
+    vdd, temp = float(c["voltage"]), float(c["temperature"])
+    where0 = f"library {lib.name}"
+    rows = []
+
+    def row(cell, entry, where, libv, ref, allowed, ok):
+        rows.append({"cell": cell, "entry": entry, "where": where, "liberty": libv, "bench": ref,
+                     "allowed": allowed, "ok": bool(ok)})
+
+    want = f"{spec['library']['name']}__{corner}"
+    row("library", "library name", "the spec's library name and corner", lib.name, want, "equal",
+        lib.name == want)
+
+    # units: the spec's
+    units_spec = spec["library"]["units"]
+    norm = lambda t: (t or "").replace(" ", "").lower()
+    for key, attr in UNIT_ATTRS:
+        v = lib.attr(attr)
+        row("library", "units", f"{attr}: the spec's units.{key}", v, units_spec[key], "equal",
+            norm(v) == norm(units_spec[key]))
+    cap = lib.complex_attr("capacitive_load_unit") or []
+    v = f"{_float(cap[0]):g}{cap[1]}" if len(cap) == 2 and _float(cap[0]) is not None else ", ".join(cap)
+    row("library", "units", "capacitive_load_unit: the spec's units.capacitance", v,
+        units_spec["capacitance"], "equal", norm(v) == norm(units_spec["capacitance"]))
+    u = units(lib, where0)
+
+    def scaled(group, attr, factor=1.0):
+        v = _float(group.attr(attr))
+        return v * factor if v is not None else None
+
+    # what the spec leaves to convention: the kit's own library of the corner
+    tech, kit_tech = lib.complex_attr("technology"), kit.complex_attr("technology")
+    row("library", "technology", "the kit's library of the corner", tech, kit_tech, "equal",
+        tech is not None and tech == kit_tech)
+    kit_op = [g for g in kit.subgroups("operating_conditions")
+              if g.name == kit.attr("default_operating_conditions")]
+    ours_op = lib.subgroups("operating_conditions")
+
+    def as_kit(entry, v, ref):
+        fv, fr = _float(v), _float(ref)
+        ok = same(fv, fr) if fv is not None and fr is not None else v is not None and v == ref
+        row("library", entry, "the kit's library of the corner", v, ref, "equal", ok)
+
+    for n in KIT_SAME:
+        as_kit(n, lib.attr(n), kit.attr(n))
+    for n in KIT_SAME_OPERATING:
+        as_kit(f"operating_conditions {n}", ours_op[0].attr(n) if len(ours_op) == 1 else None,
+               kit_op[0].attr(n) if len(kit_op) == 1 else None)
+
+    # the corner: nominal and operating conditions
+    v = scaled(lib, "nom_voltage", u["v"])
+    row("library", "nom_voltage", "the spec corner's voltage (V)", v, vdd, f"rel {ENTRY_REL:g}",
+        same(v, vdd))
+    v = scaled(lib, "nom_temperature")
+    row("library", "nom_temperature", "the spec corner's temperature (C)", v, temp,
+        f"rel {ENTRY_REL:g}", same(v, temp))
+    row("library", "operating_conditions", "groups: one, named after the corner",
+        [g.name for g in ours_op], [corner], "equal", [g.name for g in ours_op] == [corner])
+    for g in ours_op:
+        v = scaled(g, "voltage", u["v"])
+        row("library", "operating_conditions voltage", f"{g.name}: the spec corner's voltage (V)",
+            v, vdd, f"rel {ENTRY_REL:g}", same(v, vdd))
+        v = scaled(g, "temperature")
+        row("library", "operating_conditions temperature",
+            f"{g.name}: the spec corner's temperature (C)", v, temp, f"rel {ENTRY_REL:g}", same(v, temp))
+    row("library", "default_operating_conditions", "the spec's corner",
+        lib.attr("default_operating_conditions"), corner, "equal",
+        lib.attr("default_operating_conditions") == corner)
+
+    # supplies: the voltage the bench drives each at
+    rails = run_bench.supply_rails(vdd)
+    vmap = [(a[0], _float(a[1]) * u["v"] if len(a) == 2 and _float(a[1]) is not None else None)
+            for n, a in lib.complex if n == "voltage_map" and a]
+    names = [n for n, _ in vmap]
+    for n, v in vmap:
+        ref = rails.get(n)
+        row("library", "voltage_map", f"{n} (V): the bench's rail at the spec corner's voltage",
+            v, ref, f"{ENTRY_REL:g} x VDD", same(v, ref, scale=vdd) and names.count(n) == 1)
+    for cell in lib.subgroups("cell"):
+        for pg in cell.subgroups("pg_pin"):
+            vn = pg.attr("voltage_name")
+            row(cell.name, "pg_pin voltage_name", f"{pg.name}: a voltage_map on its own rail", vn,
+                pg.name, "same rail",
+                vn in names and pg.name in rails and vn in rails and rails[vn] == rails[pg.name])
+
+    # transition limits: the spec's, and inside every table of the pin's arcs
+    limit = float(spec["library"]["default_max_transition_ns"])
+    default = scaled(lib, "default_max_transition", u["ns"])
+    row("library", "default_max_transition", "the spec's default_max_transition_ns (ns)",
+        default, limit, f"rel {ENTRY_REL:g}", same(default, limit))
+    for cell in lib.subgroups("cell"):
+        pins = cell.subgroups("pin")
+        for p in pins:
+            has = p.attr("max_transition") is not None
+            eff = scaled(p, "max_transition", u["ns"]) if has else default
+            how = "its own" if has else "the library's default"
+            row(cell.name, "max_transition", f"pin {p.name} ({how}, ns): the spec's default_max_transition_ns",
+                eff, limit, f"rel {ENTRY_REL:g}", same(eff, limit))
+            if p.attr("direction") != "input":
+                continue
+            axes = []
+            for q in pins:
+                for g in q.groups:
+                    if g.kind in ("timing", "internal_power") and g.attr("related_pin") == p.name:
+                        for t in g.groups:
+                            if t.complex_attr("values") is not None:
+                                ax = _slew_axis(lib, t, where0)
+                                axes.append([x * u["ns"] for x in ax] if ax else [])
+            reach = table_slew_reach(axes) if axes and all(axes) else None
+            row(cell.name, "max_transition", f"pin {p.name} (ns): within the slews of every table of its arcs",
+                eff, reach, "<= the least of their largest slews",
+                eff is not None and reach is not None and eff <= reach * (1 + ENTRY_REL))
+
+    # templates: the spec's slews and table size, the bench's own loads
+    slews, loads = run_bench.slew_index(), run_bench.load_index()
+    size = list(spec["library"]["table_size"])
+    for kind in ("lu_table_template", "power_lut_template"):
+        for g in lib.subgroups(kind):
+            w = f"{kind} {g.name}"
+            row("library", "template", f"{w} variable_1", g.attr("variable_1"), VAR1[0],
+                "input transition", g.attr("variable_1") in VAR1)
+            row("library", "template", f"{w} variable_2", g.attr("variable_2"), VAR2[0],
+                "output load", g.attr("variable_2") in VAR2)
+            i1 = [x * u["ns"] for x in lr.numbers(g.complex_attr("index_1") or [], where0)]
+            i2 = [x * u["pf"] for x in lr.numbers(g.complex_attr("index_2") or [], where0)]
+            row("library", "template", f"{w} size", [len(i1), len(i2)], size, "equal",
+                [len(i1), len(i2)] == size)
+            row("library", "template", f"{w} index_1 (ns): the spec's slews", i1, slews, "rel 1e-4",
+                _close_list(i1, slews))
+            row("library", "template", f"{w} index_2 (pF): the bench's loads", i2, loads,
+                f"rel {run_bench.INDEX_REL:g}", _close_list(i2, loads, rel=run_bench.INDEX_REL))
+    return rows
+
+
 def failures(rows):
     return [r for r in rows if not r["ok"]]
 
@@ -466,12 +690,14 @@ def check_file(path, corner, netlist=None, meas_cache=None):
 
 
 def check_library(path, corner, netlist=None, meas_cache=None):
-    """Every cell of one Liberty against the bench: the cells it lists (check_inventory), inv_1
-    (check), and each cell without signal pins (check_physical).  Returns (rows, {cell: bench
+    """Every cell of one Liberty against the bench: the cells it lists (check_inventory), the
+    library's own entries (check_entries), inv_1 (check), and each cell without signal pins
+    (check_physical).  Returns (rows, {cell: bench
     result})."""
     meas_cache = {} if meas_cache is None else meas_cache
     names = liberty_cells(path)
     rows = check_inventory(names)        # a bench cell missing from the Liberty fails here
+    rows += check_entries(lr.parse_file(path), corner)
     out = {}
     if CELL in names:
         rows_inv, out[CELL] = check_file(path, corner, netlist, meas_cache)

@@ -461,6 +461,14 @@ def _secant(a, b, target):
     return c0 + (target - t0) * (c1 - c0) / (t1 - t0)
 
 
+def load_limit(per_edge):
+    """The output's load limit: the smaller of the loads at which each edge reaches the
+    transition limit ({'rise': pF, 'fall': pF} -> pF)."""
+    if not per_edge:
+        common.fail("no edge's load limit to take the least of")
+    return min(per_edge.values())
+
+
 def measure_max_cap(corner, netlist, subckt, run_dir, cache=False):
     """The load (pF) at which the output transition reaches the spec's max_transition at the
     largest index slew, for each output edge: {'rise_pf', 'fall_pf', 'pf' (the smaller),
@@ -504,7 +512,7 @@ def measure_max_cap(corner, netlist, subckt, run_dir, cache=False):
             common.fail(f"bench max_capacitance at {corner}: not within {MC_REL:.1%} after {runs} "
                         f"runs (last estimates {est}, samples {seen})")
         sample(sorted({round(c * (1 + s * MC_STEP), 9) for c in est.values() for s in (-1, 1)}))
-    return {"rise_pf": done["rise"], "fall_pf": done["fall"], "pf": min(done.values()),
+    return {"rise_pf": done["rise"], "fall_pf": done["fall"], "pf": load_limit(done),
             "slew_ns": slew_index()[-1], "max_transition_ns": target, "runs": runs,
             "samples": {e: sorted(v) for e, v in seen.items()}}
 

@@ -18,7 +18,7 @@ module ondivra__tff_1 (
     inout VNB;
 `endif
     // No reset: the state powers up unknown (cells/ondivra__tff_1/cell.yaml power_up).
-    // No specify block yet: the timing views of sequential cells come in a later issue.
+    // No specify block yet: the timing views of sequential cells are not built yet (UNMET.md, view.verilog).
     reg S3;
     always @(posedge CLK) S3 <= ~S3;
     assign Q = CLK & ~S3;
@@ -42,7 +42,7 @@ module ondivra__div23_1 (
     inout VNB;
 `endif
     // No reset: the state powers up unknown (cells/ondivra__div23_1/cell.yaml power_up).
-    // No specify block yet: the timing views of sequential cells come in a later issue.
+    // No specify block yet: the timing views of sequential cells are not built yet (UNMET.md, view.verilog).
     reg Q1B, Q2B;
     always @(posedge CLK) begin
         Q1B <= ~Q2B;

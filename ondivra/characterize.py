@@ -92,7 +92,7 @@ def cell_facts(cell):
 
 
 # Sequential cells (kind: sequential, the E-TSPC dividers) have no Liberty view yet: their
-# timing arcs (CLK -> Q, MC setup and hold) and power come in a later issue.  Until then the
+# timing arcs (CLK -> Q, MC setup and hold) and power are not built yet (UNMET.md, view.liberty).  Until then the
 # characterizer refuses them, and the Liberty files, the specify blocks and the routed blocks
 # leave them out (ondivra/liberty.py, ondivra/verilog.py, ondivra/block/netlist.py); their
 # functional proof is ondivra/proof on the extracted netlist.
@@ -466,7 +466,8 @@ def characterize(cell, cname, netlist=None, out=None):
     facts = cell_facts(cell)
     if not in_liberty(cell):
         common.fail(f"{cell} is a {facts['kind']} cell: it has no Liberty view yet (its timing "
-                    "arcs come in a later issue), so there is nothing to characterize")
+                    "arcs are not built yet: UNMET.md, view.liberty), so there is nothing to "
+                    "characterize")
     netlist = os.path.abspath(netlist or netlist_path(cell))
     process, vdd, temp = corner_model(cname)
     spec = common.spec()

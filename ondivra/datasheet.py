@@ -306,7 +306,8 @@ def sequential_page(cell, facts, lef):
     out.append("")
     out += ["## Proofs", ""] + proof_section(cell) + [""]
     out += ["No Liberty, specify block or characterization yet: the timing views of sequential "
-            "cells come in a later issue. Models: the kit's libs.tech/combined/sky130.lib.spice, "
+            "cells are not built (UNMET.md: view.liberty, view.verilog). Models: the kit's "
+            "libs.tech/combined/sky130.lib.spice, "
             "cut to the devices the netlist uses (ondivra/models.py).", ""]
     return "\n".join(out)
 

@@ -417,7 +417,7 @@ def main(argv):
     ap = argparse.ArgumentParser(prog="python3 -m ondivra.extract")
     ap.add_argument("cell")
     ap.add_argument("--gds", help="layout to extract instead of build/<cell>/layout/<cell>.gds "
-                                  "(a damaged copy; needs --run-dir)")
+                                  "(a copy; needs --run-dir)")
     ap.add_argument("--run-dir", help="folder of the run instead of build/<cell>/extract")
     a = ap.parse_args(argv)
     common.cell_arg([a.cell], "extract")

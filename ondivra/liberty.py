@@ -179,7 +179,7 @@ def build(corner, out, char_root=None, cmd=None):
     c = common.corner(corner)
     lib = spec["library"]
     char_root = char_root or common.BUILD
-    # sequential cells are left out until their Liberty arcs come (a later issue)
+    # sequential cells are left out until their Liberty arcs come (not built yet: UNMET.md, view.liberty)
     cells = liberty_cells()
     results = {cell: load_char(char_root, cell, corner) for cell in cells}
     facts = {cell: cell_facts(cell) for cell in cells}

@@ -10,12 +10,23 @@ kit's 1% to 1e-4 (relative): the kit's 1% hides a 5 nm width change on a 0.74 um
 The tolerance is read back from netgen for every transistor class of both netlists; a setup
 that netgen could not read without error, or a class without 1e-4 on w and l, stops the run
 with an error naming the setup file (never netgen's 1% left in place silently).
+The tolerance applies to the device netgen compares: the kit's setup joins transistors of one
+class on the same nodes and of equal L (parallel {w add}, {l critical}), so of two equal
+parallel fingers (the E-TSPC stage-3 pfets) one must move by 2 x 1e-4 in W to move their sum
+past it; their L is compared one by one.
 
 A run passes only if, reading netgen's whole output and report:
   * the last "Final result:" is `Circuits match uniquely.` and nothing says "Property errors
     were found", "do not match", "failed pin matching", "**Mismatch**" or pin lists "altered";
   * every "Subcircuit pins" table ends in `Cell pin lists are equivalent.`;
-  * both netlists' top cells have the same pin names;
+  * both netlists' top cells have the same pins in the same order, and that order is the
+    cell's own (port_order: cells/<cell>/cell.yaml, signal pins then power pins, for a cell of
+    this library; the schematic netlist's for any other top, e.g. a routed block).  A
+    positional instance (`X... A Y VPWR ... cell`) connects by this order, and netgen matches
+    a top cell's pins by name only, so two ports swapped in a `.subckt` line pass netgen and
+    are caught here.  The layout netlist has no order of its own (Magic writes its ports in
+    label order): when it holds the same pins, netgen reads a copy with its ports put in the
+    reference order (layout.ports.spice);
   * device and net counts are equal on both sides and non-zero.
 Cells without any element on both sides (a fill cell) are compared through a probe wrapper:
 each netlist gets a cell `<top>__probe` that instantiates the cell and hangs one 1 kohm
@@ -27,7 +38,7 @@ import json
 import os
 import re
 
-from ondivra import common, extract
+from ondivra import common, extract, netlist
 
 TOLERANCE = 1e-4
 FAIL_PATTERNS = [r"Property errors were found", r"do not match", r"failed pin matching",
@@ -39,13 +50,13 @@ FAIL_PATTERNS = [r"Property errors were found", r"do not match", r"failed pin ma
 TOL_TAG = "ONDIVRA_TOLERANCE"
 
 
-def _setup_file(rundir, tolerance=None):
-    """Our netgen setup: the kit's sky130A_setup.tcl, then W/L tolerance `tolerance` (default
-    TOLERANCE) on every device class that has a w or l property, in both circuits, read back
-    and printed (`ONDIVRA_TOLERANCE circuit<c> <class> <w|l> <tolerance>`) for check_setup.
+def _setup_file(rundir):
+    """Our netgen setup: the kit's sky130A_setup.tcl, then W/L tolerance TOLERANCE on every
+    device class that has a w or l property, in both circuits, read back and printed
+    (`ONDIVRA_TOLERANCE circuit<c> <class> <w|l> <tolerance>`) for check_setup.
     No catch: a property command that fails is an error that netgen reports ("There were errors
     reading the setup file") and check_setup turns into a failure naming this file."""
-    tol = TOLERANCE if tolerance is None else tolerance
+    tol = TOLERANCE
     kit = common.pdk_path("libs.tech", "netgen", "sky130A_setup.tcl")
     path = os.path.join(rundir, "ondivra_setup.tcl")
     with open(path, "w") as f:
@@ -86,11 +97,11 @@ def mos_classes(paths):
     return out
 
 
-def check_setup(out, setup, log, circuits, tolerance=None):
+def check_setup(out, setup, log, circuits):
     """Fail (naming the setup file) unless netgen read the setup without error and every
     transistor class of each circuit ({1: classes, 2: classes}) has w and l tolerance
-    `tolerance` (default TOLERANCE) as read back from netgen."""
-    tolerance = TOLERANCE if tolerance is None else tolerance
+    TOLERANCE as read back from netgen."""
+    tolerance = TOLERANCE
     bad = []
     for ln in out.splitlines():
         if "errors reading the setup file" in ln or re.match(r"Error .*\(ignoring\)", ln):
@@ -132,6 +143,18 @@ def top_ports(path, top):
             return None
         return [re.split(r"[\s\]]+", p.strip())[-1] for p in m.group(1).split(",") if p.strip()]
     return extract.parse_ports(path, top)
+
+
+def port_order(top, schematic_netlist):
+    """(order, source): the port order of `top` that a positional instance connects by.  For a
+    cell of this library, its cells/<cell>/cell.yaml (signal pins, then power pins:
+    netlist.cell_pins), the order its schematic netlist, R+C netlist and benches follow; for
+    any other top (a routed block, whose netlist is the only definition of its ports) the
+    schematic netlist's own order."""
+    facts = os.path.join(common.CELLS_DIR, top, "cell.yaml")
+    if os.path.exists(facts):
+        return netlist.cell_pins(top)[0], facts
+    return top_ports(schematic_netlist, top), schematic_netlist
 
 
 def top_elements(path, top):
@@ -197,6 +220,16 @@ def lvs(layout_netlist, schematic_netlist, top, rundir, layout_includes=(),
         common.fail(f"no cell {top} in the layout netlist {layout_netlist}")
     if sch_ports is None:
         common.fail(f"no cell {top} in the schematic netlist {schematic_netlist}")
+    ref, ref_source = port_order(top, schematic_netlist)
+    lay_extracted = lay_ports
+    if (not _is_verilog(layout_netlist) and lay_ports != ref
+            and sorted(lay_ports) == sorted(ref) and len(set(ref)) == len(ref)):
+        layout_netlist = extract.reorder_ports(
+            layout_netlist, top, ref, os.path.join(rundir, "layout.ports.spice"),
+            common.header(f"python3 -m ondivra.lvs (ondivra/lvs.py): {layout_netlist} with "
+                          f"the ports of {top} in the order of {ref_source}", "*"))
+        lay_ports = top_ports(layout_netlist, top)
+    port_files = {"schematic": schematic_netlist, "layout": layout_netlist}
     lay_el = top_elements(layout_netlist, top)
     sch_el = top_elements(schematic_netlist, top)
     compare = top
@@ -252,6 +285,11 @@ def lvs(layout_netlist, schematic_netlist, top, rundir, layout_includes=(),
                        f"'Cell pin lists are equivalent.'")
     if sorted(lay_ports) != sorted(sch_ports):
         reasons.append(f"pins differ: layout {sorted(lay_ports)} vs schematic {sorted(sch_ports)}")
+    for side, ports in (("schematic", sch_ports), ("layout", lay_ports)):
+        if ports != ref:
+            reasons.append(f"port order differs: the {side} netlist {port_files[side]} has "
+                           f"`.subckt {top} {' '.join(ports)}`, {ref_source} gives "
+                           f"{' '.join(ref)} (a positional instance connects by this order)")
     if not r["devices"] or r["devices"][0] != r["devices"][1]:
         reasons.append(f"device counts differ or missing: {r['devices']}")
     if not r["nets"] or r["nets"][0] != r["nets"][1] or r["nets"][0] == 0:
@@ -261,7 +299,9 @@ def lvs(layout_netlist, schematic_netlist, top, rundir, layout_includes=(),
                        "wrapper, which has one per pin)")
     r.update({"ok": not reasons, "reasons": reasons, "top": top, "mode": mode,
               "compared_cell": compare, "pins": sorted(sch_ports),
-              "layout_pins": sorted(lay_ports),
+              "layout_pins": sorted(lay_ports), "port_order": sch_ports,
+              "layout_port_order": lay_ports, "layout_port_order_extracted": lay_extracted,
+              "reference_port_order": ref, "port_order_source": ref_source,
               "cell_devices": [None if lay_el is None else len(lay_el),
                                None if sch_el is None else len(sch_el)],
               "layout_netlist": os.path.abspath(layout_netlist),
@@ -294,7 +334,7 @@ def lvs_cell(cell, gds=None, rundir=None, **extract_options):
     with open(ok_file, "w") as f:
         f.write(common.header(f"python3 -m ondivra.lvs {cell}"))
         f.write(f"{cell}: Circuits match uniquely ({r['mode']}); devices {r['devices']}, "
-                f"nets {r['nets']}, pins {' '.join(r['pins'])}\n")
+                f"nets {r['nets']}, ports in cell.yaml order {' '.join(r['port_order'])}\n")
     return r
 
 

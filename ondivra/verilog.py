@@ -110,7 +110,7 @@ def behaviour(facts):
 def sequential_body(facts):
     clk, state, outs = behaviour(facts)
     L = [f"    // No reset: the state powers up unknown (cells/{facts['name']}/cell.yaml power_up).",
-         "    // No specify block yet: the timing views of sequential cells come in a later issue."]
+         "    // No specify block yet: the timing views of sequential cells are not built yet (UNMET.md, view.verilog)."]
     L.append(f"    reg {', '.join(state)};")
     assigns = [f"{r} <= {expr(f)};" for r, f in state.items()]
     if len(assigns) == 1:
@@ -173,7 +173,7 @@ def build(lib_path, out, cmd=None):
             "`timescale 1ns / 1ps\n"]
     for cell in common.CELLS:
         facts = cell_facts(cell)
-        if not in_liberty(cell):            # sequential: no Liberty view yet (a later issue)
+        if not in_liberty(cell):            # sequential: no Liberty view yet (UNMET.md, view.liberty)
             if lib.find("cell", cell):
                 common.fail(f"{lib_path}: sequential cell {cell} is in the Liberty, which "
                             "holds no sequential cell yet (ondivra.characterize.in_liberty)")

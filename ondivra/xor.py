@@ -1,20 +1,25 @@
 """XOR of our cells against every cell of the kit's standard-cell GDS: no cell may equal one.
 
-  python3 -m ondivra.xor        -> build/xor/xor.ok (build/xor/xor.log always)
+  python3 -m ondivra.xor        -> build/xor/xor.ok (build/xor/xor.log always); exit 1 when a
+                                   cell of ours equals a kit cell, 2 on a setup error
 
-Layers compared: diff 65/20, tap 65/44, poly 66/20, li1 67/20, met1 68/20 (flattened, merged).
+Layers compared, as the deliverable check.xor names them: diffusion (diff 65/20), poly (66/20)
+and first metal (met1 68/20), flattened and merged (a text on them has no area and is dropped).
+No other layer takes part in the comparison, the prefilter or the alignment, so a copy of a
+kit cell cannot hide behind an extra shape on tap, li1, a well, an implant, a pin or an outline.
 Kit GDS: $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/*.gds and
 $FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds, every cell in them.
 Orientations: R0, MX, MY, R180 of the kit cell.  Origins aligned: after orienting, each cell is
-moved so that the lower-left corner of the bounding box of its five compared layers is at
-(0, 0).  Aligning the compared geometry itself (not prBoundary, which the kit draws on 236/0 and
-we on 235/4) finds a copy whatever translation or outline was given to it: if two cells are
-equal under some shift, their bounding boxes coincide under that shift.
-A cell is "equal" to a kit cell when all five layers XOR to empty.
+moved so that the lower-left corner of the bounding box of its compared layers (`origin`) is
+at (0, 0).  Aligning the compared geometry itself (not the cell origin, nor prBoundary, which
+the kit draws on 236/0 and we on 235/4) finds a copy whatever translation or outline was given
+to it: if two cells are equal under some shift, their bounding boxes coincide under that shift.
+A cell is "equal" to a kit cell when diff, poly and met1 all XOR to empty.
 
-Prefilter (cannot hide an equal cell): per layer the area, perimeter, bounding-box width and
-height of the merged region.  Each is unchanged by the four orientations and by a shift, so two
-cells whose XOR is empty always have the same key; only cells with the same key get the XOR.
+Prefilter (cannot hide an equal cell): per compared layer the area, perimeter, bounding-box
+width and height of the merged region.  Each is unchanged by the four orientations and by a
+shift, so two cells whose XOR is empty always have the same key; only cells with the same key
+get the XOR.
 """
 import glob
 import os
@@ -23,9 +28,11 @@ import time
 
 import klayout.db as db
 
-from ondivra import common, layout
+from ondivra import common, hs, layout
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
+# the compared layers, by the kit's names (GDS layer/datatype from ondivra.layout.L)
+COMPARED = ("diff", "poly", "met1")
+LAYERS = {name: layout.L[name] for name in COMPARED}
 ORIENTS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
 CMD = "python3 -m ondivra.xor"
 
@@ -36,9 +43,7 @@ def kit_gds():
     files = sorted(glob.glob(os.path.join(hd, "*.gds")))
     if not files:
         common.fail(f"no GDS in {hd}")
-    hs = os.path.join(common.flow_home(), "platforms", "sky130hs", "gds", "sky130_fd_sc_hs.gds")
-    common.need_file(hs, "the sky130hs platform's GDS")
-    return files + [hs]
+    return files + [hs.platform_file(hs.GDS, "the sky130hs platform's GDS")]
 
 
 def read_gds(path):
@@ -59,7 +64,7 @@ def shapes(ly, cell):
 
 
 def key(regs):
-    """Orientation- and shift-invariant key of a cell's five layers."""
+    """Orientation- and shift-invariant key of a cell's compared layers."""
     k = []
     for name in LAYERS:
         r = regs[name]
@@ -69,20 +74,27 @@ def key(regs):
     return tuple(k)
 
 
-def normalised(regs, trans):
-    """The five layers under `trans`, shifted so their joint bbox starts at (0, 0)."""
-    t = {n: r.transformed(trans) for n, r in regs.items()}
+def origin(regs):
+    """Lower-left corner (least x, least y) of the joint bounding box of the compared
+    layers of `regs`, or None when all are empty: the point a cell is aligned on."""
     box = db.Box()
-    for r in t.values():
-        box += r.bbox()
-    if box.empty():
+    for name in LAYERS:
+        box += regs[name].bbox()
+    return None if box.empty() else (box.left, box.bottom)
+
+
+def normalised(regs, trans):
+    """The compared layers under `trans`, shifted so that their `origin` is (0, 0)."""
+    t = {n: regs[n].transformed(trans) for n in LAYERS}
+    o = origin(t)
+    if o is None:
         return t
-    shift = db.Trans(db.Vector(-box.left, -box.bottom))
+    shift = db.Trans(db.Vector(-o[0], -o[1]))
     return {n: r.transformed(shift) for n, r in t.items()}
 
 
 def equal_orients(ours, kit):
-    """Orientations of `kit` in which all five layers XOR to empty against `ours`."""
+    """Orientations of `kit` in which every compared layer XORs to empty against `ours`."""
     a = normalised(ours, db.Trans.R0)
     out = []
     for o, tr in ORIENTS.items():
@@ -121,7 +133,7 @@ def run(ours, kits, prefilter=True):
         if c is None:
             common.fail(f"{gds}: no cell named {cell}")
         regs = shapes(ly, c)
-        if all(r.is_empty() for r in regs.values()):
+        if all(regs[n].is_empty() for n in LAYERS):
             common.fail(f"{gds}: {cell} has no shape on {', '.join(LAYERS)}: nothing to compare")
         cands = by_key.get(key(regs), []) if prefilter else kit_cells
         stats["candidates"][cell] = len(cands)
@@ -148,7 +160,7 @@ def main(argv):
         os.remove(ok)
     lines = [common.header(CMD).rstrip("\n"),
              f"# layers {', '.join(f'{n} {a}/{b}' for n, (a, b) in LAYERS.items())}; "
-             f"orientations {' '.join(ORIENTS)}; origin = lower-left of the five layers' bbox",
+             f"orientations {' '.join(ORIENTS)}; origin = lower-left of these layers' bbox",
              f"kit files: {' '.join(os.path.basename(k) for k in kits)}",
              f"kit cells: {stats['kit_cells']}",
              f"full XORs after the prefilter: {stats['xors']} (cell x orientation)"]
@@ -161,8 +173,11 @@ def main(argv):
     with open(os.path.join(out_dir, "xor.log"), "w") as f:
         f.write(text)
     if matches:
-        common.fail("XOR check: our cell equals a kit cell:\n" +
-                    "\n".join(x for x in lines if x.startswith("EQUAL")))
+        sys.stdout.write(text)
+        sys.stderr.write("FAILED: XOR check: a cell of ours equals a kit cell (log "
+                         f"{os.path.join(out_dir, 'xor.log')}):\n" +
+                         "\n".join(x for x in lines if x.startswith("EQUAL")) + "\n")
+        return 1
     with open(ok, "w") as f:
         f.write(text)
     sys.stdout.write(text)

@@ -3,7 +3,7 @@ Liberty entry type of ondivra__inv_1 at every corner against its own ngspice dec
 damaged copies that must fail.
 
 Three kinds of tests:
-* reader/checker tests on a Liberty written by hand (tests/cases/bench_hand.lib, units ps/fF/pW)
+* reader/checker tests on a small Liberty of our own (tests/cases/bench_hand.lib, units ps/fF/pW)
   and a matching bench result (tests/cases/bench_hand_meas.json): no simulator;
 * the driver on broken decks (ngspice errors, failed or missing .meas): each must raise;
 * the real check: the bench's decks on the extracted netlist at tt, ss and ff (every point of
@@ -382,6 +382,33 @@ def test_hand_case_missing_entries_fail():
     d = copy.deepcopy(lib)
     d["function"] = "A"
     assert failed_entries(check_lib.check(d, meas)) == {"function"}
+
+
+@pytest.mark.parametrize("attr,value", [
+    ("input_threshold_pct_rise", "40"), ("input_threshold_pct_fall", "60"),
+    ("output_threshold_pct_rise", "40"), ("output_threshold_pct_fall", "60"),
+    ("slew_lower_threshold_pct_rise", "10"), ("slew_lower_threshold_pct_fall", "30"),
+    ("slew_upper_threshold_pct_rise", "90"), ("slew_upper_threshold_pct_fall", "70"),
+    ("slew_derate_from_library", "0.5")])
+def test_hand_case_header_entry_damaged_fails(tmp_path, attr, value):
+    """Each threshold and the slew derate, other than the spec's in the text of a copy: that
+    row alone fails (the bench measures at the spec's)."""
+    text = open(HAND_LIB).read()
+    bad, n = re.subn(r"\b" + attr + r"\s*:\s*[^;]+;", f"{attr} : {value};", text, count=1)
+    assert n == 1
+    _, meas = hand()
+    rows = check_lib.check(check_lib.read_cell(write(tmp_path, bad)), meas)
+    assert {(r["entry"], r["where"]) for r in check_lib.failures(rows)} == {("header", attr)}
+
+
+def test_hand_case_timing_type_fails(tmp_path):
+    """The arc of a logic cell written as a clock edge: timing_type alone fails."""
+    text = open(HAND_LIB).read()
+    bad = text.replace("timing_type : combinational;", "timing_type : rising_edge;", 1)
+    assert bad != text
+    _, meas = hand()
+    rows = check_lib.check(check_lib.read_cell(write(tmp_path, bad)), meas)
+    assert failed_entries(rows) == {"timing_type"}
 
 
 def test_energy_unit_follows_the_library_units(tmp_path):
@@ -950,6 +977,28 @@ def test_damaged_liberty_cells_fail(tmp_path, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_check_library_holds_the_library_entries(tmp_path, corner):
+    """check_library (what `python3 -m bench.check_lib` runs) holds the library's own entries
+    too (check_entries, tests/test_liberty_entries.py): pin A's max_transition at 2 x the
+    spec's default_max_transition_ns, and (ss, ff) VPWR and VPB at 1.8 V or (tt) at 1.95 V:
+    caught, and nothing else."""
+    text = open(regenerated(corner)).read()
+    s, e = _pin_span(text, "A")
+    bad = text[:s] + re.sub(r"\bmax_transition : ([0-9.]+);",
+                            lambda m: f"max_transition : {2 * float(m.group(1))!r};",
+                            text[s:e], count=1) + text[e:]
+    wrong = 1.95 if common.corner(corner)["voltage"] == 1.8 else 1.8
+    for supply in ("VPWR", "VPB"):
+        bad, n = re.subn(r'voltage_map \("' + supply + r'", [^)]*\)', f'voltage_map ("{supply}", {wrong})', bad)
+        assert n == 1
+    rows, _ = check_lib.check_library(write(tmp_path, bad), corner, meas_cache=meas_cache(corner))
+    bad_rows = check_lib.failures(rows)
+    assert {(r["cell"], r["entry"]) for r in bad_rows} == {(run_bench.CELL, "max_transition"),
+                                                           ("library", "voltage_map")}
+    assert {r["where"].split(" (")[0] for r in bad_rows} == {"pin A", "VPWR", "VPB"}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("which", ["regenerated", "committed"])
 @pytest.mark.parametrize("cell", PHYS)
 def test_physical_cell_matches_the_bench(corner, which, cell):
@@ -1082,9 +1131,9 @@ def test_damaged_physical_pins_fail(tmp_path, corner):
 
 
 def test_physical_leakage_just_past_the_limit():
-    """The tap's leakage gate on hand-made bench results: one that leaks (1e-3 nW: the relative
-    tolerance decides) and one that does not (the floor decides): 1.01 x the tolerance over and
-    under fails, 0.99 x passes.  A bench result of another cell is refused."""
+    """The tap's leakage gate on bench results made up in the test: one that leaks (1e-3 nW:
+    the relative tolerance decides) and one that does not (the floor decides): 1.01 x the
+    tolerance over and under fails, 0.99 x passes.  A bench result of another cell is refused."""
     lib = {"cell": TAP, "flags": {"is_tap_cell": "true", "is_filler_cell": None, "dont_touch": "true",
                                   "dont_use": "true"},
            "signal_pins": [], "pg_pins": [(p, check_lib.PG_TYPES[p]) for p in run_bench.SUPPLIES],
@@ -1167,3 +1216,9 @@ def test_compare_report_is_committed_and_current(tmp_path):
     for x, y in zip(a, b):
         assert abs(x - y) <= max(0.01 * abs(y), 0.05), \
             f"bench/compare.md is out of date ({x} vs {y}): run python3 -m bench.compare"
+
+
+@pytest.mark.parametrize("edges", [{"rise": 0.1775, "fall": 0.2012}, {"fall": 0.2012, "rise": 0.1775},
+                                   {"rise": 0.2012, "fall": 0.1775}])
+def test_load_limit_is_the_smaller_edge_in_either_order(edges):
+    assert run_bench.load_limit(edges) == min(edges.values()) == 0.1775

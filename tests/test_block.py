@@ -14,6 +14,7 @@ from ondivra import common, drc
 from ondivra.block import gds as block_gds, lvs as block_lvs, netcheck as block_netcheck
 from ondivra.block import paths as block_paths, platform as block_platform, run as block
 from ondivra.block import sta as block_sta
+import sta_edges
 
 DESIGN = block_paths.facts()["design"]
 INV, TAP, FILL = "ondivra__inv_1", common.TAP_CELL, common.FILL_CELLS[0]
@@ -419,39 +420,137 @@ def test_signoff_sta_every_pair(s):
         assert log.index("max fanout") < log.index("ONDIVRA_MAX_FANOUT_VIOLATIONS")
 
 
-def test_period_edge_at_worst_pair(s):
-    e = s["period_edge"]
-    worst = min(s["sta"].values(), key=lambda r: r["setup_wns"])
-    assert e["corner"] == worst["corner"] and e["rc"] == worst["rc"]
-    assert e["needed_period_ns"] == pytest.approx(e["period_ns"] - worst["setup_wns"], abs=1e-6)
-    assert e["under"]["period_ns"] == pytest.approx(e["needed_period_ns"] - 0.001, abs=1e-6)
-    assert e["over"]["period_ns"] == pytest.approx(e["needed_period_ns"] + 0.001, abs=1e-6)
-    assert e["under"]["setup_violations"] > 0 and not e["under"]["ok"]
-    assert e["over"]["ok"] and e["over"]["violations"] == 0
+# ------------------------------------------------------------------ each term of the verdict
+# The margin of each term is read from the passing run at the pair where the term is least
+# (tests/sta_edges.py); a copy of the SDC moves that term just past its limit (it must fail,
+# alone) and just inside (every count zero), on the SPEF the block run wrote.
+def _pairs(*names):
+    """Per-pair results for the verdict functions, every count zero."""
+    return {c: dict({k: 0 for k in common.spec()["signoff_result"]}, corner=c) for c in names}
 
 
-def test_period_edge_live(s, res, tmp_path):
-    """Re-run sign-off STA here on damaged SDC copies: 1 ps under the need fails, 1 ps over passes."""
-    e = s["period_edge"]
-    w = s["sta"][e["corner"]]
-    for tag, p, ok in (("under", e["needed_period_ns"] - 0.001, False),
-                       ("over", e["needed_period_ns"] + 0.001, True)):
-        sdc = block_sta.sdc_with_period(block_paths.SDC, p, str(tmp_path / f"{tag}.sdc"))
-        r = block_sta.sta(w["liberty"], res["6_final.v"], DESIGN, w["spef"], sdc, str(tmp_path), tag)
-        assert r["ok"] is ok, (tag, r)
-        if not ok:
-            assert r["setup_violations"] > 0 and r["setup_wns"] == pytest.approx(-0.001, abs=2e-6)
+@pytest.mark.parametrize("key", list(sta_edges.SLACK.values()))
+def test_worst_pair_is_the_least_in_either_order(key):
+    a = {"tt": {key: 0.30, "corner": "tt"}, "ss": {key: -0.10, "corner": "ss"},
+         "ff": {key: 0.70, "corner": "ff"}}
+    for order in (list(a), list(reversed(a))):
+        assert block_sta.worst_pair({c: a[c] for c in order}, key)["corner"] == "ss"
+        if key == "setup_wns":                  # the default key
+            assert block_sta.worst_pair({c: a[c] for c in order})["corner"] == "ss"
+    with pytest.raises(common.SetupError, match="no corner-RC pair"):
+        block_sta.worst_pair({})
 
 
-def test_sdc_with_period_refuses_two_clocks(tmp_path):
-    p = tmp_path / "two.sdc"
-    p.write_text("create_clock -name a -period 1\ncreate_clock -name b -period 2\n")
-    with pytest.raises(common.SetupError, match="exactly one create_clock"):
-        block_sta.sdc_with_period(str(p), 1.5, str(tmp_path / "o.sdc"))
+@pytest.mark.parametrize("term", sta_edges.TERMS)
+def test_verdict_fails_on_one_count_at_one_pair(term):
+    ok = _pairs("tt", "ss", "ff")
+    assert block_sta.verdict(ok) and block_sta.failing_pairs(ok) == {}
+    for pair in ok:
+        bad = dict(ok, **{pair: dict(ok[pair], **{term: 1})})
+        assert not block_sta.verdict(bad)
+        assert block_sta.failing_pairs(bad) == {pair: {term: 1}}
+    assert not block_sta.verdict({})
+
+
+def test_verdict_terms_are_the_specs():
+    assert sorted(sta_edges.TERMS) == sorted(common.spec()["signoff_result"])
+
+
+@pytest.fixture(scope="module")
+def real(s, res, tmp_path_factory):
+    """Sign-off STA with the block's own SDC at every pair again, on the SPEF the block run
+    wrote: the pairs that keep the real SDC in the single-pair cases."""
+    d = tmp_path_factory.mktemp("real")
+    return {c: sta_edges.at_pair(r, res["6_final.v"], DESIGN, s["sdc"], str(d / c), "real")
+            for c, r in s["sta"].items()}
+
+
+def test_real_rerun_is_the_blocks(s, real):
+    assert block_sta.verdict(real) and sorted(real) == sorted(s["sta"])
+    for c, r in real.items():
+        b = s["sta"][c]
+        assert r["spef"] == b["spef"] and r["liberty"] == b["liberty"]
+        assert r["endpoints"] == b["endpoints"] > 0
+        for k in common.spec()["signoff_result"]:
+            assert r[k] == b[k] == 0, (c, k)
+        for k in set(sta_edges.SLACK.values()):
+            assert r[k] == pytest.approx(b[k], abs=1e-6), (c, k)
+
+
+def test_limits_bind_where_the_spec_says(s):
+    """At every pair of the passing run: the least-slack slew check's limit is the SDC's
+    max_transition (the spec's; no Liberty max_transition is tighter), the fanout check's the
+    SDC's max_fanout, the capacitance check's a Liberty max_capacitance (the SDC sets none)."""
+    lim = common.spec()["limits"]
+    for c, r in s["sta"].items():
+        libs = [open(p).read() for p in r["liberty"]]
+        lib_slew = [float(x) for t in libs for x in
+                    re.findall(r"\b(?:default_)?max_transition\s*:\s*([\d.eE+-]+)", t)]
+        assert lib_slew and all(x >= lim["max_transition_ns"] for x in lib_slew), c
+        assert r["max_slew_limit"] == pytest.approx(lim["max_transition_ns"], rel=1e-6), c
+        assert r["max_fanout_limit"] == lim["max_fanout"], c
+        lib_cap = [float(x) for t in libs for x in
+                   re.findall(r"\bmax_capacitance\s*:\s*([\d.eE+-]+)", t)]
+        assert any(r["max_cap_limit"] == pytest.approx(x, rel=1e-6) for x in lib_cap), c
+        for k in ("max_slew", "max_cap", "max_fanout"):
+            assert 0 < r[f"{k}_value"] < r[f"{k}_limit"] and r[f"{k}_slack"] > 0, (c, k)
+
+
+@pytest.mark.parametrize("term", sta_edges.TERMS)
+def test_term_just_past_fails_just_inside_passes(s, res, tmp_path, term):
+    """At the pair where `term` is tightest: just past its limit only that count is nonzero
+    and the pair fails; just inside every count is zero."""
+    e = {side: sta_edges.edge(s["sta"], term, res["6_final.v"], DESIGN, s["sdc"],
+                              str(tmp_path / side), side) for side in sta_edges.SIDES}
+    pair = e["past"]["pair"]
+    assert pair is block_sta.worst_pair(s["sta"], sta_edges.SLACK[term])
+    past, inside = e["past"]["run"], e["inside"]["run"]
+    assert past[term] > 0 and not past["ok"]
+    assert past["violations"] == past[term]                 # that term alone
+    assert inside["ok"] and inside["violations"] == 0
+    if term in ("setup_violations", "hold_violations"):
+        key = sta_edges.SLACK[term]
+        assert past[key] == pytest.approx(-sta_edges.STEP_NS, abs=2e-6)
+        assert inside[key] == pytest.approx(sta_edges.STEP_NS, abs=2e-6)
+    else:
+        k = term[:-len("_violations")]
+        for side, run in (("past", past), ("inside", inside)):
+            # the copy's design-wide limit is the one checked, at the same worst value
+            # (sta keeps limits and slacks as 32-bit floats: 1e-6 ns, pF or fanout)
+            assert run[f"{k}_limit"] == pytest.approx(e[side]["value"], abs=1e-6), side
+            assert run[f"{k}_value"] == pytest.approx(pair[f"{k}_value"], abs=1e-6), side
+        assert past[f"{k}_slack"] < 0 <= inside[f"{k}_slack"]
+        if term == "max_cap_violations":
+            # an overload under 1 fF, which sta's own violation count takes as zero
+            assert 0 < past["max_cap_value"] - past["max_cap_limit"] < 0.001
+
+
+@pytest.mark.parametrize("term", sta_edges.TERMS)
+def test_term_past_at_one_pair_fails_the_block(s, res, real, tmp_path, term):
+    """The copy just past `term` at its tightest pair, the real SDC at the others: the block's
+    verdict (the code run.py uses) fails on that pair and term only; just inside it passes."""
+    for side, ok in (("past", False), ("inside", True)):
+        e = sta_edges.edge(s["sta"], term, res["6_final.v"], DESIGN, s["sdc"],
+                           str(tmp_path / side), side)
+        results = sta_edges.with_pair(real, e["run"])
+        assert len(results) == len(s["sta"]) > 1
+        assert all(r["ok"] for c, r in results.items() if c != e["pair"]["corner"])
+        assert block_sta.verdict(results) is ok, side
+        want = {} if ok else {e["pair"]["corner"]: {term: e["run"][term]}}
+        assert block_sta.failing_pairs(results) == want, side
+
+
+def test_sdc_period_refuses_two_clocks():
+    with pytest.raises(AssertionError, match="exactly one create_clock"):
+        sta_edges.sdc_period("create_clock -name a -period 1\ncreate_clock -name b -period 2\n")
 
 
 def test_summaries_written(s):
     md = open(os.path.join(common.BUILD, "block", "summary.md")).read()
+    # reports of the real block only: no damaged copy is run or described by the product
+    assert "period_edge" not in s and "period_edge" not in s["seconds"]
+    assert "period edge" not in md.lower()
+    assert sorted(os.listdir(os.path.join(common.BUILD, "block", "signoff"))) == sorted(s["sta"])
     for c in common.corners():
         assert f"| {c['name']} | {c['rc']} |" in md
     for k in ("flow", "drc", "lvs", "sta", "total"):
@@ -460,7 +559,7 @@ def test_summaries_written(s):
 
 # ------------------------------------------------------------------ cells a block may use
 def test_block_refuses_a_sequential_cell():
-    """Sequential cells have no Liberty yet (a later issue): no routed block may use them;
+    """Sequential cells have no Liberty yet (UNMET.md, view.liberty): no routed block may use them;
     the same chain of inv_1 passes."""
     from ondivra.block import netlist as block_netlist
     ok = {"design": "x", "chains": 1, "cell": INV, "length": 2}

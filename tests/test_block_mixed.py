@@ -11,7 +11,8 @@ import pytest
 
 from ondivra import common, hs
 from ondivra.block import (run as block, lvs as block_lvs, netcheck as block_netcheck,
-                           paths as block_paths, platform as block_platform)
+                           paths as block_paths, platform as block_platform, sta as block_sta)
+import sta_edges
 
 NAME = "mixed"
 FACTS = block_paths.facts(NAME)
@@ -149,8 +150,25 @@ def test_signoff_sta(s):
         assert r["ok"] and r["violations"] == 0 and r["endpoints"] == FACTS["chains"]
         assert [os.path.basename(p) for p in r["liberty"]] == [
             f"ondivra__{r['corner']}.lib", f"sky130_fd_sc_hs__{r['corner']}.lib"]
-    e = s["period_edge"]
-    assert e["under"]["setup_violations"] > 0 and e["over"]["ok"]
+    assert block_sta.verdict(s["sta"])
+
+
+def test_setup_edge_at_worst_pair(s, res, tmp_path):
+    """A copy of the block's SDC with the period 1 ps under what the worst path needs (at
+    the worst pair, on its SPEF): setup fails there and the block's verdict fails; 1 ps
+    over, every count is zero and the verdict passes."""
+    term = "setup_violations"
+    for side, ok in (("past", False), ("inside", True)):
+        e = sta_edges.edge(s["sta"], term, res["6_final.v"], DESIGN, s["sdc"],
+                           str(tmp_path / side), side)
+        assert e["pair"] is block_sta.worst_pair(s["sta"])
+        r = e["run"]
+        assert r["setup_wns"] == pytest.approx(-0.001 if side == "past" else 0.001, abs=2e-6)
+        if ok:
+            assert r["ok"] and r["violations"] == 0
+        else:
+            assert r[term] > 0 and r["violations"] == r[term]     # setup alone
+        assert block_sta.verdict(sta_edges.with_pair(s["sta"], r)) is ok, side
 
 
 def test_junctions_counted_from_the_def(s, res, tmp_path):

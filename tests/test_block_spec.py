@@ -16,6 +16,7 @@ import yaml
 
 from conftest import REPO, SHARED_SPEC, shared_spec
 from ondivra import common
+import sta_edges
 
 SPEC_FILE = os.path.join(REPO, "docs", "signoff.yaml")
 SHARED = SHARED_SPEC
@@ -48,7 +49,7 @@ def blk(request, spec):
 
 
 SPEC_KEYS = {"signoff.yaml": ("corners", "blocks", "derates", "limits", "signoff_result"),
-             "brief.yaml": ("release_1",)}
+             "deliverables.yaml": ("release_1",)}
 
 
 def spec_copy_errors(name, shared=SHARED, env=None, docs=os.path.join(REPO, "docs")):
@@ -69,7 +70,7 @@ def spec_copy_errors(name, shared=SHARED, env=None, docs=os.path.join(REPO, "doc
     return errs
 
 
-@pytest.mark.parametrize("name", ["signoff.yaml", "brief.yaml"])
+@pytest.mark.parametrize("name", ["signoff.yaml", "deliverables.yaml"])
 def test_spec_is_the_shared_copy(name):
     """docs/<name> is byte-equal to ../shared/spec/<name>; under CI that file must exist
     (CI lays shared/ beside the clone)."""
@@ -77,7 +78,7 @@ def test_spec_is_the_shared_copy(name):
 
 
 @pytest.mark.parametrize("ci", ["true", "1", "True"])
-@pytest.mark.parametrize("name", ["signoff.yaml", "brief.yaml"])
+@pytest.mark.parametrize("name", ["signoff.yaml", "deliverables.yaml"])
 def test_missing_shared_spec_fails_under_ci(tmp_path, name, ci):
     errs = spec_copy_errors(name, str(tmp_path / "shared" / "spec"), {"CI": ci})
     assert any("missing" in e and name in e for e in errs), errs
@@ -89,7 +90,7 @@ def test_missing_shared_spec_outside_ci_reads_the_copy(tmp_path, ci):
     assert spec_copy_errors("signoff.yaml", str(tmp_path / "none"), env) == []
 
 
-@pytest.mark.parametrize("name", ["signoff.yaml", "brief.yaml"])
+@pytest.mark.parametrize("name", ["signoff.yaml", "deliverables.yaml"])
 def test_shared_spec_one_byte_off_fails(tmp_path, name):
     d = tmp_path / "spec"
     d.mkdir()
@@ -101,16 +102,16 @@ def test_shared_spec_one_byte_off_fails(tmp_path, name):
     assert spec_copy_errors(name, str(d), {"CI": "true"}) == []
 
 
-def test_brief_read_by_the_unmet_test_fails_under_ci_without_shared(tmp_path, monkeypatch):
-    """tests/test_unmet.py reads the brief through the same check: no silent fallback to
-    docs/brief.yaml under CI."""
+def test_deliverables_read_by_the_unmet_test_fail_under_ci_without_shared(tmp_path, monkeypatch):
+    """tests/test_unmet.py reads the deliverables list through the same check: no silent
+    fallback to docs/deliverables.yaml under CI."""
     import conftest
     import test_unmet
     monkeypatch.setattr(test_unmet, "shared_spec",
                         lambda name: conftest.shared_spec(name, str(tmp_path / "none"),
                                                           {"CI": "true"}))
     with pytest.raises(AssertionError, match="missing"):
-        test_unmet.brief_path()
+        test_unmet.deliverables_path()
 
 
 # ------------------------------------------------------------------ reading an SDC
@@ -246,8 +247,7 @@ def log_values(path, key):
 def test_corner_rc_pairs_as_used(blk):
     bdir, summary, _, corners = blk
     sdir = os.path.join(bdir, "signoff")
-    ran = sorted(d for d in os.listdir(sdir) if os.path.isdir(os.path.join(sdir, d))
-                 and d != "period_edge")
+    ran = sorted(d for d in os.listdir(sdir) if os.path.isdir(os.path.join(sdir, d)))
     assert ran == sorted(c["name"] for c in corners)
     assert sorted(summary["sta"]) == ran
     for c in corners:
@@ -352,10 +352,23 @@ def test_damaged_sdc_caught(spec, blk, old, new):
     assert compare_sdc(parse_sdc(text.replace(old, new)), spec, inputs, outputs) != []
 
 
-def test_period_edge_copies_differ_only_in_period(spec, blk):
-    bdir, summary, key, _ = blk
+# each term's just-past copy (tests/sta_edges.py) -> the one constraint compare_sdc names
+EDGE_DIFF = {"setup_violations": "period", "hold_violations": "output_delay",
+             "max_slew_violations": "max_transition", "max_cap_violations": "max_capacitance",
+             "max_fanout_violations": "max_fanout"}
+
+
+@pytest.mark.parametrize("name,term", [("spine", t) for t in sta_edges.TERMS]
+                         + [("mixed", "setup_violations")])
+def test_edge_copies_differ_only_in_their_term(spec, name, term, tmp_path):
+    """The SDC copy just past a term, as the sign-off STA applied it, differs from the spec
+    in that term's constraint alone."""
+    assert sorted(EDGE_DIFF) == sorted(sta_edges.TERMS)
+    d, key = BLOCKS[name]
+    summary = json.load(open(os.path.join(d, "summary.json")))
     inputs, outputs = block_ports(summary)
-    for tag in ("under", "over"):
-        f = os.path.join(bdir, "signoff", "period_edge", f"sta_{tag}.applied.sdc")
-        bad = compare_sdc(parse_sdc(open(f).read()), spec, inputs, outputs, key)
-        assert len(bad) == 1 and bad[0].startswith("period"), bad
+    e = sta_edges.edge(summary["sta"], term, os.path.join(summary["results"], "6_final.v"),
+                       summary["design"], summary["sdc"], str(tmp_path), "past")
+    bad = compare_sdc(parse_sdc(open(e["run"]["applied_sdc"]).read()), spec, inputs, outputs,
+                      key)
+    assert len(bad) == 1 and bad[0].startswith(EDGE_DIFF[term]), bad

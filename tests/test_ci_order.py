@@ -1,4 +1,4 @@
-"""CI order (docs/brief.yaml ci.order): `make test`, the README's test command that .ci/run
+"""CI order (docs/deliverables.yaml ci.order): `make test`, the README's test command that .ci/run
 calls, builds and tests the central cells' steps (common.CENTRAL_CELLS: layout, netlist, DRC,
 boundary, LVS, extraction, proofs) before everything else, in a make of their own.
 
@@ -30,7 +30,7 @@ CENTRAL_STEPS = {"layout", "netlist", "drc", "boundary", "lvs", "extract"}
 PER_CELL = {"netlist", "drc", "boundary", "lvs", "extract", "funcsim", "characterize", "proof",
             "datasheet"}
 # a cell's steps (its report, which reads the library views, comes with the others)
-STEP_KINDS = {"layout", "damage", "netlist", "drc", "boundary", "lvs", "extract", "funcsim",
+STEP_KINDS = {"layout", "netlist", "drc", "boundary", "lvs", "extract", "funcsim",
               "proof"}
 
 
@@ -52,9 +52,9 @@ def classify(cmd):
     """(kind, cell or None) of one command line of the build."""
     if re.search(r"\s-m pytest\b", cmd):
         return "pytest", None
-    m = re.match(r"\S*python\S*\s+cells/(\w+)/layout\.py\s+(--damage\s+\w+\s+)?\S+$", cmd)
+    m = re.match(r"\S*python\S*\s+cells/(\w+)/layout\.py\s+\S+$", cmd)
     if m:
-        return ("damage" if m.group(2) else "layout"), m.group(1)
+        return "layout", m.group(1)
     m = re.match(r"\S*python\S*\s+-m\s+ondivra\.(\w+)(?:\.\w+)?(?:\s+(\S+))?", cmd)
     if m:
         kind, arg = m.group(1), m.group(2)
@@ -198,8 +198,8 @@ def test_damaged_order_fails(tmp_path, old, new, what):
 
 def test_classify():
     assert classify("python3 cells/ondivra__tff_1/layout.py build/x.gds") == ("layout", "ondivra__tff_1")
-    assert classify("python3 cells/ondivra__div23_1/layout.py --damage switch_drain b/x.gds") == \
-        ("damage", "ondivra__div23_1")
+    assert classify("python3 cells/ondivra__div23_1/layout.py b/x.gds") == \
+        ("layout", "ondivra__div23_1")
     assert classify("python3 -m ondivra.proof ondivra__tff_1 waves") == ("proof", "ondivra__tff_1")
     assert classify("python3 -m ondivra.liberty tt_025C_1v80 build/lib/x.lib") == ("liberty", None)
     assert classify("python3 -m ondivra.block --block mixed") == ("block", None)

@@ -306,7 +306,7 @@ def test_net_capacitance_just_past_two_percent(tmp_path, scale, caught):
 
 
 # ------------------------------------------------------------------ R+C netlist of a given GDS
-# (extract.rc_netlist: the switch proof's damaged ondivra__div23_1 is extracted this way)
+# (extract.rc_netlist: the tests extract their damaged copies of a layout this way)
 def cli(*args):
     return subprocess.run([sys.executable, "-m", "ondivra.extract", *args], cwd=common.REPO,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,

@@ -546,6 +546,22 @@ def test_max_capacitance_interpolates_and_caps():
     assert characterize.max_capacitance(loads, [[[2.0, 3.0, 4.0]]], 1.5) == 0.001
 
 
+# two transition tables (rise, fall) of two slew rows each: rise crosses 1.5 ns at 0.055 pF in its
+# second row, fall at 0.01 + 0.09 * 0.5 / 1.5 = 0.04 pF in its first; the least is fall's
+RISE = [[0.1, 0.2, 0.3], [0.1, 1.0, 2.0]]
+FALL = [[0.1, 1.0, 2.5], [0.1, 0.2, 0.4]]
+
+
+@pytest.mark.parametrize("tables", [[RISE, FALL], [FALL, RISE], [RISE[::-1], FALL[::-1]],
+                                    [FALL[::-1], RISE[::-1]]],
+                         ids=["rise-fall", "fall-rise", "rows-reversed", "both-reversed"])
+def test_max_capacitance_is_the_least_crossing_in_any_order(tables):
+    """The least crossing load over every row of every table, whatever their order: swapping
+    min for max, or taking the first table or row only, gives 0.055 or 0.1 in some order."""
+    loads = [0.001, 0.01, 0.1]
+    assert characterize.max_capacitance(loads, tables, 1.5) == pytest.approx(0.04, rel=1e-4)
+
+
 def test_function_parser():
     f = characterize.parse_function
     env = {"A": 1, "B": 0, "C": 1}
@@ -562,7 +578,7 @@ def test_function_parser():
 # ------------------------------------------------------------------ sequential cells: no Liberty yet
 def test_liberty_cells_are_every_cell_but_the_sequential_ones():
     """The rule (ondivra.characterize.in_liberty): every cell whose cell.yaml kind is not
-    sequential, in common.CELLS order; the sequential ones get their arcs in a later issue."""
+    sequential, in common.CELLS order; the sequential ones have no arcs yet (UNMET.md, view.liberty)."""
     kinds = {c: characterize.cell_facts(c)["kind"] for c in common.CELLS}
     assert characterize.liberty_cells() == [c for c in common.CELLS if kinds[c] != "sequential"]
     assert [c for c in common.CELLS if kinds[c] == "sequential"] == common.SEQUENTIAL_CELLS

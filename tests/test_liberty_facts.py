@@ -1,9 +1,13 @@
-"""Liberty facts against the other views, read here with a small reader of our own (not
-ondivra/liberty.py's writer): each cell's `area` equals SIZE W x H of its LEF MACRO (lib/ Liberty
-against lib/ondivra.lef, build/lib/ against build/lib/ondivra.lef), and each pg_pin's pg_type
-(and each signal pin's related power and ground pin) is the one cells/<cell>/cell.yaml `power`
-gives.  Damaged copies (a doubled area, an area one site wide off, VPWR and VGND pg_types
-swapped, a pg_pin missing) must fail."""
+"""Liberty facts against the other views, read with the bench's own Liberty reader
+(bench/liberty_read.py, not ondivra/liberty.py's writer): each cell's `area` equals SIZE W x H of
+its LEF MACRO (lib/ Liberty against lib/ondivra.lef, build/lib/ against build/lib/ondivra.lef);
+and against cells/<cell>/cell.yaml: each pg_pin's pg_type (and each signal pin's related power
+and ground pin) is the one `power` gives, the signal pins are exactly `pins` with their
+direction and function, each output's timing and internal_power arcs come from exactly the
+inputs of its function, and what the cell says it is (is_tap_cell, is_filler_cell, dont_use,
+dont_touch) follows `kind`.  Damaged copies (a doubled area, an area one site wide off, VPWR and
+VGND pg_types swapped, a pg_pin missing, a pin's direction or function changed, a pin added, an
+arc from the wrong pin, a logic cell marked dont_use or as a tap) must fail."""
 import glob
 import os
 import re
@@ -11,14 +15,18 @@ import re
 import pytest
 import yaml
 
+from bench import liberty_read
 from ondivra import common
 
 PG_KINDS = {"primary_power", "primary_ground", "nwell", "pwell"}
+# what a cell of each cell.yaml kind says it is (every other flag absent or false)
+KIND_FLAGS = {"logic": set(), "tap": {"is_tap_cell", "dont_use", "dont_touch"},
+              "fill": {"is_filler_cell", "dont_use", "dont_touch"}}
+FLAGS = ("is_tap_cell", "is_filler_cell", "dont_use", "dont_touch")
 
 
-# ------------------------------------------------------------------ a small Liberty reader
 def _block(text, start):
-    """The text between the '{' at or after `start` and its matching '}'."""
+    """The text between the '{' at or after `start` and its matching '}' (to edit a copy)."""
     i = text.index("{", start)
     depth = 0
     for j in range(i, len(text)):
@@ -31,46 +39,26 @@ def _block(text, start):
     raise ValueError("unbalanced braces")
 
 
-def groups(text, kind):
-    """[(name, body)] of the groups `kind ("name") { ... }` directly in `text` (nested groups
-    of the same kind inside them are not listed twice)."""
-    out, pos = [], 0
-    pat = re.compile(rf'\b{kind}\s*\(\s*"?([^")]*)"?\s*\)\s*\{{')
-    while True:
-        m = pat.search(text, pos)
-        if not m:
-            return out
-        body = _block(text, m.end() - 1)
-        out.append((m.group(1), body))
-        pos = m.end() + len(body)
-
-
-def attr(body, name):
-    """The simple attribute `name : value;` at the top level of a group body (nested groups
-    removed first), or None."""
-    flat, depth = [], 0
-    for ch in body:
-        if ch == "{":
-            depth += 1
-        elif ch == "}":
-            depth -= 1
-        elif depth == 0:
-            flat.append(ch)
-    m = re.search(rf"^\s*{name}\s*:\s*\"?([^\";]*)\"?\s*;", "".join(flat), re.M)
-    return m.group(1).strip() if m else None
-
-
 def read_liberty(text):
-    """{cell: {"area": float, "pg": {pin: pg_type}, "related": {pin: (power, ground)}}}."""
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    """{cell: {"area", "pg": {pin: pg_type}, "related": {pin: (power, ground)}, "pins": {pin:
+    {"direction", "function", "timing": [related_pin], "power": [related_pin]}}, "flags":
+    {flag: value}}}, read with bench/liberty_read.py."""
+    lib = liberty_read.parse_text(text, "liberty copy")
     out = {}
-    for cell, body in groups(text, "cell"):
-        area = attr(body, "area")
-        out[cell] = {
+    for c in lib.subgroups("cell"):
+        area = c.attr("area")
+        pins = {p.name: p for p in c.subgroups("pin")}
+        out[c.name] = {
             "area": None if area is None else float(area),
-            "pg": {p: attr(b, "pg_type") for p, b in groups(body, "pg_pin")},
-            "related": {p: (attr(b, "related_power_pin"), attr(b, "related_ground_pin"))
-                        for p, b in groups(body, "pin")},
+            "pg": {g.name: g.attr("pg_type") for g in c.subgroups("pg_pin")},
+            "related": {n: (p.attr("related_power_pin"), p.attr("related_ground_pin"))
+                        for n, p in pins.items()},
+            "pins": {n: {"direction": p.attr("direction"), "function": p.attr("function"),
+                         "timing": [g.attr("related_pin") for g in p.subgroups("timing")],
+                         "power": [g.attr("related_pin") for g in p.subgroups("internal_power")]}
+                     for n, p in pins.items()},
+            "other_pins": [f"{g.kind}({g.name})" for g in c.groups if g.kind in ("bus", "bundle")],
+            "flags": {f: c.attr(f) for f in FLAGS},
         }
     return out
 
@@ -84,9 +72,13 @@ def lef_sizes(text):
     return out
 
 
-def cell_power(cell):
+def cell_yaml(cell):
     with open(os.path.join(common.cell_dir(cell), "cell.yaml")) as f:
-        return yaml.safe_load(f).get("power") or {}
+        return yaml.safe_load(f)
+
+
+def cell_power(cell):
+    return cell_yaml(cell).get("power") or {}
 
 
 # ------------------------------------------------------------------ the checks
@@ -131,6 +123,62 @@ def pg_errors(lib_text, power_of=cell_power):
     return errs
 
 
+def _inputs_of(function, inputs):
+    """The input pins a Liberty function names (whole words), in cell.yaml order."""
+    return [p for p in inputs if re.search(rf"(?<![\w]){re.escape(p)}(?![\w])", function or "")]
+
+
+def pin_errors(lib_text, facts_of=cell_yaml):
+    """The signal pins against cell.yaml `pins`: the same names (no bus or bundle), each
+    direction and function as written there (spaces aside), and in a logic cell each output's
+    timing and internal_power groups related to exactly the inputs its function names, each
+    once, and no arc on an input."""
+    errs = []
+    for cell, c in read_liberty(lib_text).items():
+        facts = facts_of(cell)
+        want = facts.get("pins") or {}
+        if set(c["pins"]) != set(want) or c["other_pins"]:
+            errs.append(f"{cell}: pins {sorted(c['pins']) + c['other_pins']} differ from "
+                        f"cell.yaml's {sorted(want)}")
+        if c["pins"] and facts.get("kind") != "logic":
+            errs.append(f"{cell}: the arcs of a {facts.get('kind')} cell have no check here yet")
+        inputs = [p for p, d in want.items() if d.get("direction") == "input"]
+        for pin, d in sorted(want.items()):
+            got = c["pins"].get(pin)
+            if got is None:
+                continue
+            if got["direction"] != d.get("direction"):
+                errs.append(f"{cell}: pin {pin} direction {got['direction']}, cell.yaml says "
+                            f"{d.get('direction')}")
+            norm = lambda f: None if f is None else re.sub(r"\s", "", f)
+            if norm(got["function"]) != norm(d.get("function")):
+                errs.append(f"{cell}: pin {pin} function {got['function']!r}, cell.yaml says "
+                            f"{d.get('function')!r}")
+            arcs = sorted(_inputs_of(d.get("function"), inputs)) if d.get("function") else []
+            for kind in ("timing", "power"):
+                if sorted(got[kind]) != arcs:
+                    errs.append(f"{cell}: pin {pin} {kind} arcs from {sorted(got[kind])}, its "
+                                f"cell.yaml function gives {arcs}")
+    return errs
+
+
+def kind_errors(lib_text, facts_of=cell_yaml):
+    """What a cell says it is against cell.yaml `kind` (KIND_FLAGS): those flags true, every
+    other one absent or false."""
+    errs = []
+    for cell, c in read_liberty(lib_text).items():
+        kind = facts_of(cell).get("kind")
+        if kind not in KIND_FLAGS:
+            errs.append(f"{cell}: cell.yaml kind {kind!r} has no rule here")
+            continue
+        for flag in FLAGS:
+            v = c["flags"][flag]
+            ok = v == "true" if flag in KIND_FLAGS[kind] else v in (None, "false")
+            if not ok:
+                errs.append(f"{cell}: {flag} {v!r} for a {kind} cell (cell.yaml)")
+    return errs
+
+
 def lib_pairs():
     """(Liberty, the LEF of the same folder) for lib/ and build/lib/."""
     out = []
@@ -165,6 +213,86 @@ def test_pg_types_are_cell_yaml_power(lib, lef):
     text = open(lib).read()
     assert all(len(c["pg"]) == 4 for c in read_liberty(text).values())
     assert pg_errors(text) == []
+
+
+@pytest.mark.parametrize("lib,lef", PAIRS, ids=IDS)
+def test_pins_and_arcs_are_cell_yaml(lib, lef):
+    text = open(lib).read()
+    cells = read_liberty(text)
+    assert cells["ondivra__inv_1"]["pins"] == {
+        "A": {"direction": "input", "function": None, "timing": [], "power": []},
+        "Y": {"direction": "output", "function": "!A", "timing": ["A"], "power": ["A"]}}
+    assert pin_errors(text) == []
+
+
+@pytest.mark.parametrize("lib,lef", PAIRS, ids=IDS)
+def test_cell_kind_is_cell_yaml(lib, lef):
+    assert kind_errors(open(lib).read()) == []
+
+
+def in_cell(text, cell, fn):
+    """A copy with fn applied to the text of one cell's group."""
+    c0 = text.index(f'cell ("{cell}")')
+    body = _block(text, c0)
+    start = text.index("{", c0) + 1
+    new = fn(body)
+    assert new != body
+    return text[:start] + new + text[start + len(body):]
+
+
+def first(old, new):
+    return lambda body: body.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("what,fn,needle", [
+    ("A an output", first("direction : input;", "direction : output;"), "pin A direction output"),
+    ("Y an inout", first("direction : output;", "direction : inout;"), "pin Y direction inout"),
+    ("Y a buffer", first('function : "!A";', 'function : "A";'), "pin Y function 'A'"),
+    ("Y without function", first('function : "!A";\n', ""), "pin Y function None"),
+    ("A with a function", first("direction : input;", 'direction : input;\n      function : "1";'),
+     "pin A function '1'"),
+    ("a pin B added", first('pin ("A") {', 'pin ("B") {\n      direction : input;\n    }\n    pin ("A") {'),
+     "pins ['A', 'B', 'Y']"),
+    ("timing from Y", first('timing () {\n        related_pin : "A";', 'timing () {\n        related_pin : "Y";'),
+     "pin Y timing arcs from ['Y']"),
+    ("power from B", first('internal_power () {\n        related_pin : "A";',
+                           'internal_power () {\n        related_pin : "B";'),
+     "pin Y power arcs from ['B']"),
+])
+def test_damaged_pins_fail(what, fn, needle):
+    bad = in_cell(open(COMMITTED_LIB).read(), "ondivra__inv_1", fn)
+    errs = pin_errors(bad)
+    assert any(e.startswith("ondivra__inv_1: ") and needle in e for e in errs), (what, errs)
+    assert not any(not e.startswith("ondivra__inv_1: ") for e in errs), errs
+
+
+def test_a_pin_in_the_tap_fails():
+    bad = in_cell(open(COMMITTED_LIB).read(), "ondivra__tap_1",
+                  first("cell_leakage_power", 'pin ("A") {\n      direction : input;\n    }\n    cell_leakage_power'))
+    errs = pin_errors(bad)
+    assert any("ondivra__tap_1: pins ['A']" in e for e in errs), errs
+    assert any("ondivra__tap_1: the arcs of a tap cell" in e for e in errs), errs
+
+
+@pytest.mark.parametrize("cell,fn,needle", [
+    ("ondivra__inv_1", first("area : 3.1968;", "area : 3.1968;\n    dont_use : true;"), "dont_use 'true'"),
+    ("ondivra__inv_1", first("area : 3.1968;", "area : 3.1968;\n    dont_touch : true;"), "dont_touch 'true'"),
+    ("ondivra__inv_1", first("area : 3.1968;", "area : 3.1968;\n    is_tap_cell : true;"), "is_tap_cell 'true'"),
+    ("ondivra__tap_1", first("is_tap_cell : true;", "is_filler_cell : true;"), "is_tap_cell None"),
+    ("ondivra__fill_1", first("dont_use : true;", "dont_use : false;"), "dont_use 'false'"),
+    ("ondivra__fill_1", first("is_filler_cell : true;", "is_filler_cell : yes;"), "is_filler_cell 'yes'"),
+])
+def test_damaged_cell_kind_fails(cell, fn, needle):
+    bad = in_cell(open(COMMITTED_LIB).read(), cell, fn)
+    errs = kind_errors(bad)
+    assert errs and all(e.startswith(f"{cell}: ") for e in errs), errs
+    assert any(needle in e for e in errs), errs
+
+
+def test_inputs_of_a_function():
+    assert _inputs_of("!(A & B)", ["A", "B", "C"]) == ["A", "B"]
+    assert _inputs_of("A1 | A", ["A", "A1", "B"]) == ["A", "A1"]
+    assert _inputs_of("!A", ["B"]) == []
 
 
 def set_area(text, cell, fn):

@@ -1,12 +1,19 @@
 """LVS gate: the clean cells pass (build artefacts of `make .../lvs/lvs.ok`), and damaged
 copies of their layouts, each made here with klayout.db, fail (among them W and L of an nfet
-and a pfet of inv_1 and of tff_1, one grid up and down).  netgen's W/L tolerance is the 1e-4 we
-set, read back from netgen; a setup whose property command fails or does nothing stops the run.
-Also: a broken schematic and a missing GDS give a clear error naming the file."""
+and a pfet of inv_1 and of tff_1, one grid up and down).  netgen's W/L tolerance t is the one
+our setup sets, read back from netgen; a setup whose property command fails or does nothing
+stops the run.  Copies of the schematic netlists: any two ports swapped in the `.subckt` line
+(devices unchanged) fail, in every cell; one device's W or L at 1 +- 1.1 t fails and at
+1 +- 0.9 t passes, nfet and pfet, with t as netgen read it back (tests/test_lvs_dividers.py:
+every device of the dividers).  Also: a broken schematic and a missing GDS give a clear error
+naming the file."""
 import importlib.util
+import itertools
 import json
 import os
+import pathlib
 import re
+import shutil
 
 import klayout.db as db
 import pytest
@@ -127,6 +134,10 @@ def test_clean_cells_pass(cell, devices, nets, mode):
     assert r["devices"] == [devices, devices] and r["nets"] == [nets, nets]
     assert r["mode"] == mode
     assert r["pins"] == r["layout_pins"] == sorted(netlist.cell_pins(cell)[0])
+    # the order too: cell.yaml's (signal pins, then power), on both sides as netgen read them
+    assert r["port_order"] == r["layout_port_order"] == r["reference_port_order"] \
+        == netlist.cell_pins(cell)[0]
+    assert r["port_order_source"] == os.path.join(common.cell_dir(cell), "cell.yaml")
     # the run's W/L tolerance as netgen read it back: 1e-4 on w and l of every transistor class
     fets = {m for m in device_models(cell) if "fet" in m}
     assert r["tolerances_read_back"] == {f"circuit{c} {m} {k}": "0.0001"
@@ -289,31 +300,21 @@ def test_tolerance_is_read_back(tmp_path):
         for c in (1, 2) for f in ("nfet", "pfet") for k in ("w", "l")}
 
 
-def test_tolerance_decides(tmp_path):
-    """The setting is what catches a small size change: W 0.74 -> 0.7404 (0.05 %) in a copy of
-    the schematic fails at 1e-4 and passes at netgen's 1 %."""
-    lay, sch = inv_netlists()
-    text = open(sch).read()
-    assert "W=0.74 " in text
-    copy = tmp_path / f"{INV}.spice"
-    copy.write_text(text.replace("W=0.74 ", "W=0.7404 "))
-    r = lvs.lvs(lay, str(copy), INV, str(tmp_path / "tight"))
-    assert not r["ok"] and "Property errors were found" in r["failure_lines"]
-
-
-def test_tolerance_decides_at_one_percent(tmp_path, monkeypatch):
-    lay, sch = inv_netlists()
-    copy = tmp_path / f"{INV}.spice"
-    copy.write_text(open(sch).read().replace("W=0.74 ", "W=0.7404 "))
-    monkeypatch.setattr(lvs, "TOLERANCE", 0.01)
-    assert lvs.lvs(lay, str(copy), INV, str(tmp_path / "loose"))["ok"]
-
-
 def test_failing_property_command_is_an_error(tmp_path, monkeypatch):
-    """A setup whose property command fails (a tolerance netgen cannot read): netgen only
-    warns and goes on with its 1 %; ondivra.lvs stops, naming the setup file."""
+    """A setup whose property command fails (a copy of our setup with a tolerance netgen
+    cannot read): netgen only warns and goes on with its 1 %; ondivra.lvs stops, naming the
+    setup file."""
     real = lvs._setup_file
-    monkeypatch.setattr(lvs, "_setup_file", lambda rundir, tolerance=None: real(rundir, "bogus"))
+
+    def bogus(rundir):
+        path = real(rundir)
+        text = open(path).read()
+        bad = re.sub(r"tolerance \{w \S+\} \{l \S+\}", "tolerance {w bogus} {l bogus}", text)
+        assert bad != text
+        with open(path, "w") as f:
+            f.write(bad)
+        return path
+    monkeypatch.setattr(lvs, "_setup_file", bogus)
     lay, sch = inv_netlists()
     setup = str(tmp_path / "ondivra_setup.tcl")
     with pytest.raises(common.SetupError, match=re.escape(setup) + r".*did not set the W/L "
@@ -326,8 +327,8 @@ def test_property_command_doing_nothing_is_an_error(tmp_path, monkeypatch):
     netgen does not have): the read-back still shows 1 %, and the run stops."""
     real = lvs._setup_file
 
-    def silent(rundir, tolerance=None):
-        path = real(rundir, tolerance)
+    def silent(rundir):
+        path = real(rundir)
         text = open(path).read()
         assert "tolerance {w " in text
         with open(path, "w") as f:
@@ -350,6 +351,194 @@ def test_check_setup_reads_each_class():
                        r"no w tolerance"):
         lvs.check_setup(out, "s.tcl", "n.log", {1: {"sky130_fd_pr__nfet_01v8"},
                                                 2: {"sky130_fd_pr__pfet_01v8"}})
+
+
+# ------------------------------------------------------------------ copies of the schematic
+def schematic(cell):
+    return common.need_file(os.path.join(common.BUILD, cell, "netlist", f"{cell}.spice"),
+                            f"schematic netlist of {cell}")
+
+
+def extracted(cell):
+    """The build's Magic LVS netlist of the cell (ports in Magic's order)."""
+    return common.need_file(os.path.join(common.BUILD, cell, "lvs", "extract", f"{cell}.lvs.spice"),
+                            f"extracted LVS netlist of {cell}")
+
+
+def swap_ports(cell, a, b, out):
+    """A copy of the cell's schematic netlist with ports a and b swapped in its `.subckt`
+    line, devices unchanged; returns (path, the order before, the order written)."""
+    text = open(schematic(cell)).read()
+    ports = netlist.parse_subckt(schematic(cell), cell)[0]
+    line = f".subckt {cell} {' '.join(ports)}\n"
+    assert text.count(line) == 1, f"one .subckt line of {cell} expected"
+    new = [b if p == a else a if p == b else p for p in ports]
+    out.write_text(text.replace(line, f".subckt {cell} {' '.join(new)}\n"))
+    return str(out), ports, new
+
+
+def devices(cell):
+    """{instance: (class, nodes, {W, L})} of the transistors of the cell's schematic netlist."""
+    out = {}
+    for ln in netlist.parse_subckt(schematic(cell), cell)[1]:
+        tok = ln.split()
+        cls = [t for t in tok if t.startswith("sky130_fd_pr__")]
+        if tok and cls:
+            i = tok.index(cls[0])
+            props = dict(t.split("=", 1) for t in tok[i + 1:] if "=" in t)
+            out[tok[0]] = (cls[0], tok[1:i], {k: float(props[k]) for k in ("W", "L")})
+    return out
+
+
+def resize_device(cell, device, prop, factor, out):
+    """A copy of the cell's schematic netlist with `prop` (W or L) of the one instance
+    `device` times `factor`, written with 12 significant digits, the rest unchanged; returns
+    (path, value before, value written)."""
+    lines = open(schematic(cell)).read().split("\n")
+    hits = [i for i, ln in enumerate(lines) if ln.split()[:1] == [device]]
+    assert len(hits) == 1, f"{cell}: {len(hits)} lines of {device}"
+    ln = lines[hits[0]]
+    m = list(re.finditer(rf"(?<=\s){prop}=(\S+)", ln))
+    assert len(m) == 1, f"{cell} {device}: {prop}= not once in {ln!r}"
+    old = float(m[0].group(1))
+    new = f"{old * factor:.12g}"
+    lines[hits[0]] = ln[:m[0].start(1)] + new + ln[m[0].end(1):]
+    out.write_text("\n".join(lines))
+    return str(out), old, float(new)
+
+
+def read_back_tolerance(cell, rundir):
+    """{(class, 'W' | 'L'): t}: the W/L tolerance of each transistor class as netgen read our
+    setup back (ondivra/lvs.py check_setup) in the cell's clean LVS, the same in both
+    circuits.  Never set here."""
+    r = lvs.lvs(extracted(cell), schematic(cell), cell, rundir)
+    assert r["ok"], r["reasons"]
+    got = {}
+    for key, v in r["tolerances_read_back"].items():
+        _, cls, k = key.split()
+        got.setdefault((cls, k.upper()), set()).add(float(v))
+    assert got and all(len(v) == 1 for v in got.values()), got
+    return {k: v.pop() for k, v in got.items()}
+
+
+@pytest.fixture(scope="module")
+def tolerance(tmp_path_factory):
+    """tolerance(cell) -> read_back_tolerance of the cell (one clean netgen run per cell)."""
+    cache = {}
+
+    def get(cell):
+        if cell not in cache:
+            cache[cell] = read_back_tolerance(cell, str(tmp_path_factory.mktemp("tolerance")))
+        return cache[cell]
+    return get
+
+
+def size_case(cell, device, prop, k, t, rundir, scale=1.0):
+    """LVS of the build's layout netlist against a copy of the schematic in which `device`'s
+    `prop` is times 1 + scale k t (checked on the number written); returns lvs()'s dict."""
+    os.makedirs(rundir, exist_ok=True)
+    path, old, new = resize_device(cell, device, prop, 1 + scale * k * t,
+                                   pathlib.Path(rundir) / f"{cell}.spice")
+    assert abs((new / old - 1) - scale * k * t) <= 1e-3 * t, (old, new)
+    return lvs.lvs(extracted(cell), path, cell, os.path.join(rundir, "lvs"))
+
+
+def size_verdict_ok(r, k):
+    """Past the tolerance (|k| > 1): LVS alone fails on the property, nothing else; inside
+    (|k| < 1): LVS passes."""
+    if abs(k) < 1:
+        return r["ok"]
+    return (not r["ok"] and "Property errors were found" in r["failure_lines"]
+            and not any(x.startswith(("port order", "pins differ")) for x in r["reasons"]))
+
+
+# ------------------------------------------------------------------ port order
+PORT_PAIRS = [(c, a, b) for c in common.CELLS
+              for a, b in itertools.combinations(netlist.cell_pins(c)[0], 2)]
+
+
+@pytest.mark.parametrize("cell,a,b", [pytest.param(*p, id="-".join(p)) for p in PORT_PAIRS])
+def test_ports_swapped_in_schematic_fail(tmp_path, cell, a, b):
+    """Any two ports of any cell swapped in the `.subckt` line of a copy of its schematic
+    netlist, devices unchanged: a positional instance would connect them crosswise.  netgen
+    matches a top cell's pins by name and still says 'Circuits match uniquely.'; lvs() fails
+    on the order alone, naming both orders."""
+    copy, ports, new = swap_ports(cell, a, b, tmp_path / f"{cell}.spice")
+    r = lvs.lvs(extracted(cell), copy, cell, str(tmp_path / "lvs"))
+    assert not r["ok"]
+    assert r["final"] == "Circuits match uniquely." and not r["failure_lines"]
+    assert len(r["reasons"]) == 1, r["reasons"]
+    why = r["reasons"][0]
+    assert why.startswith(f"port order differs: the schematic netlist {copy} has "
+                          f"`.subckt {cell} {' '.join(new)}`"), why
+    assert f"cell.yaml gives {' '.join(ports)} " in why
+    assert r["port_order"] == new and r["layout_port_order"] == ports == netlist.cell_pins(cell)[0]
+
+
+@pytest.mark.parametrize("cell", common.CELLS)
+def test_ports_in_cell_yaml_order_pass(tmp_path, cell):
+    """The same copy with nothing swapped (a port swapped with itself) passes: the layout
+    netlist, whose ports Magic writes in another order, is read in cell.yaml's order."""
+    first = netlist.cell_pins(cell)[0][0]
+    copy, ports, new = swap_ports(cell, first, first, tmp_path / f"{cell}.spice")
+    assert new == ports == netlist.cell_pins(cell)[0]
+    r = lvs.lvs(extracted(cell), copy, cell, str(tmp_path / "lvs"))
+    assert r["ok"], r["reasons"]
+    assert r["port_order"] == r["layout_port_order"] == ports
+    assert r["layout_port_order_extracted"] != ports          # Magic's own order
+    assert sorted(r["layout_port_order_extracted"]) == sorted(ports)
+
+
+def test_cell_yaml_order_is_the_reference(tmp_path, monkeypatch):
+    """A copy of inv_1's cell.yaml with its pins listed Y, A: the build's netlists (A Y ...)
+    fail, the reason naming the copy's order; the layout side is read in the copy's order."""
+    cells = tmp_path / "cells"
+    shutil.copytree(common.cell_dir(INV), cells / INV)
+    facts = cells / INV / "cell.yaml"
+    text = facts.read_text()
+    a_pin, y_pin = "  A: {direction: input}\n", '  Y: {direction: output, function: "!A"}\n'
+    assert text.count(a_pin + y_pin) == 1
+    facts.write_text(text.replace(a_pin + y_pin, y_pin + a_pin))
+    monkeypatch.setattr(common, "CELLS_DIR", str(cells))
+    want = ["Y", "A", "VPWR", "VGND", "VPB", "VNB"]
+    assert netlist.cell_pins(INV)[0] == want
+    r = lvs.lvs(extracted(INV), schematic(INV), INV, str(tmp_path / "lvs"))
+    assert not r["ok"] and r["layout_port_order"] == want
+    assert r["reasons"] == [f"port order differs: the schematic netlist {schematic(INV)} has "
+                            f"`.subckt {INV} A Y VPWR VGND VPB VNB`, {facts} gives "
+                            f"{' '.join(want)} (a positional instance connects by this order)"]
+
+
+def test_port_order_of_another_top(tmp_path):
+    """A top that is no cell of the library (a routed block): its schematic netlist's own
+    order is the reference, the file named."""
+    sch = tmp_path / "top.spice"
+    sch.write_text(".subckt demo_top out0 in0 VPWR VGND\n.ends\n")
+    assert lvs.port_order("demo_top", str(sch)) == (["out0", "in0", "VPWR", "VGND"], str(sch))
+
+
+# ------------------------------------------------------------------ W and L at the tolerance
+SIZE_STEPS = [1.1, -1.1, 0.9, -0.9]       # factor 1 + k t: past the tolerance, and inside it
+
+
+@pytest.mark.parametrize("k", SIZE_STEPS, ids=lambda k: f"{k:+}t")
+@pytest.mark.parametrize("prop", ["W", "L"])
+@pytest.mark.parametrize("fet", ["nfet", "pfet"])
+def test_inv_size_at_tolerance(tmp_path, tolerance, fet, prop, k):
+    """One device of inv_1 (its nfet or pfet) in a copy of the schematic netlist, W or L times
+    1 + k t, t the tolerance netgen read back for that class and property: 1 +- 1.1 t fails
+    on the property alone (netgen: 'Circuits match uniquely.' then 'Property errors were
+    found.'), 1 +- 0.9 t passes."""
+    cls = f"sky130_fd_pr__{fet}_01v8"
+    device = [d for d, (c, _, _) in devices(INV).items() if c == cls]
+    assert len(device) == 1
+    t = tolerance(INV)[(cls, prop)]
+    r = size_case(INV, device[0], prop, k, t, str(tmp_path))
+    assert size_verdict_ok(r, k), (k, t, r["reasons"])
+    if abs(k) > 1:
+        assert r["final"] == "Circuits match uniquely." and len(r["reasons"]) == 1
+        rep = open(r["report"]).read()
+        assert re.search(rf"^\s*{prop.lower()} circuit1: .*circuit2: ", rep, re.M), rep
 
 
 # ------------------------------------------------------------------ (iv) cut bridged by a pin

@@ -1,15 +1,20 @@
-"""LVS damages of the E-TSPC divider cells (issue 7): MC and CLK swapped in ondivra__div23_1,
-an inner node of ondivra__tff_1 cut, and the switch's drain contact removed in div23_1's own
-damaged copy; each must fail, and the unchanged copies pass through the same path."""
+"""LVS damages of the E-TSPC divider cells: MC and CLK swapped in ondivra__div23_1, an inner
+node of ondivra__tff_1 cut (the switch's drain contact removed: tests/test_proof_switch.py);
+each must fail, and the unchanged copies pass through the same path.  Every transistor
+of both cells, alone, W or L just past netgen's tolerance in a copy of the schematic netlist
+fails and just inside passes."""
 import os
 import sys
 
 import klayout.db as db
+import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from test_lvs import cut, damaged, layer, run_fail, run_pass  # noqa: E402
+from test_lvs import (SIZE_STEPS, cut, damaged, devices, layer, run_fail,  # noqa: E402
+                      run_pass, size_case, size_verdict_ok)
+from test_lvs import tolerance  # noqa: E402,F401  (the fixture: t as netgen reads it back)
 
-from ondivra import common, etspc  # noqa: E402
+from ondivra import etspc  # noqa: E402
 
 TFF, DIV23 = "ondivra__tff_1", "ondivra__div23_1"
 
@@ -53,10 +58,33 @@ def test_tff_inner_node_s2_cut(tmp_path):
     run_fail(TFF, gds, tmp_path)
 
 
-def test_div23_switch_drain_contact_removed(tmp_path):
-    """The layout source's own damaged copy (proof.switch_drain uses it) fails LVS too."""
-    out = tmp_path / "dmg.gds"
-    common.run([sys.executable, os.path.join(common.cell_dir(DIV23), "layout.py"),
-                "--damage", "switch_drain", str(out)], cwd=str(tmp_path),
-               log=str(tmp_path / "layout.log"))
-    run_fail(DIV23, str(out), tmp_path)
+def parallel_share(cell, device):
+    """How many transistors of the schematic share `device`'s class and nodes (drain and source
+    in either order): netgen joins such a group and compares the sum of its W (`parallel {w add}`
+    in the kit's setup), L is compared as it is."""
+    devs = devices(cell)
+    cls, nodes, _ = devs[device]
+
+    def key(c, n):
+        return (c, frozenset((n[0], n[2])), n[1], n[3])
+    return sum(1 for c, n, _ in devs.values() if key(c, n) == key(cls, nodes))
+
+
+def every_device():
+    return [pytest.param(cell, d, id=f"{cell}-{d}") for cell in (TFF, DIV23)
+            for d in sorted(devices(cell))]
+
+
+@pytest.mark.parametrize("k", SIZE_STEPS, ids=lambda k: f"{k:+}t")
+@pytest.mark.parametrize("prop", ["W", "L"])
+@pytest.mark.parametrize("cell,device", every_device())
+def test_every_device_size_at_tolerance(tmp_path, tolerance, cell, device, prop, k):
+    """Each transistor of tff_1 and div23_1 alone, W or L times 1 + k t in a copy of the schematic
+    netlist (t as netgen reads it back): past the tolerance LVS fails on the property alone,
+    inside it passes.  For a transistor in a parallel group of n equal ones, W moves by n k t,
+    so that the group's summed W, which netgen compares, moves by k t."""
+    cls = devices(cell)[device][0]
+    t = tolerance(cell)[(cls, prop)]
+    n = parallel_share(cell, device) if prop == "W" else 1
+    r = size_case(cell, device, prop, k, t, str(tmp_path), scale=n)
+    assert size_verdict_ok(r, k), (device, prop, k, n, t, r["reasons"])

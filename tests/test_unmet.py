@@ -1,5 +1,6 @@
-"""UNMET.md is the one list of what is not done: every id of the brief (../shared/spec/
-brief.yaml where it exists, else its byte-equal copy docs/brief.yaml) is either proven by the
+"""UNMET.md is the one list of what is not done: every id of the deliverables list
+(../shared/spec/deliverables.yaml where it exists, else its byte-equal copy
+docs/deliverables.yaml) is either proven by the
 tests that docs/proofs.yaml names, or a row of UNMET.md, never both.  An id of views_per_cell
 or signoff_per_cell is proven only for the cells proofs.yaml names; while a cell in lib/ (a
 MACRO of lib/ondivra.lef) lacks it, UNMET.md lists the id with exactly the cells that lack it.
@@ -16,14 +17,15 @@ from conftest import REPO, shared_spec
 PER_CELL = ("views_per_cell", "signoff_per_cell")
 
 
-def brief_path():
-    """../shared/spec/brief.yaml; outside CI, where that is absent, its copy docs/brief.yaml
-    (under CI a missing shared spec fails: conftest.shared_spec)."""
-    return shared_spec("brief.yaml") or os.path.join(REPO, "docs", "brief.yaml")
+def deliverables_path():
+    """../shared/spec/deliverables.yaml; outside CI, where that is absent, its copy
+    docs/deliverables.yaml (under CI a missing shared spec fails: conftest.shared_spec)."""
+    return shared_spec("deliverables.yaml") or os.path.join(REPO, "docs", "deliverables.yaml")
 
 
-def brief_ids(brief):
-    """{id: group} for every entry of the brief that has an id (group: the list it is in)."""
+def deliverable_ids(spec):
+    """{id: group} for every entry of the deliverables list that has an id (group: the list it
+    is in)."""
     out = {}
 
     def walk(node, group):
@@ -35,7 +37,7 @@ def brief_ids(brief):
         elif isinstance(node, list):
             for v in node:
                 walk(v, group)
-    walk(brief, None)
+    walk(spec, None)
     return out
 
 
@@ -44,8 +46,8 @@ def lib_cells(lef_text):
 
 
 def unmet_rows(text):
-    """{id: the rest of its row} of the table of brief ids in UNMET.md."""
-    sec = text.split("## Brief ids not yet built and proven", 1)
+    """{id: the rest of its row} of the table of deliverable ids in UNMET.md."""
+    sec = text.split("## Deliverables not yet built and proven", 1)
     if len(sec) != 2:
         return None
     body = sec[1].split("\n## ", 1)[0]
@@ -71,14 +73,14 @@ def names_a_test(spec, repo=REPO):
 
 
 def mismatches(ids, proofs, rows, cells, repo=REPO):
-    """Every way the brief, docs/proofs.yaml and UNMET.md disagree (a list of str)."""
+    """Every way the deliverables list, docs/proofs.yaml and UNMET.md disagree (a list of str)."""
     bad = []
     if rows is None:
-        return ["UNMET.md has no section '## Brief ids not yet built and proven'"]
+        return ["UNMET.md has no section '## Deliverables not yet built and proven'"]
     for i in sorted(set(proofs) - set(ids)):
-        bad.append(f"proofs.yaml names {i}, which is not an id of the brief")
+        bad.append(f"proofs.yaml names {i}, which is not an id of the deliverables list")
     for i in sorted(set(rows) - set(ids)):
-        bad.append(f"UNMET.md lists {i}, which is not an id of the brief")
+        bad.append(f"UNMET.md lists {i}, which is not an id of the deliverables list")
     for i, group in sorted(ids.items()):
         p = proofs.get(i)
         if p is not None:
@@ -111,14 +113,14 @@ def mismatches(ids, proofs, rows, cells, repo=REPO):
 
 @pytest.fixture(scope="module")
 def inputs():
-    ids = brief_ids(yaml.safe_load(open(brief_path())))
+    ids = deliverable_ids(yaml.safe_load(open(deliverables_path())))
     proofs = yaml.safe_load(open(os.path.join(REPO, "docs", "proofs.yaml")))
     rows = unmet_rows(open(os.path.join(REPO, "UNMET.md")).read())
     cells = lib_cells(open(os.path.join(REPO, "lib", "ondivra.lef")).read())
     return ids, proofs, rows, cells
 
 
-def test_brief_proofs_and_unmet_agree(inputs):
+def test_deliverables_proofs_and_unmet_agree(inputs):
     ids, proofs, rows, cells = inputs
     assert len(ids) > 40 and cells
     assert mismatches(ids, proofs, rows, cells) == []

@@ -226,7 +226,7 @@ def test_sequential_module_is_cell_yaml_behaviour(cell):
     assert set(state) <= set(facts["nodes"])
 
 
-def test_sequential_modules_as_the_issue_states():
+def test_sequential_modules_as_cell_yaml_states():
     text = open(need(BUILT_V)).read()
     tff = module_text(text, "ondivra__tff_1")
     assert "reg S3;" in tff and "always @(posedge CLK) S3 <= ~S3;" in tff

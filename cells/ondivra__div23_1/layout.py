@@ -5,9 +5,7 @@ output inverter Q = !Q2B, on 19 sites (9.12 x 3.33 um).
 Pins: CLK on li1 at track x 2.16 (as tff_1), MC on li1 at the switch's gate contact (track x
 4.08, y 0.555), Q on FF2's output strap (track x 8.88).
 
-Run: python layout.py [--damage switch_drain] OUT.gds
-  --damage switch_drain: leave out the switch's drain contact (the licon on B1's side), the copy
-  that proof.switch_drain must see fail to divide by 3.
+Run: python layout.py OUT.gds
 """
 import argparse
 import os
@@ -29,12 +27,9 @@ SW_G = SW_CS + 85 + 55 + SW_L // 2
 SW_CD = SW_G + SW_L // 2 + 55 + 85
 MC_X, MC_Y = 4080, 555          # MC's gate contact and pin (track crossing x 4.08, y 0.555)
 Y_Q1B = 1700                    # Q1B's met1, between the CLK and D lines
-DAMAGES = ("switch_drain",)
 
 
-def build(damage=None):
-    if damage not in (None,) + DAMAGES:
-        sys.exit(f"unknown damage {damage!r} (known: {', '.join(DAMAGES)})")
+def build():
     c = Cell("ondivra__div23_1", sites=SITES)
     c.logic_frame()
     ff1 = etspc.draw_ff(c, 0, {"S1": "A1", "S2": "A2", "S3": "Q1B"}, out=None, s3_on_d=False)
@@ -55,8 +50,7 @@ def build(damage=None):
     c.rect("npc", MC_X - 185, MC_Y - 185, MC_X + 185, MC_Y + 185)
     yc = top - SW_W + 60
     c.rect("licon1", SW_CS - H, yc, SW_CS + H, yc + 170)                 # source: Q1B
-    if damage != "switch_drain":
-        c.rect("licon1", SW_CD - H, yc, SW_CD + H, yc + 170)             # drain: B1
+    c.rect("licon1", SW_CD - H, yc, SW_CD + H, yc + 170)                 # drain: B1
     c.pin("li1", "MC", MC_X - 85, MC_Y - 165, MC_X + 85, MC_Y + 165)
     # Q1B: FF1's S3 strap -> met1 -> li1 down from the switch's source contact
     c.rect("li1", SW_CS - H, Y_Q1B - H, SW_CS + H, yc + 170 + 80)
@@ -70,10 +64,9 @@ def build(damage=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--damage", choices=DAMAGES)
     ap.add_argument("out")
     a = ap.parse_args(argv)
-    build(a.damage).write(a.out)
+    build().write(a.out)
 
 
 if __name__ == "__main__":

@@ -28,12 +28,12 @@ def chain_of(f, where="block yaml"):
 
 def no_liberty_refused(master, where):
     """A block may use only cells that have Liberty: the routed blocks are timed.  Sequential
-    cells get theirs in a later issue (ondivra.characterize.in_liberty); until then no block
+    cells have none yet (UNMET.md, view.liberty) (ondivra.characterize.in_liberty); until then no block
     uses them."""
     from ondivra.characterize import cell_facts, in_liberty
     if master in common.CELLS and not in_liberty(master):
         common.fail(f"{where}: {master} is a {cell_facts(master)['kind']} cell without a "
-                    "Liberty view yet (its timing arcs come in a later issue); no routed "
+                    "Liberty view yet (its timing arcs are not built: UNMET.md, view.liberty); no routed "
                     "block may use it")
 
 

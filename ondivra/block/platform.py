@@ -154,7 +154,7 @@ def build(out=None, views_folder=None, name="spine"):
         shutil.copy(views[lib], os.path.join(out, "lib", lib))
         libs.append(os.path.join(out, "lib", lib))
     # every cell's GDS, as the LEF holds every cell; the Liberty files hold no sequential cell
-    # yet (a later issue), so the flow cannot map one and block_netlist refuses them
+    # yet (UNMET.md, view.liberty), so the flow cannot map one and block_netlist refuses them
     gds = []
     for cell in common.CELLS:
         src = common.need_file(common.gds_path(cell), f"GDS of {cell}")

@@ -12,7 +12,8 @@ Steps (each a module of this package; every step fails with a clear error):
   7. drc       layers are the kit's; pins 16 -> 20; sky130A_mr.drc; Magic drc(full)
   8. lvs       flat Magic extraction + netgen against the power-pin netlist (a kit cell's
                reference: Magic's extraction of the kit's GDS)
-  9. sta       OpenRCX + OpenSTA at each of the block's corner-RC pairs; the clock-period edge
+  9. sta       OpenRCX + OpenSTA at each of the block's corner-RC pairs, then the block's
+               verdict (sta.verdict: zero of each count at every pair)
 Writes <block dir>/summary.json and summary.md always, signoff.ok only when all pass.
 
 Run: python3 -m ondivra.block [--views DIR] [--block spine|mixed]
@@ -21,6 +22,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import time
 
 from ondivra import common
@@ -127,13 +129,6 @@ def markdown(s):
                      f"{r['setup_violations']} | {r['hold_violations']} | "
                      f"{r['max_slew_violations']} | {r['max_cap_violations']} | "
                      f"{r['max_fanout_violations']} |")
-        e = s.get("period_edge")
-        if e:
-            L += ["", f"Clock-period edge at the worst pair ({e['corner']}/{e['rc']}): the worst "
-                      f"path needs {e['needed_period_ns']:.6f} ns; at "
-                      f"{e['under']['period_ns']:.6f} ns sign-off reports "
-                      f"{e['under']['violations']} violation(s), at "
-                      f"{e['over']['period_ns']:.6f} ns {e['over']['violations']}."]
     L += ["", "## Run times (s)", "", "| step | seconds |", "|---|---|"]
     L += [f"| {k} | {v} |" for k, v in s["seconds"].items()]
     if s.get("error"):
@@ -216,21 +211,17 @@ def run(views_folder=None, name="spine"):
         if not v["ok"]:
             common.fail("LVS of the block: " + " | ".join(v["reasons"]))
         sdir = os.path.join(bdir, "signoff")
+        if os.path.isdir(sdir):           # only this run's pairs in it
+            shutil.rmtree(sdir)
         sdc = block_paths.sdc(name)
         s["sdc"] = sdc
         sta = step("sta", block_sta.signoff, f["6_final.odb"], f["6_final.v"], design,
                    block_platform.liberty_by_corner(platform, views, name), sdir, sdc,
                    block_paths.corners(name))
         s["sta"] = sta
-        bad = {c: r["violations"] for c, r in sta.items() if not r["ok"]}
-        if bad:
-            common.fail(f"sign-off STA violations: {bad} (logs in {sdir})")
-        e = step("period_edge", block_sta.period_edge, sta, f["6_final.v"], design, sdir, sdc)
-        s["period_edge"] = e
-        if e["under"]["setup_violations"] == 0 or not e["over"]["ok"]:
-            common.fail(f"clock-period edge not proved: at {e['under']['period_ns']} ns "
-                        f"{e['under']['setup_violations']} setup violations (must be > 0), at "
-                        f"{e['over']['period_ns']} ns {e['over']['violations']} (must be 0)")
+        if not block_sta.verdict(sta):
+            common.fail(f"sign-off STA violations: {block_sta.failing_pairs(sta)} "
+                        f"(logs in {sdir})")
         s["ok"] = True
     except common.SetupError as err:
         s["error"] = str(err)
@@ -240,7 +231,7 @@ def run(views_folder=None, name="spine"):
         write_summary(s, bdir)
     with open(ok_file, "w") as fh:
         fh.write(common.header(cmd))
-        worst = min(s["sta"].values(), key=lambda r: r["setup_wns"])
+        worst = block_sta.worst_pair(s["sta"])
         fh.write(f"{design}: {s['cells']}; DRC 0/0; LVS {s['lvs']['final']}; STA clean at "
                  f"{len(s['sta'])} pairs (worst setup slack {worst['setup_wns']:.4f} ns at "
                  f"{worst['corner']}/{worst['rc']}); {s['seconds']['total']} s\n")

@@ -4,16 +4,14 @@ For each pair: OpenRCX (openroad) with the kit's
 $PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre writes a SPEF;
 OpenSTA (sta) reads the corner's Liberty, the routed netlist, that SPEF and the block's
 SDC (flow/spine.sdc: clock, I/O, derates, limits; max_capacitance stays the Liberty's),
-writes the constraints back as it applied them (write_sdc) and counts setup, hold,
-max_slew, max_capacitance and max_fanout violations.  Pass only on zero of each.
-
-The clock-period edge (a damaged copy of the SDC): the period the worst path needs is
-period - worst setup slack at the worst pair; 1 ps under it must fail, 1 ps over it pass.
+writes the constraints back as it applied them (write_sdc), counts setup, hold,
+max_slew, max_capacitance and max_fanout violations and gives, for each of the three
+limits, the limit and slack of its check with the least slack.  The block passes
+(verdict) only on zero of each count at every pair (docs/signoff.yaml signoff_result).
 
 Run: python3 -m ondivra.block.sta ODB NETLIST.v DESIGN [--views DIR]
 """
 import argparse
-import json
 import os
 import re
 import time
@@ -25,6 +23,10 @@ RCX_TCL = os.path.join(block_paths.FLOW_DIR, "rcx.tcl")
 STA_TCL = os.path.join(block_paths.FLOW_DIR, "signoff_sta.tcl")
 COUNTS = ["SETUP_VIOLATIONS", "HOLD_VIOLATIONS", "MAX_SLEW_VIOLATIONS", "MAX_CAP_VIOLATIONS",
           "MAX_FANOUT_VIOLATIONS", "ENDPOINTS"]
+# the limits whose checks sta lists: result keys <limit>_checks (pins checked), and of the
+# check with the least slack <limit>_limit, <limit>_slack and <limit>_value (= limit - slack:
+# the slew in ns, the load in pF or the fanout there)
+LIMITS = ["MAX_SLEW", "MAX_CAP", "MAX_FANOUT"]
 
 
 def rules_file(rc):
@@ -85,6 +87,14 @@ def sta(lib, netlist, design, spef, sdc, rundir, tag):
         if not m:
             common.fail(f"sta printed no {key} (log {log})")
         r[key.lower()] = int(m.group(1))
+    for key in LIMITS:
+        for part, kind in (("CHECKS", int), ("LIMIT", float), ("SLACK", float)):
+            m = re.search(rf"^ONDIVRA_{key}_{part} (\S+)$", out, re.M)
+            if not m:
+                common.fail(f"sta printed no {key}_{part} (log {log})")
+            r[f"{key}_{part}".lower()] = kind(m.group(1))
+        k = key.lower()
+        r[f"{k}_value"] = round(r[f"{k}_limit"] - r[f"{k}_slack"], 9)
     if r["endpoints"] == 0:
         common.fail(f"sta found no timing endpoint (log {log})")
     r["violations"] = sum(r[k.lower()] for k in COUNTS if k != "ENDPOINTS")
@@ -111,39 +121,30 @@ def signoff(odb, netlist, design, libs, rundir, sdc=None, corners=None):
     return res
 
 
-def sdc_period(sdc_text):
-    m = re.findall(r"create_clock\b[^\n]*-period\s+([\d.]+)", sdc_text)
-    if len(m) != 1:
-        common.fail(f"SDC must have exactly one create_clock -period (found {len(m)})")
-    return float(m[0])
+def worst_pair(results, key="setup_wns"):
+    """The pair's result (of {pair: result}) with the least `key`: the worst setup slack by
+    default, or the least slack of another term (hold_wns, max_slew_slack, ...)."""
+    if not results:
+        common.fail("no corner-RC pair to choose the worst of")
+    return min(results.values(), key=lambda r: r[key])
 
 
-def sdc_with_period(sdc, period, out):
-    """A damaged copy of the SDC with the clock period replaced."""
-    text = open(common.need_file(sdc, "SDC")).read()
-    sdc_period(text)
-    new = re.sub(r"(create_clock\b[^\n]*-period\s+)[\d.]+", rf"\g<1>{period:.6f}", text)
-    with open(out, "w") as f:
-        f.write(new)
-    return out
+def failing_pairs(results):
+    """{pair: {term: count}} of every count of docs/signoff.yaml signoff_result that is over
+    its allowed value (zero) at a pair; empty when every pair passes."""
+    allowed = common.spec()["signoff_result"]
+    bad = {}
+    for name, r in results.items():
+        over = {k: r[k] for k, n in allowed.items() if r[k] > n}
+        if over:
+            bad[name] = over
+    return bad
 
 
-def period_edge(results, netlist, design, rundir, sdc=None, step=0.001):
-    """At the worst pair: the period its worst path needs, then STA at needed -/+ `step`
-    (1 ps).  Returns dict(needed, under=result, over=result)."""
-    sdc = sdc or block_paths.SDC
-    worst = min(results.values(), key=lambda r: r["setup_wns"])
-    period = sdc_period(open(sdc).read())
-    needed = round(period - worst["setup_wns"], 6)
-    d = os.path.join(rundir, "period_edge")
-    os.makedirs(d, exist_ok=True)
-    out = {"corner": worst["corner"], "rc": worst["rc"], "period_ns": period,
-           "worst_setup_slack_ns": worst["setup_wns"], "needed_period_ns": needed, "step_ns": step}
-    for tag, p in (("under", needed - step), ("over", needed + step)):
-        s = sdc_with_period(sdc, p, os.path.join(d, f"period_{tag}.sdc"))
-        out[tag] = sta(worst["liberty"], netlist, design, worst["spef"], s, d, tag)
-        out[tag]["period_ns"] = round(p, 6)
-    return out
+def verdict(results):
+    """The block's sign-off from its per-pair results: True only with at least one pair and
+    no count over its allowed value at any pair."""
+    return bool(results) and not failing_pairs(results)
 
 
 def main(argv):
@@ -160,8 +161,7 @@ def main(argv):
     for c, r in res.items():
         print(f"{c}/{r['rc']}: setup {r['setup_wns']:+.4f} ns, hold {r['hold_wns']:+.4f} ns, "
               f"violations {r['violations']}")
-    print(json.dumps(period_edge(res, a.netlist, a.design, rundir),
-                     indent=1, default=str)[:2000])
+    print(f"verdict: {'PASS' if verdict(res) else 'FAIL'} {failing_pairs(res) or ''}".strip())
 
 
 if __name__ == "__main__":

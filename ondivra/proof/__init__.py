@@ -1,4 +1,4 @@
-"""The extracted proof bench of the E-TSPC divider cells (issue 7).
+"""The extracted proof bench of the E-TSPC divider cells.
 
 Run: python3 -m ondivra.proof <cell> <proof> [--netlist N.spice --run-dir DIR] [...]
 Makes build/<cell>/proof/<proof>.json (always, with the reasons of a failure) and, when the proof
@@ -27,14 +27,12 @@ Proofs (one module each):
   waves      every margin corner of docs/signoff.yaml, 1 GHz, every mode: divides by the mode's N,
              and Q equals the behavioural Verilog model's (model.py) before every clock edge
              after the warm-up
-  forbidden  div23_1 forced into (Q1B, Q2B) = 10 by .ic (CLK high), MC low: 11 by the end of the
-             first clock cycle (tt, ss)
-  switch     a damaged div23_1 netlist (pMOS switch drain open: the layout's damaged copy, or
-             damage.py's) does not divide by 3 with MC low and still divides by 2 with MC high
+  forbidden  div23_1 forced into (Q1B, Q2B) = 10 by .ic (CLK high), MC low: every state read
+             follows the state table (11 by the end of the first clock cycle, then divide by 3)
              (tt, ss)
   speed      grid 1, 1.5, ... 6 GHz at tt and ss, each mode: pass/fail per point; the speed
              figure is the highest grid clock at and below which every point divides
 run.py runs one proof and writes its files (store.py); report.py writes the datasheet section
 from the json files.
 """
-PROOFS = ("waves", "forbidden", "switch", "speed")
+PROOFS = ("waves", "forbidden", "speed")

@@ -1,7 +1,7 @@
 """python3 -m ondivra.proof <cell> <proof> [options]: run one proof (see ondivra/proof/__init__.py).
 
 Writes build/<cell>/proof/<proof>.json and .ok (or <run-dir>/... with --run-dir, which any
-netlist, Verilog or damaged copy other than the build's own requires).  Exit 1 when the proof
+netlist or Verilog other than the build's own requires).  Exit 1 when the proof
 fails (its reasons printed, the json kept), 2 on a setup error."""
 import argparse
 import sys
@@ -19,17 +19,14 @@ def main(argv):
     ap.add_argument("--netlist", help="netlist instead of build/<cell>/extract/<cell>.rc.spice")
     ap.add_argument("--inv-netlist", help="ondivra__inv_1 netlist instead of its extracted one")
     ap.add_argument("--verilog", help="library Verilog instead of build/lib/ondivra.v (waves)")
-    ap.add_argument("--damaged", help="damaged div23_1 netlist (switch) instead of "
-                                      "build/<cell>/switch/<cell>.rc.spice")
     ap.add_argument("--run-dir", help="folder for the json, .ok and runs instead of "
                                       "build/<cell>/proof (required with any other input)")
     a = ap.parse_args(argv)
-    if (a.netlist or a.inv_netlist or a.verilog or a.damaged) and not a.run_dir:
-        common.fail("--netlist/--inv-netlist/--verilog/--damaged need --run-dir: "
+    if (a.netlist or a.inv_netlist or a.verilog) and not a.run_dir:
+        common.fail("--netlist/--inv-netlist/--verilog need --run-dir: "
                     "build/<cell>/proof/ is only for the build's own netlists and Verilog")
     cmd = "python3 -m ondivra.proof " + " ".join(argv)
-    ok, path, res = prove(a.cell, a.proof, a.netlist, a.inv_netlist, a.verilog, a.damaged,
-                          a.run_dir, cmd)
+    ok, path, res = prove(a.cell, a.proof, a.netlist, a.inv_netlist, a.verilog, a.run_dir, cmd)
     print("\n".join(MODULES[a.proof].summary(res)))
     if not ok:
         sys.stderr.write(f"FAILED: {a.cell} {a.proof} ({rel(path)}):\n  "

@@ -2,7 +2,9 @@
 
 The deck (see the package docstring): clock source VCLK (PWL, 0 to VDD, 50 ps 20-80 % edges,
 i.e. 0-100 % in 50 ps / 0.6; first rise starts at T/2) -> ondivra__inv_1 XCK1 -> ondivra__inv_1
-XCK2 -> the cell's CLK (net clk); Q (net q) loads four ondivra__inv_1 XL1..XL4 (outputs open).
+XCK2 -> the cell's CLK (net clk); or, with clk_transition (the speed grid), VCLK straight on
+the cell's CLK with linear edges of that 20-80 % transition, so the pin sees exactly that edge.
+Q (net q) loads four ondivra__inv_1 XL1..XL4 (outputs open).
 The cell XDUT: VPWR on its own source VDUT, VPB on VDUTB, VGND and VNB at 0; the inverters and
 MC (an ideal level, VMC) on VDD.  ngspice writes v(clk), v(q), the probed inner nodes of XDUT
 and i(VDUT), i(VDUTB) at every time point it computes (tran max step TMAX) to wave.txt.
@@ -83,12 +85,13 @@ def clock_points(v1, v2, period, ramp, tstop):
 
 
 def deck(cell, ports, inv_ports, dut_net, inv_net, corner, period, tstop, mc, probes, ic, title,
-         high_first=False):
+         high_first=False, clk_transition=None):
     vdd = corner["voltage"]
-    ramp = CLOCK_SLEW_S / 0.6
-    high = period / 2 - ramp       # 0 at 6 GHz: the source is a triangle there
+    slew = clk_transition or CLOCK_SLEW_S
+    ramp = slew / 0.6
+    high = period / 2 - ramp       # 0 at 6 GHz with 50 ps edges: the source is a triangle there
     if high < -1e-15:
-        common.fail(f"clock period {period * 1e12:g} ps too short for {CLOCK_SLEW_S * 1e12:g} ps "
+        common.fail(f"clock period {period * 1e12:g} ps too short for {slew * 1e12:g} ps "
                     f"edges")
     v1, v2 = (vdd, 0) if high_first else (0, vdd)
     facts, inv_facts = cell_facts(cell), cell_facts(INV)
@@ -104,7 +107,8 @@ def deck(cell, ports, inv_ports, dut_net, inv_net, corner, period, tstop, mc, pr
         L.append(f".include {inv_net}\n")
     L += [f".option seed={SEED}\n", f".temp {corner['temperature']:g}\n",
           f"VDD vdd 0 {vdd:g}\n", f"VDUT vdut 0 {vdd:g}\n", f"VDUTB vdutb 0 {vdd:g}\n",
-          f"VCLK clk0 0 PWL({clock_points(v1, v2, period, ramp, tstop)})\n"]
+          f"VCLK {'clk' if clk_transition else 'clk0'} 0 "
+          f"PWL({clock_points(v1, v2, period, ramp, tstop)})\n"]
     if "MC" in ports:
         if mc not in (0, 1):
             common.fail(f"{cell}: MC must be 0 or 1, not {mc!r}")
@@ -115,7 +119,8 @@ def deck(cell, ports, inv_ports, dut_net, inv_net, corner, period, tstop, mc, pr
         c.update({"A": a, "Y": y})
         return f"{name} " + " ".join(c[p] for p in inv_ports) + f" {INV}\n"
 
-    L += [inv("XCK1", "clk0", "clk1"), inv("XCK2", "clk1", "clk")]
+    if not clk_transition:
+        L += [inv("XCK1", "clk0", "clk1"), inv("XCK2", "clk1", "clk")]
     L.append("XDUT " + " ".join(conn[p] for p in ports) + f" {cell}\n")
     L += [inv(f"XL{k + 1}", "q", f"load{k + 1}") for k in range(LOAD_INVERTERS)]
     if ic:
@@ -128,10 +133,12 @@ def deck(cell, ports, inv_ports, dut_net, inv_net, corner, period, tstop, mc, pr
 
 
 def run(cell, netlist, corner, period, mc=None, rundir=None, inv_net=None, probes=(), ic=None,
-        tstop=None, ratio=2, title=None, high_first=False):
+        tstop=None, ratio=2, title=None, high_first=False, clk_transition=None):
     """One bench run (clock low first: rising edges at T/2 + k*T; high_first: the clock starts
-    high, falls at T/2 + k*T and rises at (k + 1)*T); returns the waveforms {'t', 'clk', 'q',
-    <probe>, 'i_vdut', 'i_vdutb'} (numpy arrays) and 'facts', the run's facts."""
+    high, falls at T/2 + k*T and rises at (k + 1)*T; clk_transition: the clock's 20-80 % time
+    in s, straight on CLK, instead of the 50 ps source shaped by two inverters); returns the
+    waveforms {'t', 'clk', 'q', <probe>, 'i_vdut', 'i_vdutb'} (numpy arrays) and 'facts', the
+    run's facts."""
     os.makedirs(rundir, exist_ok=True)
     inv_src = os.path.abspath(inv_net or inv_netlist_path())
     src = os.path.abspath(netlist)
@@ -145,7 +152,7 @@ def run(cell, netlist, corner, period, mc=None, rundir=None, inv_net=None, probe
     tstop = tstop or run_length(period, ratio)
     title = title or f"proof bench of {cell}"
     text, vecs = deck(cell, ports, inv_ports, dut_net, inv_copy, corner, period, tstop, mc,
-                      probes, ic, title, high_first)
+                      probes, ic, title, high_first, clk_transition)
     data = os.path.join(rundir, "wave.txt")
     if os.path.exists(data):
         os.remove(data)
@@ -168,7 +175,7 @@ def run(cell, netlist, corner, period, mc=None, rundir=None, inv_net=None, probe
     w["facts"] = {"corner": corner, "period_s": period, "freq_hz": 1 / period, "mc": mc,
                   "tstop_s": tstop, "netlist": rel(src), "inv_netlist": rel(inv_src),
                   "deck": rel(deck_path), "vdd": corner["voltage"],
-                  "high_first": high_first}
+                  "high_first": high_first, "clk_transition_s": clk_transition}
     return w
 
 

@@ -3,7 +3,7 @@ level of MC and the ratio N each gives, from `divide`) and its state nodes (the 
 `behaviour.next_state`: the stage-3 node of each flip-flop, which the library Verilog names its
 state regs after)."""
 from ondivra import common
-from ondivra.characterize import cell_facts
+from ondivra.characterize import cell_facts, fn_eval, parse_function
 
 def dividers():
     """The library's divider cells: those whose cell.yaml has a `divide` entry."""
@@ -48,3 +48,23 @@ def mode(cell, mc):
 
 def state_nodes(cell):
     return list(facts(cell)["behaviour"]["next_state"])
+
+
+def next_state(cell, state, inputs):
+    """The state after one rising clock edge, from cell.yaml's behaviour.next_state: `state`
+    and the result are strings of the state nodes' levels in state_nodes() order ('10' is
+    Q1B = 1, Q2B = 0); `inputs` gives the data inputs' levels ({'MC': 0})."""
+    nodes = state_nodes(cell)
+    if len(state) != len(nodes) or set(state) - set("01"):
+        common.fail(f"{cell}: state {state!r} is not one level per state node {nodes}")
+    env = dict(zip(nodes, (int(x) for x in state)), **inputs)
+    fns = facts(cell)["behaviour"]["next_state"]
+    return "".join(str(fn_eval(parse_function(str(fns[n])), env)) for n in nodes)
+
+
+def state_sequence(cell, start, inputs, edges):
+    """[start, the state after edge 1, ..., after edge `edges`] (next_state() repeated)."""
+    seq = [start]
+    for _ in range(edges):
+        seq.append(next_state(cell, seq[-1], inputs))
+    return seq

@@ -100,6 +100,17 @@ def divides(t, q, vdd, period, ratio, t_start, cycles=OUTPUT_CYCLES, tol=TOL):
     return res
 
 
+def worst_high(res):
+    """The lowest top of Q over the output cycles of a divides() result (% VDD; None if none)."""
+    return min(res["cycle_max_pct_vdd"]) if res["cycle_max_pct_vdd"] else None
+
+
+def worst_low(res):
+    """The highest bottom of Q over the output cycles of a divides() result (% VDD; None if
+    none)."""
+    return max(res["cycle_min_pct_vdd"]) if res["cycle_min_pct_vdd"] else None
+
+
 def slew(t, v, vdd, t_start, rising=True):
     """Median 20-80 % time of v's edges after t_start (None if there is none)."""
     lo, hi = crossings(t, v, 0.2 * vdd, rising), crossings(t, v, 0.8 * vdd, rising)

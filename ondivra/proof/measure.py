@@ -15,13 +15,16 @@ def edge(period, k):
     return period / 2 + k * period
 
 
-def run(cell, netlist, corner, freq_hz, mode, rundir, inv_net=None, probes=()):
+def run(cell, netlist, corner, freq_hz, mode, rundir, inv_net=None, probes=(),
+        clk_transition=None):
+    """One run (bench.run; clk_transition: the 20-80 % time of a clock straight on CLK, s)."""
     t0 = time.time()
     period, ratio = 1.0 / freq_hz, mode["ratio"]
+    edge_text = (f", CLK {clk_transition * 1e12:g} ps at the pin" if clk_transition else "")
     w = bench.run(cell, netlist, corner, period, mc=mode["mc"], rundir=rundir, inv_net=inv_net,
-                  probes=probes, ratio=ratio,
+                  probes=probes, ratio=ratio, clk_transition=clk_transition,
                   title=f"proof bench of {cell}: {corner['name']}, {freq_hz / 1e9:g} GHz, "
-                        f"{mode['name']}")
+                        f"{mode['name']}{edge_text}")
     vdd, t = corner["voltage"], w["t"]
     start = edge(period, bench.WARMUP_CYCLES)
     d = judge.divides(t, w["q"], vdd, period, ratio, start)
@@ -40,6 +43,7 @@ def run(cell, netlist, corner, freq_hz, mode, rundir, inv_net=None, probes=()):
            "energy_per_clock_fj": round(e * 1e15, 4), "power_uw": round(e / period * 1e6, 3),
            "vpb_charge_per_clock_fc": round(qb * 1e15, 5),
            "energy_window_ns": [round(start * 1e9, 4), round(t1 * 1e9, 4)],
+           "clk_transition_ps": clk_transition and round(clk_transition * 1e12, 4),
            "clk_pin_slew_ps": {"rise": rise and round(rise * 1e12, 2),
                                "fall": fall and round(fall * 1e12, 2)},
            "clk_pin_swing_pct_vdd": swing,

@@ -13,10 +13,10 @@ from ondivra.proof import bench, cellinfo, corners, judge, measure, model, store
 FREQ_HZ = 1e9
 
 
-def one(cell, netlist, vfile, corner, mode, rundir, inv_net):
+def one(cell, netlist, vfile, corner, mode, rundir, inv_net, freq_hz=FREQ_HZ):
     nodes = cellinfo.state_nodes(cell)
-    rec, w = measure.run(cell, netlist, corner, FREQ_HZ, mode, rundir, inv_net, probes=nodes)
-    vdd, t, period = corner["voltage"], w["t"], 1.0 / FREQ_HZ
+    rec, w = measure.run(cell, netlist, corner, freq_hz, mode, rundir, inv_net, probes=nodes)
+    vdd, t, period = corner["voltage"], w["t"], 1.0 / freq_hz
     rises, falls = judge.pin_edges(t, w["clk"], vdd, period, measure.edge(period, 0))
     p = model.plan(rises, falls, period, bench.WARMUP_CYCLES)
     levels = {n: judge.at(t, w[n], p["state_at"]) for n in nodes}
@@ -59,16 +59,17 @@ def run_name(job):
     return f"{job[0]['name']}_{job[1]['name']}"
 
 
-def prove(cell, netlist, vfile, out, inv_net=None, processes=None):
+def prove(cell, netlist, vfile, out, inv_net=None, processes=None, freq_hz=FREQ_HZ):
+    """Every margin corner (or those of `processes`) and mode at `freq_hz`."""
     t0 = time.time()
     cs = corners.by_process(processes) if processes else corners.margin_corners()
     jobs = [(c, m) for c in cs for m in cellinfo.modes(cell)]
     recs = bench.run_all(lambda j: one(cell, netlist, vfile, j[0], j[1],
                                        store.run_dir(out, "waves", run_name(j)),
-                                       inv_net), jobs)
+                                       inv_net, freq_hz), jobs)
     fails = [f"{r['corner']} {r['mode']}: {x}" for r in recs for x in r["reasons"]]
     return {"ok": not fails, "failures": fails, "runs": recs, "verilog": vfile,
-            "freq_ghz": FREQ_HZ / 1e9, "runtime_s": round(time.time() - t0, 2)}
+            "freq_ghz": freq_hz / 1e9, "runtime_s": round(time.time() - t0, 2)}
 
 
 def summary(res):

@@ -1,4 +1,4 @@
-/* tests/cases/bench_hand.lib: a small Liberty written by hand (helper C) for the bench's
+/* tests/cases/bench_hand.lib: a small Liberty made for the bench's
    reader and checker tests.  Units ps, fF and pW on purpose, so that the checker's unit
    conversion is exercised; values are simple formulas, not measurements.  A matching bench
    result (in ns, pF, pJ, nW) is tests/cases/bench_hand_meas.json. */

@@ -1,8 +1,10 @@
 # The independent bench
 
 Checks each Liberty entry type of `ondivra__inv_1`, and the leakage and the kind of the tap and
-fill cells (`ondivra__tap_1`, `ondivra__fill_1`), against ngspice decks of its own, and that the
-Liberty lists exactly the cells it checks. It shares
+fill cells (`ondivra__tap_1`, `ondivra__fill_1`), against ngspice decks of its own, that the
+Liberty lists exactly the cells it checks, and every entry that no deck simulates (the library's
+name, units, corner, supplies, transition limits and templates) against its own reference. It
+shares
 no code with the characterizer (`ondivra/characterize.py`, `ondivra/liberty.py`): it has its
 own decks (`decks/`), its own Liberty reader (`liberty_read.py`) and its own measurement code,
 and reads the Liberty files only as a user would. From `ondivra` it takes only `common`
@@ -15,7 +17,7 @@ and reads the Liberty files only as a user would. From `ondivra` it takes only `
 | `decks/dc.sp` | DC sweep of A: transfer curve (timing sense, function), leakage per input state, a known resistor at the leakage floor |
 | `decks/dc_supply.sp` | DC deck of a cell without signal pins (tap, fill): every supply on its own source at its rail, the current of each, a known resistor at the leakage floor |
 | `run_bench.py` | fills the decks, runs ngspice (one process per deck, one thread), reads the `.meas` lines; fails on any ngspice error |
-| `check_lib.py` | compares a Liberty with the bench within `docs/signoff.yaml` `gates.independent_bench`: its list of cells, inv_1, the tap and the fill |
+| `check_lib.py` | compares a Liberty with the bench within `docs/signoff.yaml` `gates.independent_bench`: its list of cells, inv_1, the tap and the fill; and the entries no deck simulates with the spec, the bench's rails and loads, and the kit's library of the corner (`check_entries`) |
 | `compare.py` | our inv_1 next to sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hs__inv_1: writes `compare.md` |
 | `lef_gds.py` | the cell LEF against the GDS without ondivra/lef.py: its own LEF reader, the kit's layer names (sky130A.lyp); pins on GDS pin shapes of their net, OBS over all drawn metal, SIZE = prBoundary, antenna areas within 5 % (KLayout LayoutToNetlist) |
 
@@ -177,10 +179,12 @@ such decks (`test_run_deck_fails_on_ngspice_errors`).
 At each corner the bench runs 8 to 14 ngspice processes for inv_1 and 4 for the tap and the
 fill (two runs each, about 0.2 s each), one thread each: about 3.7 s at tt and 2.1 s at ss and
 at ff on one core for inv_1, 1.1 s for the tap and fill at all three corners together
-(ngspice-45). `tests/test_bench.py` (289 tests besides the compare report; 50 of them on the
+(ngspice-45). `tests/test_bench.py` (303 tests besides the compare report; 50 of them on the
 tap, the fill and the list of cells) with `-n 2` on 2 cores: from an empty cache 18-24 s on a
 machine under a load of 4 (the tests without the tap and fill: 21 s in the same conditions,
-13 s on an idle machine); with the cache filled 9-10 s (4 s of it the compare report).
+13 s on an idle machine); with the cache filled 9-10 s (4 s of it the compare report), 18 s
+under a load of 12. `tests/test_liberty_entries.py` (150 tests, text only, no simulation):
+3-4 s with `-n 2`.
 `run_deck(..., cache=True)` (what `measure()` and `measure_physical()` use) keeps each good
 run's ngspice output under `build/ondivra__inv_1/bench/cache/`, keyed by the deck's
 text, the bytes of every file it includes (the model subset, the netlist) and the ngspice binary;
@@ -188,6 +192,10 @@ a lock makes parallel test workers wait for one run of a deck instead of each ru
 failed run is never kept, and the kept output is parsed and checked like a fresh one.
 
 ### Damaged copies that must fail (`tests/test_bench.py`, on the regenerated Liberty of each corner)
+
+(The entries no deck simulates: `tests/test_liberty_entries.py`, on copies of the committed
+Liberty of each corner, each damage failing in its own entry and nowhere else; see the map
+above and `check_lib.check_entries`.)
 
 Every table entry the bench simulated 1.2 x its tolerance over and under (each caught at its own
 point; 0.8 x passes); each table doubled and halved; each whole row (input slews, e.g. 0.65 ns)
@@ -198,7 +206,9 @@ each leakage state and cell_leakage_power 1.2 x tolerance over and under, double
 states swapped; max_capacitance 1.01 x and 0.94 x the bench's limit, 1.05 x, doubled, halved,
 taken from the smallest slew's row (min for max), taken from the fall transitions only; one
 load of index_2 changed (0.07368 pF written as 0.1105) in one table or in all, one slew of
-index_1 changed; a copy of the netlist with a narrower nfet.
+index_1 changed; a copy of the netlist with a narrower nfet. On `tests/cases/bench_hand.lib`:
+each of the eight thresholds and the slew derate other than the spec's, and timing_type
+`rising_edge`, each failing in its own row alone.
 
 Tap and fill, at every corner: cell_leakage_power at 2 x the bench's floor (either sign), at 1.2 x
 its tolerance over and under the bench (0.8 x passes), at inv_1's own cell_leakage_power (a
@@ -206,13 +216,96 @@ realistic wrong value), and removed; a leakage_power group at 2 x the floor, at 
 with a `when` (at the bench's value it passes); is_tap_cell removed from the tap, set false, or
 `yes`; the tap marked as a filler (is_filler_cell added) or written as one; the same for the
 fill; dont_use false, dont_touch removed; a signal pin added; a pg_pin removed; VPWR and VGND
-pg_types swapped; on hand-made bench results (one leaking 1e-3 nW, one not) the leakage 1.01 x
-its tolerance over and under (0.99 x passes). The list of cells: the tap deleted from the
+pg_types swapped; on bench results made up in the test (one leaking 1e-3 nW, one not) the
+leakage 1.01 x its tolerance over and under (0.99 x passes). The list of cells: the tap deleted from the
 Liberty, a bench cell written twice, a sequential cell or an unknown cell in the Liberty, a
 library cell neither checked nor listed, a listed cell not in the library. Netlists: the tap's
 n-well tie moved to VGND, a short in the fill, a signal port in the fill's `.subckt`.
 `python3 -m bench.check_lib tt_025C_1v80` on a copy whose tap leaks as much as inv_1: exit 1,
 naming only the tap's cell_leakage_power.
+
+## Every entry of the Liberty and its reference
+
+Every attribute and group our Liberty files hold (the three corners hold the same kinds), the
+reference it is held against (never the writer's own output: `tests/test_liberty.py`'s
+committed-vs-regenerated comparison comes on top of these), the check, and the tests. Each
+check runs on `lib/` (committed) and `build/lib/` (regenerated) at every corner. Test files:
+`bench` = `tests/test_bench.py`, `entries` = `tests/test_liberty_entries.py`, `facts` =
+`tests/test_liberty_facts.py`.
+
+| entry | reference | check | tests (the real files; damaged copies) |
+|---|---|---|---|
+| `library (name)` | spec `library.name` + `__` + the corner's name | `check_entries` | entries `test_every_entry_holds_its_reference`; `test_corner_names_wrong_fail`, `test_another_corners_library_fails` |
+| `time_unit`, `voltage_unit`, `current_unit`, `leakage_power_unit`, `pulling_resistance_unit`, `capacitive_load_unit` | spec `library.units` (and every figure the bench compares is converted from them) | `check_entries` (`check_lib.units`) | entries `test_unit_other_than_the_spec_fails`, `test_capacitive_load_unit_other_than_the_spec_fails`; bench `test_energy_unit_follows_the_library_units` |
+| `input_/output_threshold_pct_rise/fall`, `slew_lower/upper_threshold_pct_rise/fall`, `slew_derate_from_library` | spec `thresholds_pct`, `slew_derate_from_library` (the decks measure at them) | `check` (header) | bench `test_liberty_matches_the_bench`; `test_hand_case_header_entry_damaged_fails`, `test_hand_case_edges_fail` |
+| `technology`, `delay_model`, `bus_naming_style` | the kit's `sky130_fd_sc_hd__<corner>.lib` (the spec does not state them) | `check_entries` | entries `test_technology_other_than_the_kits_fails`, `test_convention_other_than_the_kits_fails` |
+| `default_cell_leakage_power`, `default_fanout_load`, `default_inout_pin_cap`, `default_input_pin_cap`, `default_output_pin_cap`, `default_leakage_power_density`, `nom_process` | the kit's library of the corner (0, 1, 0, 0, 0, 0, 1) | `check_entries` | entries `test_convention_other_than_the_kits_fails` |
+| `default_max_transition` | spec `library.default_max_transition_ns` | `check_entries` | entries `test_default_max_transition_off_fails`, `test_input_max_transition_left_to_the_default` |
+| `nom_voltage`, `nom_temperature` | spec `corners[].voltage`, `.temperature` | `check_entries` | entries `test_nominal_just_past_and_just_inside`, `test_another_corners_library_fails` |
+| `operating_conditions` (one group, its name), `voltage`, `temperature`; `default_operating_conditions` | the spec's corner | `check_entries` | entries `test_operating_conditions_just_past`, `test_corner_names_wrong_fail` |
+| `operating_conditions` `process`, `tree_type` | the kit's library of the corner (1, balanced_tree) | `check_entries` | entries `test_operating_convention_other_than_the_kits_fails` |
+| `voltage_map` (VPWR, VGND, VPB, VNB) | the rail the bench drives each supply at (`run_bench.supply_rails`: VPWR, VPB at the spec corner's voltage; VGND, VNB at 0); each named once, none unknown | `check_entries` | entries `test_supplies_at_1v8_in_another_corner_fail`, `test_one_corner_wrong_the_others_right`, `test_supply_just_past_and_just_inside`, `test_supply_on_the_wrong_rail_fails`, `test_voltage_map_unknown_twice_or_missing_fails`; bench `test_check_library_holds_the_library_entries` |
+| `lu_table_template`, `power_lut_template`: `variable_1`, `variable_2`, `index_1`, `index_2`, size | spec `input_slew_index_ns`, `table_size`; the bench's own load index | `check_entries` | entries `test_template_damaged_fails` |
+| the list of cells | `BENCH_CELLS`, `NOT_CHARACTERIZED`, the cells of the library | `check_inventory` | bench `test_liberty_lists_exactly_the_bench_cells`; `test_damaged_inventory_fails`, `test_damaged_liberty_cells_fail` |
+| `area` | LEF `SIZE` W x H | facts `area_errors` | facts `test_area_equals_lef_size`; `test_damaged_area_fails`, `test_cell_without_macro_fails` |
+| `cell_leakage_power`, `leakage_power` (`when`, `value`) | bench DC deck per state (inv_1), every supply at its rail (tap, fill) | `check`, `check_physical` | bench `test_liberty_matches_the_bench`, `test_physical_cell_matches_the_bench`; `test_damaged_leakage_fails`, `test_damaged_leakage_states_swapped_fails`, `test_damaged_physical_leakage_fails`, `test_damaged_physical_leakage_group_fails` |
+| `is_tap_cell`, `is_filler_cell`, `dont_use`, `dont_touch` | cell.yaml `kind` (logic: none; tap, fill: their own flag, dont_use, dont_touch) | facts `kind_errors`; `check_physical` | facts `test_cell_kind_is_cell_yaml`, `test_damaged_cell_kind_fails`; bench `test_damaged_cell_kind_fails` |
+| `pg_pin` names, `pg_type` | cell.yaml `power`; the extracted netlist's ports (tap, fill) | facts `pg_errors`; `check_physical` | facts `test_pg_types_are_cell_yaml_power`, `test_pg_types_swapped_fail`, `test_pg_pin_missing_fails`; bench `test_damaged_physical_pins_fail` |
+| `pg_pin` `voltage_name` | a `voltage_map` on the pin's own rail (`run_bench.supply_rails`) | `check_entries` | entries `test_pg_pin_voltage_name_wrong_fails`, `test_voltage_map_unknown_twice_or_missing_fails` |
+| `pin` names (no bus or bundle), `direction` | cell.yaml `pins` | facts `pin_errors` | facts `test_pins_and_arcs_are_cell_yaml`, `test_damaged_pins_fail`, `test_a_pin_in_the_tap_fails` |
+| `related_power_pin`, `related_ground_pin` | cell.yaml `power` (primary power and ground) | facts `pg_errors` | facts `test_related_power_pin_swapped_fails` |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | bench: input charge over each input edge / VDD | `check` | bench `test_damaged_capacitance_fails`, `test_hand_case_capacitance_just_past_the_limit` |
+| `max_transition` (input pin: its own; output pin: the library's default) | spec `library.default_max_transition_ns`, equal; an input's never past the least of the largest `index_1` slews of its arcs' tables (`table_slew_reach`) | `check_entries` | entries `test_input_max_transition_off_fails`, `test_input_max_transition_just_inside_passes`, `test_one_table_short_of_the_pin_limit`, `test_table_slew_reach_is_the_least_of_the_largest`; bench `test_check_library_holds_the_library_entries` |
+| `function` | bench DC transfer curve; cell.yaml `pins` | `check`; facts `pin_errors` | bench `test_hand_case_missing_entries_fail`; facts `test_damaged_pins_fail` |
+| `max_capacitance` | bench load limit at the largest slew and the spec's max_transition | `check` | bench `test_damaged_max_capacitance_fails`, `test_damaged_max_capacitance_from_falls_only_fails` |
+| `timing` / `internal_power` `related_pin` | the inputs cell.yaml's function names, each once | facts `pin_errors` (and `check` reads the A -> Y groups) | facts `test_damaged_pins_fail` |
+| `timing_sense` | bench DC transfer curve | `check` | bench `test_damaged_timing_sense_flipped_fails` |
+| `timing_type` | combinational (a logic cell, cell.yaml `kind`) | `check` | bench `test_hand_case_timing_type_fails` |
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, `rise_power`, `fall_power` values | bench at every simulated point | `check` | bench `test_damaged_entry_just_past_the_tolerance`, `test_damaged_table_halved_fails`, `test_damaged_table_doubled_fails`, `test_damaged_row_column_or_table_fails`, `test_damaged_rise_fall_swapped_fails` |
+| each table's template, `index_1`, `index_2`, size | the slews and loads the bench simulated, spec `table_size` | `check` (table edge) | bench `test_damaged_index_fails`, `test_hand_case_edges_fail` |
+
+A template's name (`delay_7x7_top0p2`) is a label with no value of its own: a table naming a
+template that does not exist is OpenSTA's warning (`tests/test_sta_read.py`).
+
+### The library's own entries (`check_lib.check_entries`, text only)
+
+`check_lib.check_library` (and so `python3 -m bench.check_lib`) runs it beside the bench;
+`tests/test_liberty_entries.py` runs it alone on every Liberty in about 3 s.
+
+* Numbers equal their reference within `ENTRY_REL` = 1e-4 relative (of VDD for a supply; a
+  default of 0 exactly): the writer's 6 significant digits round by at most 5e-6, a file
+  written with 5 digits still passes, and a value 1 % off fails by 100 x. Damaged copies move
+  each number by 2e-4 (fails) and 5e-5 (passes) of its reference, on each side.
+* **max_transition.** A pin's limit (its own, or `default_max_transition` where it has none)
+  must equal the spec's `default_max_transition_ns` (1.5 ns), not only stay below it: the spec
+  states one transition limit for the library and none per pin; above it STA accepts input
+  slews that no table holds (1.5 ns is the largest index slew), below it STA flags slews the
+  spec allows and the tables hold, and the bench's max_capacitance is the load at that very
+  transition. (A divider's CLK pin must carry `divider_envelope.clk_transition_ns[1]` or more:
+  1.5 ns is that.) An input pin's limit must also lie within the slews of every table of its
+  arcs (`table_slew_reach`: the least of their largest `index_1` slews), so a table cut short
+  fails even when the pin's value is the spec's. 2 x (3.0 ns) and 0.5 x (0.75 ns) fail, as do
+  1.01 x, 0.99 x and 1 +- 2e-4; 1 +- 5e-5 passes.
+* **Supplies.** `voltage_map` of each supply equals the rail the bench drives it at in every
+  deck (`run_bench.supply_rails` of the spec corner's voltage: VPWR and VPB at VDD, VGND and
+  VNB at 0); a supply the bench does not know, or one named twice, fails. Each `pg_pin`'s
+  `voltage_name` must name a `voltage_map` on the pin's own rail.
+* **The corner.** The library's name, `nom_voltage`, `nom_temperature`, the one
+  `operating_conditions` group (its name, voltage, temperature) and `default_operating_conditions`
+  are the spec corner's. The spec's `process` is a name (the model section, which the bench and
+  the anchor simulate); Liberty's `process` and `nom_process` are a derating factor, held with
+  the other conventions below.
+* **Conventions the spec does not state** (`technology`, `delay_model`, `bus_naming_style`,
+  the `default_*` values, `nom_process`, the operating conditions' `process` and `tree_type`)
+  are held against the kit's own library of the same corner
+  (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__<corner>.lib`, read with
+  `liberty_read`): our cells sit beside the kit's in one block and STA must read both alike.
+  The defaults of 0 apply to nothing (every cell states its leakage, every input pin its
+  capacitance: checked above), and an output pin capacitance would count twice what the
+  tables already hold.
+* **Templates.** Every `lu_table_template` and `power_lut_template`: input transition and
+  output load as its variables, `index_1` the spec's slews (rel 1e-4), `index_2` the bench's
+  own loads (rel 5e-4), the spec's `table_size`.
 
 ## The kit's own anchor (`anchor.py`, `decks/anchor_tran.sp`, `decks/anchor_point.sp`)
 

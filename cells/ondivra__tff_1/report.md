@@ -57,13 +57,13 @@ Every margin corner, 6 warm-up cycles then 8 output cycles; Verilog model `build
 
 ### Speed grid (`speed`): pass
 
-One short run per point (6 warm-up + 8 output cycles); P: divides, F: does not; figure: the highest grid clock at and below which every point divides; load 4 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); clock source 50 ps 20-80 % edges through 2 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); netlist `build/ondivra__tff_1/extract/ondivra__tff_1.rc.spice`.
+One short run per grid point and CLK transition (6 warm-up + 8 output cycles); the clock is an ideal source straight on the cell's CLK pin with linear edges, each grid point run at every CLK transition (20-80 %, at the pin) of the specification's divider envelope: 10 to 122.4745 ps, at most T/4 (T the clock period), at the envelope's ends and the library's slew index points between them.  P: divides at every transition; F: fails at the transitions listed (ps); -: not run (above a row's first failing point); figure: the highest grid clock at and below which every point divides, at every transition of the range beside it.  Judged as every proof: Q rises N clock periods apart within 5 % and reaches 90 % and 10 % of VDD in every output cycle; load 4 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); netlist `build/ondivra__tff_1/extract/ondivra__tff_1.rc.spice`.
 
-| corner | mode | 1 | 1.5 | 2 | 2.5 | 3 | 3.5 | 4 | 4.5 | 5 | 5.5 | 6 | figure (GHz) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | /2 | P | P | P | P | P | P | F | F | F | F | F | 3.5 |
-| ss_100C_1v60 | /2 | P | P | P | P | F | F | F | F | F | F | F | 2.5 |
+| corner | mode | 1 | 1.5 | 2 | 2.5 | 3 | 3.5 | 4 | 4.5 | 5 | 5.5 | 6 | figure (GHz) | for CLK transitions (20-80 %, at the pin) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | /2 | P | P | P | P | F 83.33 | - | - | - | - | - | - | 2.5 | 10 to 122.4745 ps, at most T/4 |
+| ss_100C_1v60 | /2 | P | P | P | F 100 | - | - | - | - | - | - | - | 2.0 | 10 to 122.4745 ps, at most T/4 |
 
-Speed figure of the cell (lowest of the rows): 2.5 GHz.
+Speed figure of the cell (lowest of the rows): 2.0 GHz, for CLK transitions of 10 to 122.4745 ps, at most T/4 at the pin and Q into the load above; grid points only (0.5 GHz apart).
 
-No Liberty, specify block or characterization yet: the timing views of sequential cells come in a later issue. Models: the kit's libs.tech/combined/sky130.lib.spice, cut to the devices the netlist uses (ondivra/models.py).
+No Liberty, specify block or characterization yet: the timing views of sequential cells are not built (UNMET.md: view.liberty, view.verilog). Models: the kit's libs.tech/combined/sky130.lib.spice, cut to the devices the netlist uses (ondivra/models.py).
