@@ -59,7 +59,8 @@ W_TRIES = 3             # limit by count
 SETTLE_FRAC = 1e-3      # an output counts as settled within 0.1 % of VDD of its rail
 CAP_SLEW_I, CAP_LOAD_J = 2, 0
 # Accuracy: against single-instance runs at reltol 1e-5 and 0.05 ps steps these settings keep
-# delays and transitions of inv_1 (hand netlist, tt) within 0.15 ps at the grid's corner points.
+# delays and transitions of inv_1 (an unextracted two-device netlist, tt) within 0.15 ps at
+# the grid's corner points.
 # gmin 1e-19 S: SPICE's gmin sits across every junction and its current adds to the leakage.
 # The default 1e-12 S puts ~2 pA across each junction at 1.8 V, the order of the off-state
 # leakage itself; 1e-15 S still added 37 % to inv_1's A-low leakage at ff (7.24 fA of supply

@@ -3,8 +3,8 @@ Liberty entry type of ondivra__inv_1 at every corner against its own ngspice dec
 damaged copies that must fail.
 
 Three kinds of tests:
-* reader/checker tests on a small Liberty of our own (tests/cases/bench_hand.lib, units ps/fF/pW)
-  and a matching bench result (tests/cases/bench_hand_meas.json): no simulator;
+* reader/checker tests on a small Liberty of our own (tests/cases/bench_fixed.lib, units ps/fF/pW)
+  and a matching bench result (tests/cases/bench_fixed_meas.json): no simulator;
 * the driver on broken decks (ngspice errors, failed or missing .meas): each must raise;
 * the real check: the bench's decks on the extracted netlist at tt, ss and ff (every point of
   the 7x7 tables at tt, both diagonals at ss and ff, the load limit, leakage) against
@@ -25,8 +25,8 @@ from bench import check_lib, compare, liberty_read, run_bench
 from ondivra import common
 
 CASES = os.path.join(REPO, "tests", "cases")
-HAND_LIB = os.path.join(CASES, "bench_hand.lib")
-HAND_MEAS = os.path.join(CASES, "bench_hand_meas.json")
+FIXED_LIB = os.path.join(CASES, "bench_fixed.lib")
+FIXED_MEAS = os.path.join(CASES, "bench_fixed_meas.json")
 CORNERS = [c["name"] for c in common.corners()]
 TT = [c["name"] for c in common.corners() if c["process"] == "tt"][0]
 TOL = common.spec()["gates"]["independent_bench"]
@@ -34,9 +34,9 @@ TABLES = check_lib.TIMING_TABLES + check_lib.POWER_TABLES
 PAIRS = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power")]
 
 
-def hand():
-    with open(HAND_MEAS) as f:
-        return check_lib.read_cell(HAND_LIB), json.load(f)
+def fixed_case():
+    with open(FIXED_MEAS) as f:
+        return check_lib.read_cell(FIXED_LIB), json.load(f)
 
 
 def failed_entries(rows):
@@ -179,9 +179,9 @@ def write(tmp_path, text, name="damaged.lib"):
 
 
 # ------------------------------------------------------------------ the reader
-def test_reader_reads_the_hand_case():
-    lib = liberty_read.parse_file(HAND_LIB)
-    assert lib.name == "bench_hand"
+def test_reader_reads_the_fixed_case():
+    lib = liberty_read.parse_file(FIXED_LIB)
+    assert lib.name == "bench_fixed"
     assert lib.attr("time_unit") == "1ps"
     assert lib.complex_attr("capacitive_load_unit") == ["1", "ff"]
     assert lib.attr("comment") == "see http://example.invalid/x"     # '//' inside a string stays
@@ -195,7 +195,7 @@ def test_reader_reads_the_hand_case():
 
 
 def test_reader_converts_units_and_uses_templates():
-    lib, _ = hand()
+    lib, _ = fixed_case()
     assert lib["units"]["ns"] == 1e-3 and lib["units"]["pf"] == 1e-3 and lib["units"]["nw"] == 1e-3
     assert lib["units"]["pj"] == pytest.approx(1e-3)          # fF * V^2 = fJ
     assert lib["cap"] == pytest.approx(0.002996)
@@ -229,9 +229,9 @@ def test_reader_names_a_missing_file(tmp_path):
         liberty_read.parse_file(p)
 
 
-# ------------------------------------------------------------------ the checker on the hand case
-def test_hand_case_passes():
-    lib, meas = hand()
+# ------------------------------------------------------------------ the checker on the fixed case
+def test_fixed_case_passes():
+    lib, meas = fixed_case()
     rows = check_lib.check(lib, meas)
     assert not check_lib.failures(rows), check_lib.report(check_lib.failures(rows))
     assert {r["entry"] for r in rows} >= set(TABLES) | {
@@ -244,31 +244,31 @@ def test_hand_case_passes():
 
 @pytest.mark.parametrize("table", TABLES)
 @pytest.mark.parametrize("factor", [0.5, 2.0])
-def test_hand_case_table_halved_or_doubled_fails(tmp_path, table, factor):
-    _, meas = hand()
-    p = write(tmp_path, scale_table(open(HAND_LIB).read(), table, factor))
+def test_fixed_case_table_halved_or_doubled_fails(tmp_path, table, factor):
+    _, meas = fixed_case()
+    p = write(tmp_path, scale_table(open(FIXED_LIB).read(), table, factor))
     assert table in failed_entries(check_lib.check(check_lib.read_cell(p), meas))
 
 
 @pytest.mark.parametrize("a,b", PAIRS)
-def test_hand_case_rise_fall_swapped_fails(tmp_path, a, b):
-    _, meas = hand()
-    p = write(tmp_path, swap_groups(open(HAND_LIB).read(), a, b))
+def test_fixed_case_rise_fall_swapped_fails(tmp_path, a, b):
+    _, meas = fixed_case()
+    p = write(tmp_path, swap_groups(open(FIXED_LIB).read(), a, b))
     assert {a, b} <= failed_entries(check_lib.check(check_lib.read_cell(p), meas))
 
 
-def test_hand_case_timing_sense_flipped_fails(tmp_path):
-    _, meas = hand()
-    p = write(tmp_path, flip_sense(open(HAND_LIB).read()))
+def test_fixed_case_timing_sense_flipped_fails(tmp_path):
+    _, meas = fixed_case()
+    p = write(tmp_path, flip_sense(open(FIXED_LIB).read()))
     assert failed_entries(check_lib.check(check_lib.read_cell(p), meas)) == {"timing_sense"}
 
 
 @pytest.mark.parametrize("table", TABLES)
 @pytest.mark.parametrize("side", [+1, -1])
-def test_hand_case_just_past_the_limit(table, side):
+def test_fixed_case_just_past_the_limit(table, side):
     """Every entry of a table at bench +- 1.01 x allowed fails, each at its own point; at
     bench +- 0.99 x allowed every entry passes."""
-    lib, meas = hand()
+    lib, meas = fixed_case()
     for frac, must_fail in ((1.01, True), (0.99, False)):
         damaged = copy.deepcopy(lib)
         for p in meas["points"]:
@@ -282,8 +282,8 @@ def test_hand_case_just_past_the_limit(table, side):
     ("cap", "capacitance", "c_in_pf"), ("rise_cap", "rise_capacitance", "c_in_rise_pf"),
     ("fall_cap", "fall_capacitance", "c_in_fall_pf")])
 @pytest.mark.parametrize("side", [+1, -1])
-def test_hand_case_capacitance_just_past_the_limit(key, entry, bench_key, side):
-    lib, meas = hand()
+def test_fixed_case_capacitance_just_past_the_limit(key, entry, bench_key, side):
+    lib, meas = fixed_case()
     b = meas[bench_key]
     lim = max(TOL["capacitance"]["rel"] * b, TOL["capacitance"]["abs_pf"])
     for frac, must_fail in ((1.01, True), (0.99, False)):
@@ -294,8 +294,8 @@ def test_hand_case_capacitance_just_past_the_limit(key, entry, bench_key, side):
 
 @pytest.mark.parametrize("state", ["A", "!A"])
 @pytest.mark.parametrize("side", [+1, -1])
-def test_hand_case_leakage_just_past_the_limit(state, side):
-    lib, meas = hand()
+def test_fixed_case_leakage_just_past_the_limit(state, side):
+    lib, meas = fixed_case()
     b = meas["dc"]["leakage_nw"][state]
     lim = max(TOL["leakage"]["rel"] * b, run_bench.LEAK_FLOOR_NW)
     for frac, must_fail in ((1.01, True), (0.99, False)):
@@ -304,9 +304,9 @@ def test_hand_case_leakage_just_past_the_limit(state, side):
         assert ("leakage_power" in failed_entries(check_lib.check(damaged, meas))) == must_fail
 
 
-def test_hand_case_min_given_for_max_fails():
+def test_fixed_case_min_given_for_max_fails():
     """Each output edge's delay replaced by the smaller of the two (min given for max)."""
-    lib, meas = hand()
+    lib, meas = fixed_case()
     d = copy.deepcopy(lib)
     r, f = d["tables"]["cell_rise"]["values"], d["tables"]["cell_fall"]["values"]
     for i in range(7):
@@ -318,8 +318,8 @@ def test_hand_case_min_given_for_max_fails():
     assert "cell_leakage_power" in failed_entries(check_lib.check(d, meas))
 
 
-def test_hand_case_edges_fail():
-    lib, meas = hand()
+def test_fixed_case_edges_fail():
+    lib, meas = fixed_case()
     slews = common.spec()["library"]["input_slew_index_ns"]
     # a slew index in ps read as ns (factor 1000), one load of one table off, axes swapped
     d = copy.deepcopy(lib)
@@ -354,10 +354,10 @@ def test_hand_case_edges_fail():
     assert failed_entries(check_lib.check(d, meas)) == {"header"}
 
 
-def test_hand_case_bench_coverage_is_checked():
+def test_fixed_case_bench_coverage_is_checked():
     """A bench result that misses a row, a column or a corner of the table, or (at tt) any
     point, fails the check: the bench cannot pass by simulating less."""
-    lib, meas = hand()
+    lib, meas = fixed_case()
     for drop in (lambda p: p["i"] == 4, lambda p: p["j"] == 2, lambda p: (p["i"], p["j"]) == (6, 0)):
         m = copy.deepcopy(meas)
         m["points"] = [p for p in m["points"] if not drop(p)]
@@ -373,8 +373,8 @@ def test_hand_case_bench_coverage_is_checked():
     assert failed_entries(check_lib.check(lib, m)) == {"max_capacitance"}
 
 
-def test_hand_case_missing_entries_fail():
-    lib, meas = hand()
+def test_fixed_case_missing_entries_fail():
+    lib, meas = fixed_case()
     d = copy.deepcopy(lib)
     d["cap"], d["cell_leakage"], d["leakage"], d["max_capacitance"] = None, None, {}, None
     assert {"capacitance", "cell_leakage_power", "leakage_power", "max_capacitance"} <= \
@@ -390,34 +390,34 @@ def test_hand_case_missing_entries_fail():
     ("slew_lower_threshold_pct_rise", "10"), ("slew_lower_threshold_pct_fall", "30"),
     ("slew_upper_threshold_pct_rise", "90"), ("slew_upper_threshold_pct_fall", "70"),
     ("slew_derate_from_library", "0.5")])
-def test_hand_case_header_entry_damaged_fails(tmp_path, attr, value):
+def test_fixed_case_header_entry_damaged_fails(tmp_path, attr, value):
     """Each threshold and the slew derate, other than the spec's in the text of a copy: that
     row alone fails (the bench measures at the spec's)."""
-    text = open(HAND_LIB).read()
+    text = open(FIXED_LIB).read()
     bad, n = re.subn(r"\b" + attr + r"\s*:\s*[^;]+;", f"{attr} : {value};", text, count=1)
     assert n == 1
-    _, meas = hand()
+    _, meas = fixed_case()
     rows = check_lib.check(check_lib.read_cell(write(tmp_path, bad)), meas)
     assert {(r["entry"], r["where"]) for r in check_lib.failures(rows)} == {("header", attr)}
 
 
-def test_hand_case_timing_type_fails(tmp_path):
+def test_fixed_case_timing_type_fails(tmp_path):
     """The arc of a logic cell written as a clock edge: timing_type alone fails."""
-    text = open(HAND_LIB).read()
+    text = open(FIXED_LIB).read()
     bad = text.replace("timing_type : combinational;", "timing_type : rising_edge;", 1)
     assert bad != text
-    _, meas = hand()
+    _, meas = fixed_case()
     rows = check_lib.check(check_lib.read_cell(write(tmp_path, bad)), meas)
     assert failed_entries(rows) == {"timing_type"}
 
 
 def test_energy_unit_follows_the_library_units(tmp_path):
     """The same energies written in pF/V (pJ) instead of fF/V (fJ) read the same."""
-    text = open(HAND_LIB).read().replace("capacitive_load_unit (1, ff);", "capacitive_load_unit (1, pf);")
+    text = open(FIXED_LIB).read().replace("capacitive_load_unit (1, ff);", "capacitive_load_unit (1, pf);")
     for t in check_lib.POWER_TABLES:
         text = scale_table(text, t, 1e-3)
     lib = check_lib.read_cell(write(tmp_path, text))
-    ref, _ = hand()
+    ref, _ = fixed_case()
     assert lib["tables"]["rise_power"]["values"][6][6] == pytest.approx(ref["tables"]["rise_power"]["values"][6][6])
 
 

@@ -1,8 +1,8 @@
-/* tests/cases/bench_hand.lib: a small Liberty made for the bench's
+/* tests/cases/bench_fixed.lib: a small Liberty made for the bench's
    reader and checker tests.  Units ps, fF and pW on purpose, so that the checker's unit
    conversion is exercised; values are simple formulas, not measurements.  A matching bench
-   result (in ns, pF, pJ, nW) is tests/cases/bench_hand_meas.json. */
-library ("bench_hand") {
+   result (in ns, pF, pJ, nW) is tests/cases/bench_fixed_meas.json. */
+library ("bench_fixed") {
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ps";

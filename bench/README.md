@@ -206,7 +206,7 @@ each leakage state and cell_leakage_power 1.2 x tolerance over and under, double
 states swapped; max_capacitance 1.01 x and 0.94 x the bench's limit, 1.05 x, doubled, halved,
 taken from the smallest slew's row (min for max), taken from the fall transitions only; one
 load of index_2 changed (0.07368 pF written as 0.1105) in one table or in all, one slew of
-index_1 changed; a copy of the netlist with a narrower nfet. On `tests/cases/bench_hand.lib`:
+index_1 changed; a copy of the netlist with a narrower nfet. On `tests/cases/bench_fixed.lib`:
 each of the eight thresholds and the slew derate other than the spec's, and timing_type
 `rising_edge`, each failing in its own row alone.
 
@@ -237,7 +237,7 @@ check runs on `lib/` (committed) and `build/lib/` (regenerated) at every corner.
 |---|---|---|---|
 | `library (name)` | spec `library.name` + `__` + the corner's name | `check_entries` | entries `test_every_entry_holds_its_reference`; `test_corner_names_wrong_fail`, `test_another_corners_library_fails` |
 | `time_unit`, `voltage_unit`, `current_unit`, `leakage_power_unit`, `pulling_resistance_unit`, `capacitive_load_unit` | spec `library.units` (and every figure the bench compares is converted from them) | `check_entries` (`check_lib.units`) | entries `test_unit_other_than_the_spec_fails`, `test_capacitive_load_unit_other_than_the_spec_fails`; bench `test_energy_unit_follows_the_library_units` |
-| `input_/output_threshold_pct_rise/fall`, `slew_lower/upper_threshold_pct_rise/fall`, `slew_derate_from_library` | spec `thresholds_pct`, `slew_derate_from_library` (the decks measure at them) | `check` (header) | bench `test_liberty_matches_the_bench`; `test_hand_case_header_entry_damaged_fails`, `test_hand_case_edges_fail` |
+| `input_/output_threshold_pct_rise/fall`, `slew_lower/upper_threshold_pct_rise/fall`, `slew_derate_from_library` | spec `thresholds_pct`, `slew_derate_from_library` (the decks measure at them) | `check` (header) | bench `test_liberty_matches_the_bench`; `test_fixed_case_header_entry_damaged_fails`, `test_fixed_case_edges_fail` |
 | `technology`, `delay_model`, `bus_naming_style` | the kit's `sky130_fd_sc_hd__<corner>.lib` (the spec does not state them) | `check_entries` | entries `test_technology_other_than_the_kits_fails`, `test_convention_other_than_the_kits_fails` |
 | `default_cell_leakage_power`, `default_fanout_load`, `default_inout_pin_cap`, `default_input_pin_cap`, `default_output_pin_cap`, `default_leakage_power_density`, `nom_process` | the kit's library of the corner (0, 1, 0, 0, 0, 0, 1) | `check_entries` | entries `test_convention_other_than_the_kits_fails` |
 | `default_max_transition` | spec `library.default_max_transition_ns` | `check_entries` | entries `test_default_max_transition_off_fails`, `test_input_max_transition_left_to_the_default` |
@@ -254,15 +254,15 @@ check runs on `lib/` (committed) and `build/lib/` (regenerated) at every corner.
 | `pg_pin` `voltage_name` | a `voltage_map` on the pin's own rail (`run_bench.supply_rails`) | `check_entries` | entries `test_pg_pin_voltage_name_wrong_fails`, `test_voltage_map_unknown_twice_or_missing_fails` |
 | `pin` names (no bus or bundle), `direction` | cell.yaml `pins` | facts `pin_errors` | facts `test_pins_and_arcs_are_cell_yaml`, `test_damaged_pins_fail`, `test_a_pin_in_the_tap_fails` |
 | `related_power_pin`, `related_ground_pin` | cell.yaml `power` (primary power and ground) | facts `pg_errors` | facts `test_related_power_pin_swapped_fails` |
-| `capacitance`, `rise_capacitance`, `fall_capacitance` | bench: input charge over each input edge / VDD | `check` | bench `test_damaged_capacitance_fails`, `test_hand_case_capacitance_just_past_the_limit` |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | bench: input charge over each input edge / VDD | `check` | bench `test_damaged_capacitance_fails`, `test_fixed_case_capacitance_just_past_the_limit` |
 | `max_transition` (input pin: its own; output pin: the library's default) | spec `library.default_max_transition_ns`, equal; an input's never past the least of the largest `index_1` slews of its arcs' tables (`table_slew_reach`) | `check_entries` | entries `test_input_max_transition_off_fails`, `test_input_max_transition_just_inside_passes`, `test_one_table_short_of_the_pin_limit`, `test_table_slew_reach_is_the_least_of_the_largest`; bench `test_check_library_holds_the_library_entries` |
-| `function` | bench DC transfer curve; cell.yaml `pins` | `check`; facts `pin_errors` | bench `test_hand_case_missing_entries_fail`; facts `test_damaged_pins_fail` |
+| `function` | bench DC transfer curve; cell.yaml `pins` | `check`; facts `pin_errors` | bench `test_fixed_case_missing_entries_fail`; facts `test_damaged_pins_fail` |
 | `max_capacitance` | bench load limit at the largest slew and the spec's max_transition | `check` | bench `test_damaged_max_capacitance_fails`, `test_damaged_max_capacitance_from_falls_only_fails` |
 | `timing` / `internal_power` `related_pin` | the inputs cell.yaml's function names, each once | facts `pin_errors` (and `check` reads the A -> Y groups) | facts `test_damaged_pins_fail` |
 | `timing_sense` | bench DC transfer curve | `check` | bench `test_damaged_timing_sense_flipped_fails` |
-| `timing_type` | combinational (a logic cell, cell.yaml `kind`) | `check` | bench `test_hand_case_timing_type_fails` |
+| `timing_type` | combinational (a logic cell, cell.yaml `kind`) | `check` | bench `test_fixed_case_timing_type_fails` |
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`, `rise_power`, `fall_power` values | bench at every simulated point | `check` | bench `test_damaged_entry_just_past_the_tolerance`, `test_damaged_table_halved_fails`, `test_damaged_table_doubled_fails`, `test_damaged_row_column_or_table_fails`, `test_damaged_rise_fall_swapped_fails` |
-| each table's template, `index_1`, `index_2`, size | the slews and loads the bench simulated, spec `table_size` | `check` (table edge) | bench `test_damaged_index_fails`, `test_hand_case_edges_fail` |
+| each table's template, `index_1`, `index_2`, size | the slews and loads the bench simulated, spec `table_size` | `check` (table edge) | bench `test_damaged_index_fails`, `test_fixed_case_edges_fail` |
 
 A template's name (`delay_7x7_top0p2`) is a label with no value of its own: a table naming a
 template that does not exist is OpenSTA's warning (`tests/test_sta_read.py`).
