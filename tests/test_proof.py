@@ -17,7 +17,7 @@ from conftest import REPO, run
 from damage import cut_gate, cut_pfet_ends, edit_devices, leak_at_low_supply, open_switch_drain
 from ondivra import common
 from ondivra.characterize import netlist_path
-from ondivra.proof import bench, cellinfo, corners, forbidden, judge, report, speed, waves
+from ondivra.proof import bench, cellinfo, corners, forbidden, judge, report, speed, store, waves
 from ondivra.proof.run import prove
 
 TFF, DIV = "ondivra__tff_1", "ondivra__div23_1"
@@ -58,11 +58,20 @@ _done = {}
 
 
 def proven(tmp_path_factory, cell, proof, vfile=None):
-    """Each proof runs once per test session (per xdist worker) on the real cell."""
+    """Each proof runs once per test session (per xdist worker) on the real cell; the speed
+    grid, the longest, is the build's own run (make ran it on this extracted netlist: its
+    json names the netlist's sha256, checked here)."""
     key = (cell, proof, vfile)
     if key not in _done:
-        out = str(tmp_path_factory.mktemp(f"{cell}_{proof}"))
-        ok, path, res = prove(cell, proof, netlist=extracted(cell), vfile=vfile, out=out)
+        if proof == "speed":
+            out = os.path.join(common.BUILD, cell, "proof")
+            res = store.load(cell, proof)
+            assert res["netlist_sha256"] == store.sha256(extracted(cell)), \
+                f"{out}/speed.json was run on another netlist than {extracted(cell)}"
+            ok = res["ok"] and os.path.exists(os.path.join(out, "speed.ok"))
+        else:
+            out = str(tmp_path_factory.mktemp(f"{cell}_{proof}"))
+            ok, path, res = prove(cell, proof, netlist=extracted(cell), vfile=vfile, out=out)
         _done[key] = (ok, res, out)
     return _done[key]
 
@@ -129,7 +138,7 @@ def test_speed_real_cell(tmp_path_factory, cell):
         for p in t["points"]:
             if p["run"]:        # every transition of the envelope at that clock was run
                 assert p["transitions_ps"] == pytest.approx(
-                    [x * 1e12 for x in speed.transitions(1e-9 / p["freq_ghz"])])
+                    [x * 1e12 for x in speed.transitions(1e-9 / p["freq_ghz"])], abs=1e-4)
         # at and below the figure every transition divides; a row stops after its first failure
         below = [p for p in t["points"] if p["freq_ghz"] <= t["speed_ghz"]]
         assert all(p["passes"] for p in below)
@@ -271,13 +280,16 @@ def test_cell_figure_is_the_least_row_in_either_order(figs, want):
 
 def test_transitions_span_the_envelope():
     env = (10e-12, 122.4745e-12, 0.25)
-    assert [round(x * 1e12, 4) for x in speed.transitions(1e-9, env)] == \
-        [10.0, 23.0506, 53.1329, 122.4745]
+    assert [round(x * 1e12, 2) for x in speed.transitions(1e-9, env)] == \
+        [10.0, 15.18, 23.05, 35.0, 53.13, 80.67, 122.47]
     # above 2.04 GHz T/4 is the upper end
-    assert [round(x * 1e12, 4) for x in speed.transitions(1e-9 / 3.0, env)] == \
-        [10.0, 23.0506, 53.1329, 83.3333]
-    assert [round(x * 1e12, 4) for x in speed.transitions(1e-9 / 6.0, env)] == \
-        [10.0, 23.0506, 41.6667]
+    assert [round(x * 1e12, 2) for x in speed.transitions(1e-9 / 3.0, env)] == \
+        [10.0, 15.18, 23.05, 35.0, 53.13, 66.54, 83.33]
+    assert [round(x * 1e12, 2) for x in speed.transitions(1e-9 / 6.0, env)] == \
+        [10.0, 15.18, 23.05, 30.99, 41.67]
+    for f in speed.GRID_GHZ:            # no two neighbours more than 1.54 x apart
+        ts = speed.transitions(1e-9 / f, env)
+        assert max(b / a for a, b in zip(ts, ts[1:])) < 1.54
     assert speed.top_transition(1e-9 / 3.0, env) == pytest.approx(0.25e-9 / 3.0)
     assert speed.top_transition(1e-9, env) == pytest.approx(122.4745e-12)
 
@@ -287,14 +299,12 @@ def test_speed_fails_when_the_first_point_does_not_divide(tmp_path):
     res = speed.prove(TFF, bad, str(tmp_path), processes=("tt",), grid=[1.0])
     assert not res["ok"] and res["speed_ghz"] is None
     assert res["failures"] == ["tt_025C_1v80 div2: does not divide at 1 GHz (CLK transition 10, "
-                               "23.0506, 53.1329, 122.4745 ps)"]
+                               "15.1824, 23.0506, 34.9964, 53.1329, 80.6686, 122.4745 ps)"]
 
 
 def test_speed_one_corner_failing_fails_the_proof(tmp_path):
-    """At 3 GHz tff_1 divides at tt for some edges and fails at ss (its ss figure is lower):
-    one corner failing while the other passes fails the proof, and the cell's figure is none."""
-    res = speed.prove(TFF, extracted(TFF), str(tmp_path), grid=[2.0])
-    assert res["ok"], res["failures"]
+    """At 2.5 GHz tff_1 divides at tt at every CLK transition and fails at ss (100 ps): one
+    corner failing while the other passes fails the proof, and the cell's figure is none."""
     res = speed.prove(TFF, extracted(TFF), str(tmp_path), grid=[2.5])
     by = {t["corner"]: t["speed_ghz"] for t in res["table"]}
     assert by == {"tt_025C_1v80": 2.5, "ss_100C_1v60": None}

@@ -47,17 +47,19 @@ def top_transition(period, env=None):
 
 def transitions(period, env=None):
     """The CLK transitions (s, ascending) run at a grid point of `period`: the envelope's lower
-    end, the spec's input-slew index points inside the range, and the range's upper end (the
-    envelope's upper end or its fraction of the period, whichever is less)."""
+    end, the spec's input-slew index points inside the range, the range's upper end (the
+    envelope's upper end or its fraction of the period, whichever is less), and the geometric
+    mean of each two neighbours among those (no two points more than about 1.5 x apart)."""
     lo, hi, frac = env or envelope()
     top = top_transition(period, (lo, hi, frac))
     pts = [lo, top] + [float(x) * 1e-9 for x in common.spec()["library"]["input_slew_index_ns"]]
-    out = []
+    base = []
     for x in sorted(pts):
         if lo * (1 - SAME) <= x <= top * (1 + SAME) and not any(abs(x - y) <= SAME * y
-                                                                 for y in out):
-            out.append(x)
-    return out
+                                                                for y in base):
+            base.append(x)
+    mids = [(a * b) ** 0.5 for a, b in zip(base, base[1:])]
+    return sorted(base + mids)
 
 
 def figure(grid, passes):
@@ -156,5 +158,5 @@ def summary(res):
             + " ".join(f"{p['freq_ghz']:g}:{point_text(p).replace(' ', '')}" for p in t["points"])
             for t in res["table"]] + [
         f"cell speed figure: {res['speed_ghz']} GHz (CLK transition at the pin "
-        f"{res['clk_transition_ps'][0]:g} to {res['clk_transition_ps'][1]:g} ps, at most "
+        f"{res['clk_transition_ps'][0]:.7g} to {res['clk_transition_ps'][1]:.7g} ps, at most "
         f"{res['clk_transition_max_period']:g} T)"]

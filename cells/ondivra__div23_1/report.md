@@ -75,14 +75,14 @@ Every margin corner, 6 warm-up cycles then 8 output cycles; Verilog model `build
 
 ### Speed grid (`speed`): pass
 
-One short run per grid point and CLK transition (6 warm-up + 8 output cycles); the clock is an ideal source straight on the cell's CLK pin with linear edges, each grid point run at every CLK transition (20-80 %, at the pin) of the specification's divider envelope: 10 to 122.4745 ps, at most T/4 (T the clock period), at the envelope's ends and the library's slew index points between them.  P: divides at every transition; F: fails at the transitions listed (ps); -: not run (above a row's first failing point); figure: the highest grid clock at and below which every point divides, at every transition of the range beside it.  Judged as every proof: Q rises N clock periods apart within 5 % and reaches 90 % and 10 % of VDD in every output cycle; load 4 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); netlist `build/ondivra__div23_1/extract/ondivra__div23_1.rc.spice`.
+One short run per grid point and CLK transition (6 warm-up + 8 output cycles); the clock is an ideal source straight on the cell's CLK pin with linear edges, each grid point run at every CLK transition (20-80 %, at the pin) of the specification's divider envelope: 10 to 122.4745 ps, at most T/4 (T the clock period), at the envelope's ends, the library's slew index points between them and the geometric mean of each two neighbours.  P: divides at every transition; F: fails at the transitions listed (ps); -: not run (above a row's first failing point); figure: the highest grid clock at and below which every point divides, at every transition of the range beside it.  Judged as every proof: Q rises N clock periods apart within 5 % and reaches 90 % and 10 % of VDD in every output cycle; load 4 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); netlist `build/ondivra__div23_1/extract/ondivra__div23_1.rc.spice`.
 
 | corner | mode | 1 | 1.5 | 2 | 2.5 | 3 | 3.5 | 4 | 4.5 | 5 | 5.5 | 6 | figure (GHz) | for CLK transitions (20-80 %, at the pin) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | MC high /2 | P | P | P | P | F 83.33 | - | - | - | - | - | - | 2.5 | 10 to 122.4745 ps, at most T/4 |
 | tt_025C_1v80 | MC low /3 | P | P | P | P | P | F 10, 71.43 | - | - | - | - | - | 3.0 | 10 to 122.4745 ps, at most T/4 |
 | ss_100C_1v60 | MC high /2 | P | P | P | F 100 | - | - | - | - | - | - | - | 2.0 | 10 to 122.4745 ps, at most T/4 |
-| ss_100C_1v60 | MC low /3 | P | P | P | F 10, 100 | - | - | - | - | - | - | - | 2.0 | 10 to 122.4745 ps, at most T/4 |
+| ss_100C_1v60 | MC low /3 | P | P | P | F 10, 15.18, 100 | - | - | - | - | - | - | - | 2.0 | 10 to 122.4745 ps, at most T/4 |
 
 Speed figure of the cell (lowest of the rows): 2.0 GHz, for CLK transitions of 10 to 122.4745 ps, at most T/4 at the pin and Q into the load above; grid points only (0.5 GHz apart).
 
