@@ -169,9 +169,9 @@ $(B)/block_mixed/signoff.ok: $(BLOCK_DEPS) ondivra/hs.py
 # tests/test_ci_order.py reads this order from `make -B -n test`.
 # pytest-xdist spreads the tests over the cores; every test keeps its own run folder.
 # whole test files about the central cells' steps only (their LVS damages, their proofs and
-# the independent check of their datasheets' speed claims)
+# the independent checks of their datasheets' speed claims and proof-table figures)
 CENTRAL_TEST_FILES := $(wildcard tests/test_lvs_dividers.py tests/test_proof*.py \
-                        tests/test_speed_claims.py)
+                        tests/test_speed_claims.py tests/test_divider_figures.py)
 CENTRAL_TESTS := $(foreach c,$(CENTRAL), \
         tests/test_drc.py::test_cell_drc_clean[$(c)] \
         tests/test_boundary.py::test_cell_boundary_clean[$(c)] \

@@ -177,3 +177,147 @@ def test_unknown_ids_fail(inputs):
     ids, proofs, rows, cells = inputs
     assert mismatches(ids, dict(proofs, **{"cell.nosuch": {"tests": []}}), rows, cells)
     assert mismatches(ids, proofs, dict(rows, **{"cell.nosuch": " x |"}), cells)
+
+
+# ------------------------------------------------------------------ the figures row
+# UNMET.md's "Figures not yet met" row of inv_1's FO4 delay types the figures of
+# bench/compare.md (regenerated and compared by tests/test_bench.py); it is held to that file,
+# so a change that moves the bench's figures cannot leave the row stale.
+COMPARE_MD = os.path.join(REPO, "bench", "compare.md")
+FO4_ROW = "| inv_1 FO4 delay"
+OURS, HS, HD = "ondivra__inv_1", "sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hd__inv_1"
+
+
+def md_tables(text):
+    """Every markdown table of text as a list of {header: cell} rows ('**' taken off)."""
+    out, cur = [], None
+    for ln in text.splitlines() + [""]:
+        if ln.startswith("|"):
+            cells = [c.strip().replace("**", "") for c in ln.strip().strip("|").split("|")]
+            if cur is None:
+                cur = {"head": cells, "rows": []}
+            elif not set("".join(cells)) <= set("-: "):
+                cur["rows"].append(dict(zip(cur["head"], cells)))
+        elif cur is not None:
+            out.append(cur["rows"])
+            cur = None
+    return out
+
+
+def compare_figures(text):
+    """{cell: {'input_ff', 'fo4_ff', 'average_ps', 'leak_a0_nw'}} of bench/compare.md: the
+    bench's simulated rows (the Liberty cross-check rows are not figures of the row)."""
+    out = {}
+    for rows in md_tables(text):
+        for r in rows:
+            if "FO4 load (fF)" in r and "netlist" in r:
+                out.setdefault(r["cell"], {}).update(
+                    input_ff=float(r["input (fF)"]), fo4_ff=float(r["FO4 load (fF)"]),
+                    average_ps=float(r["average"]))
+            elif "leakage A=0" in r:
+                out.setdefault(r["cell"], {})["leak_a0_nw"] = float(r["leakage A=0"])
+    for c in (OURS, HS, HD):
+        if set(out.get(c, {})) != {"input_ff", "fo4_ff", "average_ps", "leak_a0_nw"}:
+            raise AssertionError(f"bench/compare.md: no FO4 and leakage rows of {c}")
+    return out
+
+
+def figures_row(unmet_text):
+    rows = [ln for ln in unmet_text.splitlines() if ln.startswith(FO4_ROW)]
+    return rows[0] if len(rows) == 1 else None
+
+
+def fo4_row_errors(unmet_text, compare_text):
+    """How UNMET.md's FO4 row disagrees with bench/compare.md (a list of str): the row is there
+    exactly while ours is slower than hs's inv_1, and every figure it types is the bench's."""
+    f = compare_figures(compare_text)
+    row = figures_row(unmet_text)
+    met = f[OURS]["average_ps"] <= f[HS]["average_ps"]
+    if met:
+        return [] if row is None else [f"ours {f[OURS]['average_ps']} ps is no slower than hs "
+                                       f"{f[HS]['average_ps']} ps: the figure is met, its row "
+                                       f"must go"]
+    if row is None:
+        return [f"ours {f[OURS]['average_ps']} ps is slower than hs {f[HS]['average_ps']} ps, "
+                f"and UNMET.md has no row '{FO4_ROW}'"]
+    cols = [c.strip() for c in row.strip().strip("|").split("|")]
+    if len(cols) != 4:
+        return [f"the FO4 row has {len(cols)} columns, not figure | target | measured | why"]
+    figure, target, measured = cols[:3]
+    want = [
+        (figure, f"ours {f[OURS]['fo4_ff']:.2f} fF"), (figure, f"hs {f[HS]['fo4_ff']:.2f} fF"),
+        (target, f"{f[HS]['average_ps']:.1f} ps"),
+        (measured, f"{f[OURS]['average_ps']:.1f} ps ("),
+        (measured, f"on the same terms ({f[HD]['average_ps']:.1f} ps)"),
+        (measured, f"{round(100 * (1 - f[OURS]['average_ps'] / f[HD]['average_ps']))} % faster"),
+        (measured, f"{f[HS]['leak_a0_nw'] / f[OURS]['leak_a0_nw']:.1f} x less leakage with A "
+                   f"low"),
+    ]
+    bad = [f"the FO4 row lacks '{w}' (bench/compare.md)" for col, w in want if w not in col]
+    # every number with a unit that the row types is one of those, or the bench's input slew
+    tok = re.compile(r"(?<![\w.])(\d+(?:\.\d+)?) ?(ps|fF|x|%)(?!\w)")
+    known = {m.groups() for _, w in want for m in tok.finditer(w)}
+    slew = re.search(r"Input slew (\d+(?:\.\d+)?) ps", compare_text)
+    if slew:
+        known.add((slew.group(1), "ps"))
+    for m in tok.finditer(" ".join(cols)):
+        if m.groups() not in known:
+            bad.append(f"the FO4 row types '{m.group(0)}', which is no figure of "
+                       f"bench/compare.md")
+    return bad
+
+
+def test_fo4_row_is_the_bench_s():
+    assert fo4_row_errors(open(os.path.join(REPO, "UNMET.md")).read(),
+                          open(COMPARE_MD).read()) == []
+
+
+def _moved(text, cell, col, new):
+    """A copy of compare.md with one figure of one cell's simulated row replaced."""
+    lines = text.splitlines()
+    for rows_head in [ln for ln in lines if ln.startswith("| cell | netlist")][:1]:
+        head = [c.strip() for c in rows_head.strip().strip("|").split("|")]
+    k = head.index(col)
+    for i, ln in enumerate(lines):
+        if ln.startswith(f"| {cell} | extracted"):
+            cells = ln.strip().strip("|").split("|")
+            cells[k] = f" **{new}** " if "**" in cells[k] else f" {new} "
+            lines[i] = "|" + "|".join(cells) + "|"
+            return "\n".join(lines)
+    raise AssertionError(cell)
+
+
+@pytest.mark.parametrize("cell,col,new", [
+    (OURS, "average", "79.0"),             # the bench moved ours: the row is stale
+    (HS, "average", "75.9"),               # the target moved
+    (HD, "average", "95.0"),               # the kit's hd figure moved
+    (OURS, "FO4 load (fF)", "11.40"),      # the load moved
+    (HS, "FO4 load (fF)", "11.60"),
+])
+def test_a_bench_figure_that_moved_makes_the_row_stale(cell, col, new):
+    text = open(COMPARE_MD).read()
+    assert fo4_row_errors(open(os.path.join(REPO, "UNMET.md")).read(),
+                          _moved(text, cell, col, new)) != []
+
+
+def test_a_stale_number_typed_in_the_row_fails():
+    unmet = open(os.path.join(REPO, "UNMET.md")).read()
+    row = figures_row(unmet)
+    f = compare_figures(open(COMPARE_MD).read())
+    bad = row.replace(f"{f[OURS]['average_ps']:.1f} ps", "77.9 ps")
+    assert fo4_row_errors(unmet.replace(row, bad), open(COMPARE_MD).read()) != []
+    extra = row.replace("| a faster inv_1", "| 60.0 ps with lvt; a faster inv_1")
+    assert extra != row
+    assert fo4_row_errors(unmet.replace(row, extra), open(COMPARE_MD).read()) != []
+
+
+def test_a_met_figure_must_leave_the_list():
+    """Ours just faster than hs (a copy of compare.md): the row must go; just slower: stay."""
+    text = open(COMPARE_MD).read()
+    unmet = open(os.path.join(REPO, "UNMET.md")).read()
+    hs = compare_figures(text)[HS]["average_ps"]
+    faster = _moved(text, OURS, "average", f"{hs - 0.1:.1f}")
+    assert any("must go" in e for e in fo4_row_errors(unmet, faster))
+    assert fo4_row_errors(unmet.replace(figures_row(unmet) + "\n", ""), faster) == []
+    slower = _moved(text, OURS, "average", f"{hs + 0.1:.1f}")
+    assert fo4_row_errors(unmet.replace(figures_row(unmet) + "\n", ""), slower) != []

@@ -30,7 +30,9 @@ def caption(res, what):
 def waves_lines(res):
     L = [f"### Division at {res['freq_ghz']:g} GHz (`waves`): {verdict(res['ok'])}", "",
          caption(res, f"Every margin corner, 6 warm-up cycles then 8 output cycles; Verilog "
-                      f"model `{res['verilog']}` compared just before every clock edge"), "",
+                      f"model `{res['verilog']}` compared just before every clock edge; CLK pin "
+                      f"slew: the median 20-80 % time of the clock's rising and of its falling "
+                      f"edges at the cell's pin"), "",
          "| corner | mode | Q rise spacing (clock periods) | Q high / low, worst cycle (% VDD) "
          "| CLK pin slew rise / fall (ps) | VPWR energy per clock (fJ) | VPWR power (uW) "
          "| Verilog samples equal | result |",

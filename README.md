@@ -95,7 +95,16 @@ layout, DRC, LVS, extraction and extracted proofs and their tests, then the rest
   divide-by-3 and LVS. Each proof over several corners has a case with one corner failing and
   the others passing. The speed figures the datasheets print are held against the bench's own
   deck (`bench/divider_points.py`) at both ends of each figure's CLK-transition range, and at
-  points with fast and slow CLK edges near the figures.
+  points with fast and slow CLK edges near the figures. Every other figure of the proof tables
+  (Q's worst high and low level, the CLK pin slews rise and fall, VPWR energy per clock and
+  power, the unused state's Q1B and Q2B levels) is held, row by row at every corner, against
+  the bench's own run of the bench the datasheets state (`bench/divider_figures.py`): slews
+  within the spec's independent-bench transition tolerance, energy and power within its
+  internal-power tolerance (10 %), levels within 0.1 % of VDD, each plus the rounding of the
+  printed digit. Copies with a figure at 2 x or 0.5 x, rise and fall swapped, or Q's high and
+  low swapped fail.
+* `UNMET.md`'s inv_1 FO4 row is held to `bench/compare.md`: every figure it types is the
+  bench's, and the row stands exactly while ours is slower than sky130_fd_sc_hs__inv_1.
 * The routed blocks (`flow/`) with their DRC, LVS and sign-off STA: the spine at each
   corner-RC pair, the mixed block at the spec's corners where sky130_fd_sc_hs has Liberty too
   (tt_025C_1v80 with its RC pair). A block passes sign-off only with zero setup, hold, max
@@ -108,7 +117,10 @@ layout, DRC, LVS, extraction and extracted proofs and their tests, then the rest
 
 What the gates do not hold: the speed grid is run at its grid points only (0.5 GHz apart) and
 at one Q load; the LVS size cases of a parallel pair move the pair's sum; the proofs' own
-limits (5 % spacing, 90 % / 10 % swing) have their just-past cases on synthetic waves.
+limits (5 % spacing, 90 % / 10 % swing) have their just-past cases on synthetic waves; an
+energy figure up to 10 % off passes (the spec's tolerance), and Q's low level at ff
+(-0.1 to -0.5 % of VDD) is too near zero for its double or half to be told from it in every
+row.
 
 ## Notes for users of the views
 

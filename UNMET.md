@@ -10,7 +10,7 @@ file. No release is cut while a row remains.
 
 | figure | target | measured | why |
 |---|---|---|---|
-| inv_1 FO4 delay (average of cell_rise and cell_fall), tt_025C_1v80, 50 ps input slew, FO4 of each cell's own input (ours 11.24 fF, hs 11.65 fF), each inverter extracted by the same Magic R+C flow in the same bench (bench/compare.md) | no slower than sky130_fd_sc_hs__inv_1 on those terms: 75.6 ps (its nfet is nfet_01v8_lvt) | 78.5 ps (nfet_01v8 and pfet_01v8, chosen for 13 x less leakage with A low; cells/ondivra__inv_1/cell.yaml); 13 % faster than sky130_fd_sc_hd__inv_1 on the same terms (90.3 ps) | a faster inv_1 needs the nfet_01v8_lvt and its leakage; not chosen |
+| inv_1 FO4 delay (average of cell_rise and cell_fall), tt_025C_1v80, 50 ps input slew, FO4 of each cell's own input (ours 11.24 fF, hs 11.65 fF), each inverter extracted by the same Magic R+C flow in the same bench (bench/compare.md) | no slower than sky130_fd_sc_hs__inv_1 on those terms: 75.6 ps (its nfet is nfet_01v8_lvt) | 78.5 ps (nfet_01v8 and pfet_01v8, chosen for 13.6 x less leakage with A low than hs inv_1; cells/ondivra__inv_1/cell.yaml); 13 % faster than sky130_fd_sc_hd__inv_1 on the same terms (90.3 ps) | a faster inv_1 needs the nfet_01v8_lvt and its leakage; not chosen |
 
 ## Deliverables not yet built and proven
 

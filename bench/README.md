@@ -10,6 +10,10 @@ own decks (`decks/`), its own Liberty reader (`liberty_read.py`) and its own mea
 and reads the Liberty files only as a user would. From `ondivra` it takes only `common`
 (paths, the kit, the spec, running a tool, clear errors).
 
+For the divider cells, which have no Liberty yet, it holds the figures their datasheets print:
+the speed figures at the grid points they claim (`divider_points.py`) and every other figure of
+the proof tables, row by row at every corner (`divider_figures.py`), each with a deck of its own.
+
 | file | job |
 |---|---|
 | `decks/arc_tran.sp`, `decks/arc_point.sp` | transient deck: one copy of the cell per (slew, load) point; `.meas` of delay, transition, supply charge and input charge |
@@ -19,6 +23,8 @@ and reads the Liberty files only as a user would. From `ondivra` it takes only `
 | `run_bench.py` | fills the decks, runs ngspice (one process per deck, one thread), reads the `.meas` lines; fails on any ngspice error |
 | `check_lib.py` | compares a Liberty with the bench within `docs/signoff.yaml` `gates.independent_bench`: its list of cells, inv_1, the tap and the fill; and the entries no deck simulates with the spec, the bench's rails and loads, and the kit's library of the corner (`check_entries`) |
 | `compare.py` | our inv_1 next to sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hs__inv_1: writes `compare.md` |
+| `decks/divider_tran.sp`, `divider_points.py` | a divider cell at one speed-grid point (ideal clock on CLK): the datasheets' speed figures at the points they claim |
+| `decks/divider_waves.sp`, `divider_figures.py` | a divider cell in the bench its datasheet's proof tables state (clock source through 2 x inv_1, Q into 4 x inv_1, the cell's VPWR on its own source): every other figure of those tables, row by row (Q's worst high and low level, CLK pin slews, VPWR energy per clock and power, the unused state's levels) |
 | `lef_gds.py` | the cell LEF against the GDS without ondivra/lef.py: its own LEF reader, the kit's layer names (sky130A.lyp); pins on GDS pin shapes of their net, OBS over all drawn metal, SIZE = prBoundary, antenna areas within 5 % (KLayout LayoutToNetlist) |
 
 Commands (from the repository root, after `make all`):
@@ -28,6 +34,7 @@ Commands (from the repository root, after `make all`):
     python3 -m bench.run_bench ff_n40C_1v95 --subckt ondivra__tap_1   # the tap's (or fill's) leakage alone
     python3 -m bench.compare                          # regenerates bench/compare.md
     python3 -m bench.lef_gds                          # lib/ and build/lib/ ondivra.lef vs the GDS; exit 1 on a miss
+    python3 -m bench.divider_figures ondivra__div23_1 # its datasheet's proof-table figures vs the bench; exit 1 on a miss
 
 ## What is measured, and how
 

@@ -45,7 +45,7 @@ Inner nodes (cells/ondivra__tff_1/cell.yaml) and the devices on each:
 
 ### Division at 1 GHz (`waves`): pass
 
-Every margin corner, 6 warm-up cycles then 8 output cycles; Verilog model `build/lib/ondivra.v` compared just before every clock edge; load 4 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); clock source 50 ps 20-80 % edges through 2 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); netlist `build/ondivra__tff_1/extract/ondivra__tff_1.rc.spice`.
+Every margin corner, 6 warm-up cycles then 8 output cycles; Verilog model `build/lib/ondivra.v` compared just before every clock edge; CLK pin slew: the median 20-80 % time of the clock's rising and of its falling edges at the cell's pin; load 4 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); clock source 50 ps 20-80 % edges through 2 x ondivra__inv_1 (build/ondivra__inv_1/extract/ondivra__inv_1.rc.spice); netlist `build/ondivra__tff_1/extract/ondivra__tff_1.rc.spice`.
 
 | corner | mode | Q rise spacing (clock periods) | Q high / low, worst cycle (% VDD) | CLK pin slew rise / fall (ps) | VPWR energy per clock (fJ) | VPWR power (uW) | Verilog samples equal | result |
 |---|---|---|---|---|---|---|---|---|
