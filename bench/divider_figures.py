@@ -40,7 +40,7 @@ import tempfile
 
 import numpy as np
 
-from bench import run_bench
+from bench import divider_points, run_bench
 from ondivra import common
 
 INV = "ondivra__inv_1"
@@ -223,13 +223,7 @@ def deck_text(cell, netlist, inv_netlist, corner, period, mc, tstop, wave, probe
               high_first=False):
     c = corner_of(corner)
     vdd = float(c["voltage"])
-    ports = run_bench.subckt_ports(netlist, cell)
-    unknown = [p for p in ports if p.upper() not in NODES]
-    if unknown:
-        common.fail(f"{netlist}: .subckt {cell} has ports {unknown} the divider bench does not "
-                    f"know")
-    if ("MC" in [p.upper() for p in ports]) != (mc is not None):
-        common.fail(f"{cell}: MC given as {mc!r}, the cell's ports are {ports}")
+    dut = divider_points.dut_nodes(netlist, cell, mc, NODES)
     kw = {"S1_NODES": inv_nodes(inv_netlist, "src", "s1"),
           "S2_NODES": inv_nodes(inv_netlist, "s1", "clk")}
     for k in range(LOADS):
@@ -246,7 +240,7 @@ def deck_text(cell, netlist, inv_netlist, corner, period, mc, tstop, wave, probe
         NETLIST=netlist, INV_NETLIST=inv_netlist, TEMP=f"{float(c['temperature']):g}",
         VDD=f"{vdd:g}", CLOCK=clock_pwl(vdd, period, tstop, high_first),
         MC_SOURCE=f"VMC mc 0 {mc * vdd:g}" if mc is not None else "* no MC pin",
-        DUT_NODES=" ".join(NODES[p.upper()] for p in ports), CELL=cell, IC=ic_line,
+        DUT_NODES=dut, CELL=cell, IC=ic_line,
         TSTEP="1p", TSTOP=f"{tstop:.9g}", TMAX=f"{TMAX_S:g}", WAVE=wave,
         VECTORS=" ".join(vecs), **kw)
     return text, vdd, vecs

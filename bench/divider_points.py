@@ -96,16 +96,24 @@ def clock_pwl(vdd, period, edge, tstop):
     return " ".join(f"{t:.9g} {v:g}" for t, v in pts)
 
 
-def deck_text(cell, netlist, inv_netlist, corner, period, edge, mc, tstop, wave):
-    c = common.corner(corner)
-    vdd = float(c["voltage"])
+def dut_nodes(netlist, cell, mc, nodes):
+    """The cell's instance node list in its .subckt's port order, each port mapped by name
+    through `nodes`; a clear error for a port the bench does not know, or MC given to a cell
+    without it (or not given to one with it)."""
     ports = run_bench.subckt_ports(netlist, cell)
-    unknown = [p for p in ports if p.upper() not in NODES]
+    unknown = [p for p in ports if p.upper() not in nodes]
     if unknown:
         common.fail(f"{netlist}: .subckt {cell} has ports {unknown} the divider bench does not "
                     f"know")
     if ("MC" in [p.upper() for p in ports]) != (mc is not None):
         common.fail(f"{cell}: MC given as {mc!r}, the cell's ports are {ports}")
+    return " ".join(nodes[p.upper()] for p in ports)
+
+
+def deck_text(cell, netlist, inv_netlist, corner, period, edge, mc, tstop, wave):
+    c = common.corner(corner)
+    vdd = float(c["voltage"])
+    dut = dut_nodes(netlist, cell, mc, NODES)
     loads = []
     for k in range(4):
         n = {"A": "q", "Y": f"y{k}", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd",
@@ -121,7 +129,7 @@ def deck_text(cell, netlist, inv_netlist, corner, period, edge, mc, tstop, wave)
         NETLIST=netlist, INV_NETLIST=inv_netlist, TEMP=f"{float(c['temperature']):g}",
         VDD=f"{vdd:g}", CLOCK=clock_pwl(vdd, period, edge, tstop),
         MC_SOURCE=f"VMC mc 0 {mc * vdd:g}" if mc is not None else "* no MC pin",
-        DUT_NODES=" ".join(NODES[p.upper()] for p in ports), CELL=cell,
+        DUT_NODES=dut, CELL=cell,
         TSTEP="1p", TSTOP=f"{tstop:.9g}", TMAX=f"{TMAX_S:g}", WAVE=wave, **kw), vdd
 
 

@@ -256,44 +256,41 @@ def test_one_row_at_2x_fails_alone(cell, row, key):
     assert len(bad) == 1
 
 
+def swapped(text, r, first, second):
+    """A copy with the two figures `first` and `second` (keys of COLUMNS, one 'a / b' column)
+    of row r printed the other way round."""
+    col = COLUMNS[first][0]
+    text = set_figure(text, "Division at", r["corner"], r["mode"], col, 0, r[second])
+    return set_figure(text, "Division at", r["corner"], r["mode"], col, 1, r[first])
+
+
+NAMES = {k: name.split(" (")[0] for k, _, name in df.WAVES_FIGURES}
+
+
 @pytest.mark.parametrize("cell", DIVIDERS)
-def test_rise_and_fall_swapped_fail_at_every_row(cell):
+@pytest.mark.parametrize("pair", [("slew_rise_ps", "slew_fall_ps"), ("q_high_pct", "q_low_pct")],
+                         ids=["rise-fall", "high-low"])
+def test_a_pair_swapped_fails_at_every_row(cell, pair):
+    """CLK pin slews rise and fall, or Q's high and low, printed the other way round in every
+    row: both figures of every row fail."""
     waves, _ = all_runs(cell)
     text = committed(cell)
     for r in df.claims(text)["waves"]:
-        text = set_figure(text, "Division at", r["corner"], r["mode"], "CLK pin slew", 0,
-                          r["slew_fall_ps"])
-        text = set_figure(text, "Division at", r["corner"], r["mode"], "CLK pin slew", 1,
-                          r["slew_rise_ps"])
+        text = swapped(text, r, *pair)
     bad = df.figure_errors(cell, text, waves=waves)
     for r in df.claims(text)["waves"]:
-        for name in ("CLK pin slew rise", "CLK pin slew fall"):
-            assert any(e.startswith(f"{cell} {r['corner']} {r['mode']}: {name}") for e in bad)
+        for key in pair:
+            assert any(e.startswith(f"{cell} {r['corner']} {r['mode']}: {NAMES[key]}")
+                       for e in bad), (r["corner"], r["mode"], key)
 
 
 @pytest.mark.parametrize("cell,row", waves_rows())
 def test_rise_and_fall_swapped_in_one_row_fail_alone(cell, row):
     waves, _ = all_runs(cell)
-    text = set_figure(committed(cell), "Division at", row["corner"], row["mode"],
-                      "CLK pin slew", 0, row["slew_fall_ps"])
-    text = set_figure(text, "Division at", row["corner"], row["mode"], "CLK pin slew", 1,
-                      row["slew_rise_ps"])
-    bad = df.figure_errors(cell, text, waves=waves)
+    bad = df.figure_errors(cell, swapped(committed(cell), row, "slew_rise_ps", "slew_fall_ps"),
+                           waves=waves)
     assert rows_named(bad, cell) == {f"{cell} {row['corner']} {row['mode']}"}
     assert len(bad) == 2
-
-
-@pytest.mark.parametrize("cell", DIVIDERS)
-def test_q_high_and_low_swapped_fail(cell):
-    waves, _ = all_runs(cell)
-    text = committed(cell)
-    for r in df.claims(text)["waves"]:
-        text = set_figure(text, "Division at", r["corner"], r["mode"], "Q high / low", 0,
-                          r["q_low_pct"])
-        text = set_figure(text, "Division at", r["corner"], r["mode"], "Q high / low", 1,
-                          r["q_high_pct"])
-    bad = df.figure_errors(cell, text, waves=waves)
-    assert len(bad) == 2 * len(df.claims(text)["waves"])
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
