@@ -8,6 +8,14 @@ level written as `.subckt <cell> <pins>`.  xschem exits 0 on a missing symbol, s
 log and the netlist are read: any "IS MISSING", "Symbol not found" or "Error" line, an
 absent or port-less subckt, a logic cell without devices, or pins that differ from the
 cell's cell.yaml is a clear error naming the .sch.
+
+Each run gives xschem a HOME of its own in the run folder (<run folder>/home, with its .xschem
+made before xschem starts).  xschem makes ~/.xschem at start-up, looking first and failing
+("Tcl_AppInit(): failure creating ~/.xschem") when another xschem made it in between, as make
+-j's parallel netlist runs under a fresh HOME do now and then; and the kit's xschemrc puts
+~/.xschem/xschem_library on the symbol path.  With a HOME per run, parallel runs share
+nothing, a user's own symbols or settings never enter a netlist, and the user's HOME is not
+written.
 """
 import os
 import re
@@ -66,10 +74,12 @@ def xschem_netlist(sch, name, rundir):
     if os.path.exists(out):
         os.remove(out)
     log = os.path.join(rundir, "xschem.log")
+    home = os.path.join(rundir, "home")          # this run's own HOME (the module's docstring)
+    os.makedirs(os.path.join(home, ".xschem"), exist_ok=True)
     cmd = [common.tool("xschem"), "-r", "-n", "-s", "-q", "-x", "--rcfile", "xschemrc",
            "--tcl", XSCHEM_TCL, "-o", rundir, "--netlist_filename", os.path.basename(out),
            os.path.abspath(sch)]
-    text = common.run(cmd, cwd=rundir, log=log, check=False)
+    text = common.run(cmd, cwd=rundir, log=log, check=False, env={"HOME": home})
     if os.path.exists(out):
         with open(out) as f:
             text += "\n" + f.read()

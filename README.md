@@ -168,6 +168,13 @@ row.
   from the `.ext`, each once, so each net's total equals a C-only extraction's
   (`tests/test_extract.py`, within 2 %).
 
+* xschem makes `~/.xschem` at start-up and fails when another xschem made it a moment before
+  (`Tcl_AppInit(): failure creating ~/.xschem`), as parallel netlist runs under a fresh HOME
+  can; and the kit's xschemrc reads symbols from `~/.xschem/xschem_library`. Each netlist run
+  gives xschem a HOME of its own in its run folder (`ondivra/netlist.py`), so the build never
+  writes or reads your HOME's `.xschem` (`tests/test_netlist_home.py`: 20 trials of every
+  cell's netlist at once, each under a new empty HOME).
+
 * The characterizer is our own (`ondivra/characterize.py`, ngspice driven from Python): the
   registry refused `lctime`, and CharLib simulates the wrong slew and writes no power.
 * LVS of cells and of the routed block is Magic extraction + netgen: the flow's `make lvs`
