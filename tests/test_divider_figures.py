@@ -26,6 +26,7 @@ from conftest import REPO
 from bench import divider_figures as df
 from bench import run_bench
 from ondivra import common
+from ondivra.proof import corners
 
 CASE = os.path.join(REPO, "tests", "fixtures", "cases", "c-divider-figures-independent.yaml")
 DIVIDERS = ["ondivra__tff_1", "ondivra__div23_1"]
@@ -108,15 +109,6 @@ def test_unused_state_row_against_the_bench(corner):
     assert df.figure_errors(cell, committed(cell), forbidden=[got]) == []
 
 
-def margin_corner_names():
-    out = []
-    for c in common.spec()["margin_corners"]:
-        t = int(round(float(c["temperature"])))
-        out.append(f"{c['process']}_" + (f"n{-t:02d}" if t < 0 else f"{t:03d}")
-                   + f"C_{float(c['voltage']):.2f}".replace(".", "v"))
-    return out
-
-
 def modes(cell):
     """{(mc, ratio)} of the cell's divide entry in cell.yaml."""
     d = yaml.safe_load(open(os.path.join(REPO, "cells", cell, "cell.yaml")))["divide"]
@@ -131,7 +123,8 @@ def test_the_tables_hold_every_margin_corner_and_mode(cell):
     (cell.yaml's divide entry), and the unused state at tt and ss for div23_1."""
     c = df.claims(committed(cell))
     got = sorted((r["corner"], r["mc"], r["ratio"]) for r in c["waves"])
-    assert got == sorted((k, m, n) for k in margin_corner_names() for m, n in modes(cell))
+    assert got == sorted((k, m, n) for k in (c["name"] for c in corners.margin_corners())
+                          for m, n in modes(cell))
     assert sorted(r["corner"] for r in c["forbidden"]) == (
         ["ss_100C_1v60", "tt_025C_1v80"] if cell == "ondivra__div23_1" else [])
 
@@ -219,7 +212,7 @@ def scaled(text, cell, key, factor, rows=None):
     return text
 
 
-def rows_named(errors, cell):
+def rows_named(errors):
     """The rows ('<cell> <corner> <mode>') an error list names."""
     return {e.split(":")[0] for e in errors}
 
@@ -227,9 +220,9 @@ def rows_named(errors, cell):
 def indistinct(cell, key, runs):
     """Rows whose figure lies so near zero that its double or half is within tolerance: only
     Q's low level may, and only under 3 x the level tolerance."""
-    return {f"{cell} {r['corner']} " + next(x["mode"] for x in df.claims(committed(cell))["waves"]
-                                             if x["corner"] == r["corner"] and x["mc"] == r["mc"])
-            for r in runs if key == "q_low_pct" and abs(r[key]) < 3 * df.LEVEL_TOL_PCT}
+    mode = {(x["corner"], x["mc"]): x["mode"] for x in df.claims(committed(cell))["waves"]}
+    return {f"{cell} {r['corner']} {mode[(r['corner'], r['mc'])]}" for r in runs
+            if key == "q_low_pct" and abs(r[key]) < 3 * df.LEVEL_TOL_PCT}
 
 
 @pytest.mark.parametrize("cell", DIVIDERS)
@@ -242,7 +235,7 @@ def test_a_column_at_2x_or_half_fails_at_every_row(cell, key, factor):
     text = committed(cell)
     bad = df.figure_errors(cell, scaled(text, cell, key, factor), waves=waves)
     all_rows = {f"{cell} {r['corner']} {r['mode']}" for r in df.claims(text)["waves"]}
-    assert rows_named(bad, cell) | indistinct(cell, key, waves) == all_rows
+    assert rows_named(bad) | indistinct(cell, key, waves) == all_rows
     assert all("prints" in e for e in bad)
 
 
@@ -252,7 +245,7 @@ def test_one_row_at_2x_fails_alone(cell, row, key):
     waves, _ = all_runs(cell)
     bad = df.figure_errors(cell, scaled(committed(cell), cell, key, 2.0,
                                         {(row["corner"], row["mc"])}), waves=waves)
-    assert rows_named(bad, cell) == {f"{cell} {row['corner']} {row['mode']}"}
+    assert rows_named(bad) == {f"{cell} {row['corner']} {row['mode']}"}
     assert len(bad) == 1
 
 
@@ -289,7 +282,7 @@ def test_rise_and_fall_swapped_in_one_row_fail_alone(cell, row):
     waves, _ = all_runs(cell)
     bad = df.figure_errors(cell, swapped(committed(cell), row, "slew_rise_ps", "slew_fall_ps"),
                            waves=waves)
-    assert rows_named(bad, cell) == {f"{cell} {row['corner']} {row['mode']}"}
+    assert rows_named(bad) == {f"{cell} {row['corner']} {row['mode']}"}
     assert len(bad) == 2
 
 

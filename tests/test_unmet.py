@@ -275,9 +275,8 @@ def test_fo4_row_is_the_bench_s():
 def _moved(text, cell, col, new):
     """A copy of compare.md with one figure of one cell's simulated row replaced."""
     lines = text.splitlines()
-    for rows_head in [ln for ln in lines if ln.startswith("| cell | netlist")][:1]:
-        head = [c.strip() for c in rows_head.strip().strip("|").split("|")]
-    k = head.index(col)
+    head = next(ln for ln in lines if ln.startswith("| cell | netlist"))
+    k = [c.strip() for c in head.strip().strip("|").split("|")].index(col)
     for i, ln in enumerate(lines):
         if ln.startswith(f"| {cell} | extracted"):
             cells = ln.strip().strip("|").split("|")
